@@ -1,0 +1,11 @@
+* hvtap static supply current
+xdut vdd vss hvtap
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+.control
+op
+let idd_na = abs(i(vsup)) * 1e9
+print idd_na
+.endc
+.end
