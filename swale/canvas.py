@@ -1,7 +1,5 @@
 """klayout.db drawing of a row cell on the template: what every cell shares, and helpers."""
 
-import math
-
 import klayout.db as kdb
 
 from swale import layers
@@ -16,7 +14,7 @@ def _i(value):
 class Canvas:
     """One row cell: boundary, rails, wells, implants, ThickGateOx and tap rows."""
 
-    def __init__(self, template, name, sites, taps=True, implants=True):
+    def __init__(self, template, name, sites):
         self.t = template
         self.name = name
         self.width = round(sites * template.site_width, 6)
@@ -24,7 +22,7 @@ class Canvas:
         self.layout = kdb.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
-        self._draw_shared(taps, implants)
+        self._draw_shared()
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -38,27 +36,11 @@ class Canvas:
         text = kdb.Text(net, kdb.Trans(_i(x), _i(y)))
         self.cell.shapes(self.layer(layers.METAL1_TEXT)).insert(text)
 
-    def contacts_row(self, x1, x2, y):
-        """As many contacts as fit between x1 and x2 on the tap pitch, centred at y."""
-        r = self.t.rules
-        pitch = self.t.tap_contact_pitch
-        room = x2 - x1 - 2 * r.cont_activ_enclosure
-        count = int(math.floor((room - r.cont_width) / pitch + 1e-6)) + 1
-        if room < r.cont_width - 1e-6:
-            return 0
-        span = (count - 1) * pitch + r.cont_width
-        start = (x1 + x2 - span) / 2
-        half = r.cont_width / 2
-        for k in range(count):
-            x = start + k * pitch
-            self.box(layers.CONT, x, y - half, x + r.cont_width, y + half)
-        return count
-
     def contact(self, x, y):
         half = self.t.rules.cont_width / 2
         self.box(layers.CONT, x - half, y - half, x + half, y + half)
 
-    def _draw_shared(self, taps, implants):
+    def _draw_shared(self):
         t = self.t
         w, h = self.width, self.height
         self.box(layers.PRBOUNDARY, 0, 0, w, h)
@@ -75,18 +57,18 @@ class Canvas:
         m = t.tgo_margin
         self.box(layers.THICKGATEOX, -m, -m, w + m, h + m)
 
-        if implants:
-            side = t.psd_side
-            self.box(layers.PSD, -side, -t.psd_ptap_top, w + side, t.psd_ptap_top)
-            self.box(layers.PSD, -side, t.psd_pmos.bottom, w + side, t.psd_pmos.top)
+        # implants
+        side = t.psd_side
+        self.box(layers.PSD, -side, -t.psd_ptap_top, w + side, t.psd_ptap_top)
+        self.box(layers.PSD, -side, t.psd_pmos.bottom, w + side, t.psd_pmos.top)
 
-        if taps:
-            edge = t.edge_clearance
-            for band in (t.ptap, t.ntap):
-                self.box(layers.ACTIV, edge, band.bottom, w - edge, band.top)
-                mid = (band.bottom + band.top) / 2
-                if self.contacts_row(edge, w - edge, mid) == 0:
-                    raise ValueError(f"{self.name}: no room for a tap contact in {w} um")
+        # tap rows are shared with the rows above and below, so their contacts sit on the
+        # site centres, where every neighbour in every flip puts its own
+        sites = int(round(w / t.site_width))
+        for band, rail_y in ((t.ptap, 0.0), (t.ntap, h)):
+            self.box(layers.ACTIV, 0, band.bottom, w, band.top)
+            for k in range(sites):
+                self.contact(t.track_x(k), rail_y)
 
     def write(self, path):
         self.layout.write(str(path))

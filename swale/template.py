@@ -60,7 +60,6 @@ class Template:
     nmos_band: Band
     pmos_band: Band
     tap_height: float
-    tap_contact_pitch: float
     nwell_edge: float
     nwell_top: float
     nwell_side: float
@@ -83,7 +82,8 @@ class Template:
 
     @property
     def edge_clearance(self):
-        """Least distance of anything but rails, wells, implants and oxide from a side edge."""
+        """Least distance of devices from a side edge; only rails, tap rows, wells, implants
+        and oxide come closer."""
         return self.rules.activ_space / 2
 
     def track_x(self, k):
@@ -104,7 +104,7 @@ _SECTIONS = {
                "y_count": int, "pin_width": float},
     "devices": {"nmos": str, "pmos": str, "nmos_l": float, "pmos_l": float},
     "bands": {"nmos": list, "pmos": list},
-    "taps": {"height": float, "contact_pitch": float},
+    "taps": {"height": float},
     "wells": {"nwell_edge": float, "nwell_top": float, "nwell_side": float,
               "thick_oxide_margin": float},
     "implants": {"psd_ptap_top": float, "psd_pmos": list, "psd_side": float},
@@ -240,7 +240,6 @@ def load(path, rules=None):
         nmos_band=_band("bands.nmos", values["bands.nmos"]),
         pmos_band=_band("bands.pmos", values["bands.pmos"]),
         tap_height=values["taps.height"],
-        tap_contact_pitch=values["taps.contact_pitch"],
         nwell_edge=values["wells.nwell_edge"],
         nwell_top=values["wells.nwell_top"],
         nwell_side=values["wells.nwell_side"],
@@ -285,8 +284,8 @@ def _check(t):
     # taps
     _at_least("taps.height", t.tap_height, r.cont_width + 2 * r.cont_activ_enclosure, "Cnt.c",
               "tap height")
-    _at_least("taps.contact_pitch", t.tap_contact_pitch, r.cont_width + r.cont_space, "Cnt.b",
-              "tap contact pitch")
+    _at_least("row.site_width", t.site_width, r.cont_width + r.cont_space, "Cnt.b",
+              "pitch of the tap contacts")
 
     # nMOS band above the ptap row
     ptap, ntap, nmos, pmos = t.ptap, t.ntap, t.nmos_band, t.pmos_band

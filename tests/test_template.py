@@ -107,8 +107,19 @@ PAST_LIMIT = [
     ("metal1_width = 0.44", "metal1_width = 0.155", "rails.metal1_width", "M1.a"),
     ("pin_width = 0.21", "pin_width = 0.155", "tracks.pin_width", "M1.a"),
     ("height = 0.30", "height = 0.295", "taps.height", "Cnt.c"),
-    ("contact_pitch = 0.34", "contact_pitch = 0.335", "taps.contact_pitch", "Cnt.b"),
 ]
+
+
+def test_site_narrower_than_the_tap_contact_pitch(tmp_path):
+    text = TEMPLATE.read_text()
+    text = text.replace("site_width = 0.48", "site_width = 0.33")
+    text = text.replace("x_offset = 0.24", "x_offset = 0.165")
+    text = text.replace("x_pitch = 0.48", "x_pitch = 0.33")
+    path = tmp_path / "swale_hv.toml"
+    path.write_text(text)
+    with pytest.raises(tpl.TemplateError) as caught:
+        tpl.load(path)
+    assert (caught.value.key, caught.value.rule) == ("row.site_width", "Cnt.b")
 
 
 @pytest.mark.parametrize("old,new,key,rule", PAST_LIMIT)

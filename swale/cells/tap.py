@@ -1,7 +1,6 @@
 """Well and substrate tie cell, drawn with klayout.db on the SWALE template.
 
-c4m-flexcell has no cell that is only a tap row pair; the template's own tap rows are the
-whole cell, so it is drawn here directly.
+The cell is the template's own tap rows with nothing else, which c4m-flexcell has no cell for.
 """
 
 from swale.canvas import Canvas

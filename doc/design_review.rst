@@ -1,0 +1,170 @@
+Design review findings
+======================
+
+Findings L1 to L5 and O1 to O5 come from the plan's design review (*Design review of the plan*,
+sections "Limits, errors and mode changes" and "Ordinary operation"). It was made by reviewers
+who had no part in the plan. Cases C1 to C4 come from a second review of the plan and the
+specification, made by reading alone. Nothing was simulated for them, and they carry no severity.
+The budgets review gave no report, so CI time, cell areas, the latch's slow corner after
+extraction and track use have had no review. A row whose test belongs to a later part stands as an
+open item in the project's pending list under the key shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1. A latch driving a latch captures twice
+     - high
+     - In the sketch the hold (300 to 475 ps) is longer than CLK->Q (245 to 360 ps). In a shift
+       register of two hvdptpl_x1 with no cell between them, the second latch's pulse is still
+       open when the first latch's Q changes, so data moves two stages on one clock edge.
+     - Hold is repaired at both corners with hvinv_x1 pairs until hvbuf_x2 exists. The min-path
+       report on the routed block fails on any negative hold slack (*SWALE architecture*, The
+       block).
+     - Not built yet (``review:L1``). The two-latch testbench and ``make block-sta`` come with
+       the block.
+   * - L2. Liberty setup taken at the capture cliff
+     - high
+     - Data placed at the offset where capture just fails gives a CLK->Q about 90% longer than
+       the table value, so a path that meets setup by the table fails in the block.
+     - The Liberty setup and hold are the offsets at which CLK->Q has grown by 10% over its
+       settled value (*SWALE architecture*, Characterisation).
+     - Not built yet (``review:L2``). The characteriser's constraint search and its unit test on
+       a synthetic push-out curve come with ``make lib``.
+   * - L3. A pulse chain cut to one inverter passes the D-Q rows
+     - high
+     - With one delay inverter the pulse is narrower, yet the least D-Q delay (about 212 ps) and
+       the setup (about -75 ps) met the earlier bounds at the typical corner.
+     - The setup bound is -100 ps, and the ``capture`` row requires data arriving 100 ps after
+       the clock edge to be captured at every corner. The fault entry names ``spec:capture``.
+     - Not built yet (``review:L3``). The capture row and the pulse-chain fault come with the
+       flop's bench.
+   * - L4. The setup figure jumps on a flat D-Q curve
+     - medium
+     - The D-Q delay changes by less than 1% over about 100 ps of offset, so the offset of the
+       bare minimum moves with the sweep step.
+     - ``setup_ps`` is taken at the earliest offset within 2% of the least D-Q delay,
+       interpolated between sweep points, and the width of that range is reported.
+     - Not built yet (``review:L4``). Unit tests of the setup rule on a synthetic flat curve and
+       the sweeps at 10 ps and 5 ps steps, which must agree within 10 ps, come with the bench.
+   * - L5. The row leaves little device width
+     - medium
+     - At 3.78 um, NW.c1, NW.d1 (0.62 um inside ThickGateOx) and the tap rows leave about 1.4 um
+       of Wn + Wp per column. The sketch's 3.0 um output pMOS needs several fingers, and the
+       latch may miss its 58.06 um2 area goal.
+     - The template reader prints the width of each band, and the sizing study gives the finger
+       count of every device.
+     - ``tests/test_template.py`` covers the band widths (0.60 um nMOS and 0.78 um pMOS, 1.38 um
+       a column) and the rejection of a CDL finger wider than its band. The finger counts of
+       hvdptpl_x1 and its area goal are not built yet (``review:L5``) and come with the flop's
+       layout.
+   * - O1. Two cells are too few for ABC
+     - high
+     - With only hvinv_x1 and hvaoi21_x1 in the Liberty, ABC stops with "Library with only 2 cell
+       classes cannot be used" and the block never reaches placement. The design review
+       reproduced this with the kit's Liberty narrowed to sg13g2_inv_1 and sg13g2_a21oi_1.
+     - While the library is this small, logic is mapped with ``abc -g AOI3`` onto ``$_AOI3_`` and
+       ``$_NOT_``, and a techmap turns them into hvaoi21_x1 and hvinv_x1. An AOI3 with A1 and A2
+       joined is a NOR2, so no tie cell is needed.
+     - Not built yet (``review:O1``). Synthesis of the block with exactly the first block's
+       cells, failing on any ABC error or unmapped cell, comes with the block.
+   * - O2. Hold repair, port buffering and clock-tree synthesis need a buffer
+     - high
+     - ``repair_timing -hold`` stops with RSZ-0022 ("no buffers found") when the library has no
+       buffer, and TritonCTS and ``buffer_ports`` need one as well. The central cells contain no
+       buffer.
+     - Until hvbuf_x2 is drawn, the clock tree is a tree of hvinv_x1 and hold is padded with
+       hvinv_x1 pairs, both inserted by the project's synthesis step and sized from the slow
+       corner. No flow step that needs a buffer is run, and the block's flow notes give the steps
+       left out and the reason.
+     - Not built yet (``review:O2``). The inverter-tree clock and the hold padding come with the
+       block, together with a log free of RSZ-0022 and a min-path report that passes at both
+       corners.
+   * - O3. SYMMETRY Y wastes half the double-height rows
+     - high
+     - Mirrored about X the latch still has VSS, VDD and VSS on its rails, and OpenROAD alternates
+       the double-height rows between R0 and MX. In the design review's trial, 16 cells of
+       7.68 x 7.56 um in four rows left 9 unplaced (DPL-0036) with SYMMETRY Y, and all 16 were
+       placed with SYMMETRY X Y.
+     - The latch's LEF declares SYMMETRY X Y, and the MX latch is part of the abutment set.
+     - The LEF writer ``swale.lef`` writes SYMMETRY X Y on every macro. The placement case that
+       fills every double-height row and the abutment of the MX latch are not built yet
+       (``review:O3``) and come with the latch and the block.
+   * - O4. D and DB are driven by ideal sources
+     - medium
+     - When the pulse opens, node B (about 11 fF) shares charge with the DB net (about 3 fF) and
+       lifts it to about 2.6 V. An hvinv_x1 needs about 145 ps to pull both back, against about
+       30 ps for an ideal ramp, so setup is optimistic by about 115 ps and the D capacitance seen
+       by STA leaves out node B.
+     - The bench and the characteriser drive D and DB through hvinv_x1, and the D and DB
+       capacitance is taken with the pass device on. C2 extends this to the D driver.
+     - Not built yet (``review:O4``). The slow-corner sweep with inverter drivers against ideal
+       sources, with the difference stated in the sizing study, comes with the bench.
+   * - O5. The pulse shrinks on a slow clock edge
+     - medium
+     - The NAND sees CLK cross its threshold later than the first delay inverter does, and the
+       pulse loses about a tenth of the clock's full transition time. An unbuffered clock net of
+       about 80 latches (about 0.55 pF) driven by hvinv_x4 has a 20 to 80% slew near 0.9 ns,
+       which costs about 150 ps of pulse, and data arriving 100 ps after the edge is then missed.
+     - CLK has a ``max_transition`` at the largest slew at which ``capture_late`` still holds,
+       and block STA checks the clock slew at every latch against it. C4 sets the corner.
+     - Not built yet (``review:O5``). The sweep of capture against clock slew, up to the largest
+       table index at both corners, comes with the bench.
+   * - C1. Liberty setup leaves out the CLK->Q growth it allows
+     - not rated
+     - At the typical corner of the sketch (settled CLK->Q 330 ps, least D-Q 202 ps, last capture
+       at +250 ps), CLK->Q reaches 363 ps at an offset of +161 ps. The Liberty setup is then
+       -161 ps, and because STA launches at 330 ps a zero-slack path takes T - 169 ps. A toggling
+       latch whose path returns to its own D first sees data at +161 ps, so Q moves at 363 ps
+       instead of 330 ps and the next data arrives at +194 ps. Arrivals then step to +227 ps and
+       +260 ps, past the last capture, while STA reports zero slack and every specification row
+       passes. A pipeline of such paths fails in the same way.
+     - The Liberty setup must include the CLK->Q growth at the 10% point (here -161 + 33 =
+       -128 ps), so that a path at zero slack does not arrive later on each cycle. The CLK->Q
+       tables stay at their settled values, which the hold checks need.
+     - Not built yet (``review:C1``). Comes with the characteriser's constraint search in
+       ``make lib``.
+   * - C2. The block drives D from logic, the bench from hvinv_x1
+     - not rated
+     - The latch is benched and characterised with hvinv_x1 on D, but the block places hvinv_x1
+       only on DB and drives D from logic, often hvaoi21_x1. When a latch holding 1 is written
+       with a 0 from the A1/A2 series nMOS, node A discharges through the pass device and two
+       series devices against the cross-coupled pMOS, where the bench had one device. D is also
+       lifted, which disturbs the inverter that makes DB. The write is slower and may not finish
+       within the pulse. CLK->Q has no index for the D driver, so STA cannot see this, and the
+       latch rows still pass.
+     - The latch must be characterised and benched with the D driver the block uses. The block
+       maps each flop with a dedicated pair of hvinv_x1, one driving DB and a second, fed from
+       DB, driving D, and keeps both from optimisation. The characteriser and the bench use the
+       same pair.
+     - Not built yet (``review:C2``). Comes with the block's synthesis and ``make lib``.
+   * - C3. Min-path timing uses the slowest gate delays
+     - not rated
+     - Every Liberty delay is the slowest over the side-input states, and ``make block-sta`` uses
+       the same tables for minimum paths. On a path from a latch through hvaoi21_x1 (B1 to Y
+       rising) to a latch, the pull-up is about 2R with one of A1 and A2 low and about 1.5R with
+       both low, roughly 25% faster. At typical, with CLK->Q 330 ps, hold 250 ps, skew 180 ps and
+       a table gate delay of 100 ps, the reported hold slack is 0 ps. With both A inputs low the
+       gate takes about 75 ps, the true slack is -25 ps, and new data passes two latches on one
+       edge. The two-latch testbench does not cover this path.
+     - Min-path timing must use the least delay over the side-input states, including A1 and A2
+       switching together. A separate Liberty per corner holds these delays, and OpenSTA reads
+       it for minimum paths.
+     - Not built yet (``review:C3``). Comes with ``make lib`` and ``make block-sta``.
+   * - C4. CLK max_transition is set at the slow corner only
+     - not rated
+     - The limit is the largest clock slew at which data at +100 ps is still captured at the slow
+       corner. With the pulse losing a tenth of the full transition time, the margin beyond
+       +100 ps is 150 ps at typical (last capture +250 ps) and over 220 ps at slow (last capture
+       above +320 ps). Typical fails at edges of about 1.5 ns while slow still captures at
+       2.2 ns, so a 2 ns clock edge meets the published limit and the latch misses data at
+       typical. The capture row does not sweep clock slew.
+     - CLK ``max_transition`` must be found at every corner, and the smallest value is written
+       into the Liberty of every corner.
+     - Not built yet (``review:C4``). Comes with ``make lib`` and the bench's sweep of capture
+       against clock slew.

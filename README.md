@@ -1,0 +1,44 @@
+# SWALE
+
+SWALE is a small 3.3 V standard-cell library for IHP SG13G2, made for control logic placed
+beside RF and analog blocks. Every cell uses the kit's thick-oxide devices `sg13_hv_nmos` and
+`sg13_hv_pmos` and runs from one 3.3 V supply, so a 3.3 V block needs no level shifters. The
+library's flop is a differential pass-transistor pulsed latch.
+
+## Commands
+
+```
+make        # builds the library: GDS, LEF and Verilog views
+make test   # unit tests, a rebuild of every drawn cell, and signoff run signoff/swale.toml
+```
+
+`make` creates the Python environment in `.venv` on first use. `make test` prints the open
+items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR.
+
+## Tools
+
+The following must be on PATH: `python3` (3.11 or later), `make`, `klayout`, `magic`,
+`netgen`, `ngspice` and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off tool. It judges the built views with the kit's KLayout
+DRC deck, Magic and netgen LVS, extraction and fresh ngspice runs. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in
+`signoff/pending` with its reason. The locked part of the specification,
+`signoff/swale.limits.toml`, is a copy that must stay equal to the locked original.
+
+## Python packages
+
+The rule values come from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Layouts are drawn
+with the `klayout` Python module. The packages are pinned in `pyproject.toml`. The plan names
+matplotlib and numpy as well. Neither is imported yet, so neither is pinned.
+
+## Cells
+
+| cell     | function | sites | area, um2 | drawn by   |
+|----------|----------|-------|-----------|------------|
+| hvinv_x1 | Y = !A   | 3     | 5.44      | klayout.db |
+| hvtap    | ties     | 2     | 3.63      | klayout.db |
+| hvfill   | filler   | 1     | 1.81      | klayout.db |
+
+The row is 3.78 um high on a 0.48 um site (`template/swale_hv.toml`). The other cells of the
+first release are listed in `signoff/pending` until they are drawn.
