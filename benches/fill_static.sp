@@ -3,6 +3,9 @@ xdut vdd vss hvfill
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
+* the extracted netlist holds wiring and devices but no well junction, so the
+* NWell diode leakage is not part of this figure
+
 .control
 op
 let idd_na = abs(i(vsup)) * 1e9

@@ -168,3 +168,79 @@ open item in the project's pending list under the key shown.
        into the Liberty of every corner.
      - Not built yet (``review:C4``). Comes with ``make lib`` and the bench's sweep of capture
        against clock slew.
+
+Tap rows from side edge to side edge
+------------------------------------
+
+The plan keeps everything but rails, wells, implants and ThickGateOx at least half a spacing
+rule (0.105 um, half of Act.b) from a cell's side edges. The first cells drawn that way failed
+signoff's abutment check. In rows that share a rail, the tap contacts of the cell above and below
+landed at other x positions and broke Cnt.b and the contact-bar rules CntB.a1, CntB.b and
+CntB.b2. A tap strip that stops 0.105 um short of the edge also leaves no room for a contact
+with its Activ enclosure (Cnt.c) at the end sites, so a two-site tap cell would hold none.
+
+The template was changed so that each tap row is an Activ strip from x = 0 to the cell width,
+0.15 um either side of its rail line, with one 0.16 um contact at each site centre
+(x = 0.24 + 0.48 k) on the rail line. Devices keep the 0.105 um clearance. The one-site filler
+now carries both tap rows as well. The change was given, with the plan's requirements, to a
+review helper that had no part in it, while the change was being drawn. The helper placed the
+cells and two stand-ins (one with devices at exactly the 0.105 um clearance, one double-height)
+beside each other in every legal flip and across shared rails, and ran the kit's KLayout deck on
+each arrangement. Every pair of cells was clean (256 junctions in four rows). The findings
+follow, and T2 was fixed after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1. Unfilled gaps of one to three sites
+     - medium
+     - hvinv_x1 R0 at x = 0 and hvinv_x1 MY after a gap of one site give pSD.b (0.12 um against
+       0.31 um). A gap of two sites gives TGO.e, and one of three sites gives TGO.e and NW.b.
+       Gaps of four to seven sites are clean.
+     - The block flow must place hvfill in every gap (``FILL_CELLS = hvfill``) after detailed
+       placement and after every later placement change, and ``flow/README.md`` must say that an
+       unfilled gap of one to three sites is illegal.
+     - Not built yet (``review:T1``). Comes with the block flow, whose DRC of the routed GDS
+       covers it.
+   * - T2. The template reader still assumed the old clearance
+     - low
+     - The NWell side extension was checked against 0.62 um less the 0.105 um clearance, but the
+       ntap now reaches the side edge. With ``nwell_side = 0.52`` the reader accepted the
+       template and a lone hvtap broke NW.e1. Nothing checked Act.d for the one-site filler's
+       tap (``site_width = 0.40`` gives 0.120 um2 against 0.122 um2).
+     - The reader checks ``nwell_side`` against NW.e1 directly and the one-site tap area against
+       Act.d.
+     - ``tests/test_template.py``: ``nwell_side`` one grid step under 0.62 um fails on NW.e1,
+       and a 0.40 um site fails on Act.d.
+   * - T3. Rows sharing a rail must share the 0.48 um grid
+     - low
+     - Three hvtap R0 at x = 0, 0.96 and 1.92 under hvtap MX shifted by 0.24 um give Cnt.b, and
+       a shift of 0.12 um or 0.005 um gives CntB.a1 and CntB.b.
+     - Every row and every macro boundary row that shares a rail with SWALE rows must sit on the
+       core's 0.48 um grid, or be kept apart by a halo with no shared rail. ``flow/README.md``
+       must say so.
+     - Not built yet (``review:T3``). The block flow must check that each row origin is a
+       multiple of 0.48 um from the core's lower-left corner.
+   * - T4. The plan's abutment sentence no longer holds
+     - low
+     - The plan lists rails, wells, implants and ThickGateOx as the only layers that reach the
+       side edges, and tap Activ now does too. A geometric check written from that sentence
+       would flag every cell.
+     - The template states the tap rows (``template/swale_hv.toml``, section ``taps``) and the
+       template object's edge clearance applies to devices only. The plan's text is not the
+       project's to change.
+     - signoff's abutment check (``swale:abutment:rows_3.78um``) runs on the drawn cells.
+   * - T5. The kit's 1.2 V cells cannot sit beside these cells
+     - low
+     - ``sg13g2_inv_1`` beside hvinv_x1 in one row breaks NW.c1, NW.d1 and TGO.d. A 1.2 V row
+       sharing only the VSS rail breaks TGO.b (0.17 um against 0.27 um) and TGO.d. The tap rows
+       themselves match the kit's.
+     - None needed for a library of one supply. ``library.abuts`` never names a kit cell. A
+       mixed floorplan needs separate rows with no shared rail and a halo of about 2.66 um.
+     - signoff's abutment check runs with the library's own cells only.

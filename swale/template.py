@@ -286,6 +286,8 @@ def _check(t):
               "tap height")
     _at_least("row.site_width", t.site_width, r.cont_width + r.cont_space, "Cnt.b",
               "pitch of the tap contacts")
+    _at_least("row.site_width", t.site_width * t.tap_height, r.activ_area, "Act.d",
+              "tap area of a one-site cell")
 
     # nMOS band above the ptap row
     ptap, ntap, nmos, pmos = t.ptap, t.ntap, t.nmos_band, t.pmos_band
@@ -315,10 +317,10 @@ def _check(t):
               "pSD.c", "pSD enclosure of active at a side edge")
 
     # NWell around the ntap row
-    _at_least("wells.nwell_top", t.nwell_top - ntap.top, r.nwell_enclosure_activ_tgo, "NW.c1",
+    _at_least("wells.nwell_top", t.nwell_top - ntap.top, r.nwell_enclosure_activ_tgo, "NW.e1",
               "NWell enclosure of the ntap")
-    _at_least("wells.nwell_side", t.nwell_side + t.edge_clearance, r.nwell_enclosure_activ_tgo,
-              "NW.c1", "NWell enclosure of active at a side edge")
+    _at_least("wells.nwell_side", t.nwell_side, r.nwell_enclosure_activ_tgo, "NW.e1",
+              "NWell enclosure of the ntap at a side edge")
     _at_least("wells.thick_oxide_margin", t.tgo_margin - t.tap_height / 2,
               r.tgo_enclosure_activ, "TGO.a", "ThickGateOx enclosure of the tap rows")
 

@@ -99,8 +99,8 @@ PAST_LIMIT = [
     ("psd_pmos = [1.80, 3.60]", "psd_pmos = [1.80, 3.605]", "implants.psd_pmos", "pSD.d1"),
     ("psd_pmos = [1.80, 3.60]", "psd_pmos = [1.575, 3.60]", "implants.psd_pmos", "pSD.j1"),
     ("psd_pmos = [1.80, 3.60]", "psd_pmos = [2.025, 3.60]", "implants.psd_pmos", "pSD.i1"),
-    ("nwell_top = 4.55", "nwell_top = 4.545", "wells.nwell_top", "NW.c1"),
-    ("nwell_side = 0.62", "nwell_side = 0.51", "wells.nwell_side", "NW.c1"),
+    ("nwell_top = 4.55", "nwell_top = 4.545", "wells.nwell_top", "NW.e1"),
+    ("nwell_side = 0.62", "nwell_side = 0.615", "wells.nwell_side", "NW.e1"),
     ("psd_side = 0.18", "psd_side = 0.07", "implants.psd_side", "pSD.c"),
     ("thick_oxide_margin = 0.42", "thick_oxide_margin = 0.415", "wells.thick_oxide_margin",
      "TGO.a"),
@@ -110,16 +110,17 @@ PAST_LIMIT = [
 ]
 
 
-def test_site_narrower_than_the_tap_contact_pitch(tmp_path):
+@pytest.mark.parametrize("site,offset,rule", [("0.33", "0.165", "Cnt.b"), ("0.40", "0.20", "Act.d")])
+def test_site_too_narrow_for_the_tap_rows(tmp_path, site, offset, rule):
     text = TEMPLATE.read_text()
-    text = text.replace("site_width = 0.48", "site_width = 0.33")
-    text = text.replace("x_offset = 0.24", "x_offset = 0.165")
-    text = text.replace("x_pitch = 0.48", "x_pitch = 0.33")
+    text = text.replace("site_width = 0.48", f"site_width = {site}")
+    text = text.replace("x_offset = 0.24", f"x_offset = {offset}")
+    text = text.replace("x_pitch = 0.48", f"x_pitch = {site}")
     path = tmp_path / "swale_hv.toml"
     path.write_text(text)
     with pytest.raises(tpl.TemplateError) as caught:
         tpl.load(path)
-    assert (caught.value.key, caught.value.rule) == ("row.site_width", "Cnt.b")
+    assert (caught.value.key, caught.value.rule) == ("row.site_width", rule)
 
 
 @pytest.mark.parametrize("old,new,key,rule", PAST_LIMIT)
