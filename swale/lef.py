@@ -9,6 +9,7 @@ import klayout.db as kdb
 
 from swale import layers
 from swale import template as tpl
+from swale.cdl import logical_lines
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -44,12 +45,7 @@ def read_ports(cdl_path, cell):
     except OSError as err:
         raise LefError(cell, f"cannot read {cdl_path}: {err.strerror}") from None
 
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = logical_lines(text)
 
     ports = None
     kinds = {}

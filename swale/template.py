@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from swale.cdl import logical_lines
 from swale.rules import Rules, kit_rules
 
 KIT = "ihp-sg13g2"
@@ -365,12 +366,7 @@ def check_schematic(cdl_path, template):
     """
     cdl_path = Path(cdl_path)
     text = cdl_path.read_text()
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = logical_lines(text)
 
     found = []
     cell = None
