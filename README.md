@@ -29,8 +29,10 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is list
 ## Python packages
 
 The rule values come from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Layouts are drawn
-with the `klayout` Python module. The packages are pinned in `pyproject.toml`. The plan names
-matplotlib and numpy as well. Neither is imported yet, so neither is pinned.
+with the `klayout` Python module, because the layout that c4m-flexcell gives on this row fails
+the kit's DRC deck (`make flexcell-trial` repeats that run). The packages are pinned in
+`pyproject.toml`, and every package the plan names is served by PyPI. matplotlib is not imported
+yet, so it is not pinned, and numpy comes in as a dependency of PDKMaster.
 
 ## Cells
 
