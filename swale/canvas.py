@@ -17,6 +17,7 @@ class Canvas:
     def __init__(self, template, name, sites):
         self.t = template
         self.name = name
+        self.sites = sites
         self.width = round(sites * template.site_width, 6)
         self.height = template.height
         self.layout = kdb.Layout()
@@ -64,10 +65,9 @@ class Canvas:
 
         # tap rows are shared with the rows above and below, so their contacts sit on the
         # site centres, where every neighbour in every flip puts its own
-        sites = int(round(w / t.site_width))
         for band, rail_y in ((t.ptap, 0.0), (t.ntap, h)):
             self.box(layers.ACTIV, 0, band.bottom, w, band.top)
-            for k in range(sites):
+            for k in range(self.sites):
                 self.contact(t.track_x(k), rail_y)
 
     def write(self, path):

@@ -35,7 +35,7 @@ def hvinv_x1(template):
     c.box(layers.ACTIV, act_left, pb.bottom, act_right, pb.top)
 
     # gate poly, L = nmos_l over the nMOS and pmos_l over the pMOS
-    split = (t.nmos_band.top + t.pmos_band.bottom) / 2 + 0.2
+    split = (nb.top + pb.bottom) / 2
     c.box(layers.GATPOLY, gate_x - half_n, nb.bottom - r.poly_endcap, gate_x + half_n, split)
     c.box(layers.GATPOLY, gate_x - half_p, split, gate_x + half_p, pb.top + r.poly_endcap)
 
@@ -53,7 +53,6 @@ def hvinv_x1(template):
 
     half_c = cw / 2
     ext = r.cont_metal1_enclosure[1]
-    rail = t.rail_width / 2
 
     # sources to the rails
     c.box(layers.METAL1, source_x - half_c, 0, source_x + half_c, n_mid + half_c + ext)
@@ -70,11 +69,10 @@ def hvinv_x1(template):
 
     # input A on its track, over three horizontal tracks
     a_half = t.pin_width / 2
-    a_bottom = t.track_y(3) - 0.08
-    a_top = t.track_y(5) + 0.08
+    a_bottom = t.track_y(3) - r.metal1_width / 2
+    a_top = t.track_y(5) + r.metal1_width / 2
     c.box(layers.METAL1, gate_x - a_half, a_bottom, gate_x + a_half, a_top)
     c.label("A", gate_x, in_y, gate_x - a_half, a_bottom, gate_x + a_half, a_top)
-    del rail
     return c
 
 
