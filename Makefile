@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DRAWN := hvinv_x1 hvtap hvfill
 SIGNOFF_CONFIG := signoff/swale.toml
+STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef verilog views test unit signoff pending clean flexcell-trial
 
@@ -44,9 +45,14 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit
-	$(MAKE) --no-print-directory signoff; status=$$?; \
-		$(MAKE) --no-print-directory pending; exit $$status
+# each stage timed against its budget; pending and the stage table are printed either way
+test: venv
+	@rm -f build/stages.tsv
+	@$(STAGE) run unit $(MAKE) --no-print-directory unit
+	@$(STAGE) run build $(MAKE) --no-print-directory lef verilog
+	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
+		$(MAKE) --no-print-directory pending; \
+		$(STAGE) report || status=1; exit $$status
 
 flexcell-trial: venv
 	$(PY) -m swale.flextrial build/flexcell

@@ -5,9 +5,10 @@ Findings L1 to L5 and O1 to O5 come from the plan's design review (*Design revie
 sections "Limits, errors and mode changes" and "Ordinary operation"). It was made by reviewers
 who had no part in the plan. Cases C1 to C4 come from a second review of the plan and the
 specification, made by reading alone. Nothing was simulated for them, and they carry no severity.
-The budgets review gave no report, so CI time, cell areas, the latch's slow corner after
-extraction and track use have had no review. A row whose test belongs to a later part stands as an
-open item in the project's pending list under the key shown.
+Findings B1 to B5 come from the budgets review of the plan (*Design review of the plan*, section
+"Budgets"), held after the first cells had landed; its slow-corner latch figures are estimates.
+Track use has had no review. A row whose test belongs to a later part stands as an open item in
+the project's pending list under the key shown.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +169,72 @@ open item in the project's pending list under the key shown.
        into the Liberty of every corner.
      - Not built yet (``review:C4``). Comes with ``make lib`` and the bench's sweep of capture
        against clock slew.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1. Area goals a hair under a whole number of sites
+     - high
+     - Six goals were written rounded down to 0.01 um2, and four of them bind. hvfill measured
+       1.8144 um2 for one site against 1.81 and could never pass. Counting contacted gates
+       (0.51 + 0.83 n um an nMOS strip, 0.51 + 0.78 n um a pMOS strip), hvnand2_x1 and hvnor2_x1
+       need five sites, and the latch's sketch sizes need about 23 double-height sites.
+     - The specification's goals hold the exact site products (1.8144, 9.072, 12.7008, 21.7728 and
+       58.0608 um2). The latch is sized to sixteen sites with series stacks on shared diffusion,
+       or stands as a listed miss with its measured area.
+     - signoff's goals check, which passes for hvinv_x1 (5.4432 um2), hvtap (3.6288 um2) and
+       hvfill (1.8144 um2). The latch's goal is open (``review:B1``) until its layout exists.
+   * - B2. The latch misses the typical D-Q bound with hvinv_x1 on D and DB
+     - high
+     - With ideal sources the sketch gives a least D-Q of 195 ps at typical. With hvinv_x1 drivers
+       and 1 to 2 fF of wiring a node it is about 306 ps against 250 ps, and about 500 ps against
+       450 ps at the slow corner.
+     - The sizing study meets ``dq_min_typ``, ``dq_min`` and ``setup`` with the drivers and a
+       wiring estimate, within sixteen sites, before layout. No bound moves.
+     - Not built yet (``review:B2``). The latch rows on the schematic with drivers, then on the
+       extracted netlist, come with the latch's bench and layout.
+   * - B3. Timing from the D pin hides B2
+     - high
+     - When the pass device opens, node A pulls the rising D net down. At a source offset of
+       +100 ps the D pin stalls and crosses 50% at +240 ps instead of about +151 ps, so D-Q read
+       from the pin is 221 ps where the clean reference gives 306 ps, and both rows pass.
+     - The data edge is timed at the driver's input crossing plus the delay of a twin hvinv_x1
+       that drives the D pin's capacitance with no latch attached. The constraint search uses the
+       same reference.
+     - Not built yet (``review:B3``). A unit case with a stalled D edge and the bench's D-Q
+       against the twin reference come with the latch's bench.
+   * - B4. The noise budget's dI/dt measures the corner of the input ramp
+     - medium
+     - At the template's reference (typical, 100 ps ramp, 25 fF, 1 ps step) the peak dI/dt reads
+       24 to 97 mA/ns against 40 mA/ns, each at the ramp's first corner. That is the displacement
+       step through the gate capacitance, not switching current, which rises at 8 to 14 mA/ns.
+     - dI/dt is the slope of the supply current between 10% and 90% of its peak on the rising
+       side, with the input driven through an hvinv_x1 at a stated time step. The 40 mA/ns
+       budget stays.
+     - Not built yet (``review:B4``). The noise report and its hand check for hvinv_x1 come with
+       ``make noise``.
+   * - B5. CI does not fit its time as planned
+     - high
+     - One latch transient takes about 1 s. Setup and hold on a 7 x 7 grid with about 12
+       bisection steps each is 2,352 runs a corner, 10 to 19 min on 8 cores and 40 to 75 min on 2,
+       before signoff's own sweeps and the characteriser's faults.
+     - Constraint tables of 3 x 3, each bisection started from its neighbour's result within
+       +-100 ps and limited to 8 steps, the 5 ps sweep only across the plateau, and fault builds
+       of one cell at one corner. Each stage has a budget on the 8-core CI machine, and
+       ``make test`` prints its time.
+     - ``make test`` times each stage with ``swale.stages`` and fails when a stage or the total
+       is over its budget (``tests/test_stages.py``). The table sizes, warm starts, plateau sweep
+       and fault builds are not built yet (``review:B5``) and come with ``make lib`` and the
+       latch's bench.
 
 Tap rows from side edge to side edge
 ------------------------------------

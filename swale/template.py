@@ -277,6 +277,15 @@ def _check(t):
     last = t.track_y_offset + (t.track_y_count - 1) * t.track_y_pitch
     if t.track_y_offset <= 0 or last >= t.height:
         raise TemplateError("tracks.y_count", f"last horizontal track {last:.3f} is outside the row")
+
+    # pins stay on one die-wide track grid only if the tracks repeat across R0 and MX rows
+    if abs(t.track_y_count * t.track_y_pitch - t.height) > EPS:
+        raise TemplateError("tracks.y_pitch", f"{t.track_y_count} tracks of {t.track_y_pitch} um "
+                            f"do not fill the {t.height} um row, so rows above it fall off the "
+                            "track grid")
+    if abs(t.track_y_offset - t.track_y_pitch / 2) > EPS:
+        raise TemplateError("tracks.y_offset", "horizontal tracks are not centred between the "
+                            "rails, so a row flipped about X falls off the track grid")
     _at_least("tracks.pin_width", t.pin_width, r.metal1_width, "M1.a", "pin width")
 
     # rails

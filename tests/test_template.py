@@ -174,6 +174,26 @@ def test_tracks_must_fit_the_row(tmp_path):
         tpl.load(path)
 
 
+@pytest.mark.parametrize("pitch", ["0.425", "0.43", "0.415"])
+def test_track_pitch_one_step_off_the_row_fails(tmp_path, pitch):
+    path = edited(tmp_path, "y_pitch = 0.42", f"y_pitch = {pitch}")
+    with pytest.raises(tpl.TemplateError, match="tracks.y_pitch.*track grid"):
+        tpl.load(path)
+
+
+def test_eight_tracks_of_the_right_pitch_fail(tmp_path):
+    path = edited(tmp_path, "y_count = 9", "y_count = 8")
+    with pytest.raises(tpl.TemplateError, match="tracks.y_pitch"):
+        tpl.load(path)
+
+
+@pytest.mark.parametrize("offset", ["0.205", "0.215"])
+def test_tracks_off_centre_fail(tmp_path, offset):
+    path = edited(tmp_path, "y_offset = 0.21", f"y_offset = {offset}")
+    with pytest.raises(tpl.TemplateError, match="tracks.y_offset.*flipped"):
+        tpl.load(path)
+
+
 def test_enclosure_takes_the_larger_side_in_both_orders():
     class Spec:
         def __init__(self, spec):

@@ -13,12 +13,16 @@ make test   # unit tests, a rebuild of every drawn cell, and signoff run signoff
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
-items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR.
+items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR. It also
+prints the wall time of each stage (unit tests, build, sign-off) against the stage budgets, and
+fails when a stage or the whole run is over its budget.
 
 ## Tools
 
-The following must be on PATH: `python3` (3.11 or later), `make`, `klayout`, `magic`,
-`netgen`, `ngspice` and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+The following must be on PATH: `python3` (3.11 or later, with `venv`), `make`, `patch`, `git`,
+`klayout`, `magic`, `netgen`, `ngspice` and `signoff`. The kit is read from
+`$PDK_ROOT/ihp-sg13g2`. On Debian, `apt-get install make patch git python3-venv` gives the first
+four; `.ci/run` installs them when it runs as root.
 
 `signoff` is the project's sign-off tool. It judges the built views with the kit's KLayout
 DRC deck, Magic and netgen LVS, extraction and fresh ngspice runs. Only a run whose last line
@@ -36,11 +40,14 @@ yet, so it is not pinned, and numpy comes in as a dependency of PDKMaster.
 
 ## Cells
 
-| cell     | function | sites | area, um2 | drawn by   |
-|----------|----------|-------|-----------|------------|
-| hvinv_x1 | Y = !A   | 3     | 5.44      | klayout.db |
-| hvtap    | ties     | 2     | 3.63      | klayout.db |
-| hvfill   | filler   | 1     | 1.81      | klayout.db |
+| cell     | function | sites | area, um2 | goal, um2 | drawn by   |
+|----------|----------|-------|-----------|-----------|------------|
+| hvinv_x1 | Y = !A   | 3     | 5.4432    | 7.26      | klayout.db |
+| hvtap    | ties     | 2     | 3.6288    | 3.63      | klayout.db |
+| hvfill   | filler   | 1     | 1.8144    | 1.8144    | klayout.db |
+
+The goals are the specification's maxima (`signoff/swale.limits.toml`). hvfill's goal is exactly
+one 0.48 x 3.78 um site.
 
 The row is 3.78 um high on a 0.48 um site (`template/swale_hv.toml`). The other cells of the
 first release are listed in `signoff/pending` until they are drawn.
