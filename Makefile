@@ -4,10 +4,13 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DRAWN := hvinv_x1 hvtap hvfill
+CORNERS := typ_3p30V_25C slow_3p00V_125C
+TYPICAL := typ_3p30V_25C
 SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
-.PHONY: all venv gds lef verilog views test unit signoff pending clean flexcell-trial
+.PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
+	flexcell-trial
 
 all: views
 
@@ -27,18 +30,33 @@ lef: gds
 	$(PY) -m swale.lef --gds-dir build/gds --cdl-dir cells --template template/swale_hv.toml \
 		--out build/lef $(DRAWN)
 
-verilog: venv
-	$(PY) -m swale.verilog build/verilog $(DRAWN)
+extract: gds
+	signoff extract $(SIGNOFF_CONFIG) $(DRAWN)
+
+# make test times the build and the characterisation apart, so it sets SKIP_BUILD here
+lib: $(if $(SKIP_BUILD),venv,lef extract)
+	@for corner in $(CORNERS); do \
+		$(PY) -m swale.char --corner $$corner --out build/lib/swale_hv_$$corner.lib $(DRAWN) \
+			|| exit 1; \
+	done
+
+verilog: lib
+	$(PY) -m swale.verilog build/verilog --liberty build/lib/swale_hv_$(TYPICAL).lib $(DRAWN)
 
 # copy the rebuilt views over the committed ones
-views: lef verilog
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 unit: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --ignore=tests/crosscheck
 
-signoff: lef verilog
+# second simulations and hand calculations against the rebuilt Liberty
+crosscheck: venv
+	$(PY) -m pytest -q tests/crosscheck
+
+signoff: lib verilog
 	signoff run $(SIGNOFF_CONFIG)
 
 pending:
@@ -49,7 +67,8 @@ pending:
 test: venv
 	@rm -f build/stages.tsv
 	@$(STAGE) run unit $(MAKE) --no-print-directory unit
-	@$(STAGE) run build $(MAKE) --no-print-directory lef verilog
+	@$(STAGE) run build $(MAKE) --no-print-directory lef extract
+	@$(STAGE) run lib $(MAKE) --no-print-directory verilog crosscheck SKIP_BUILD=1
 	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
 		$(MAKE) --no-print-directory pending; \
 		$(STAGE) report || status=1; exit $$status

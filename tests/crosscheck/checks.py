@@ -1,0 +1,342 @@
+"""Readers, deck runner and comparison shared by the cross-checks of the typical Liberty."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from swale.char import liberty
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBERTY = ROOT / "build/lib/swale_hv_typ_3p30V_25C.lib"
+EXTRACTED = ROOT / "build/extracted/hvinv_x1.spice"
+SCHEMATIC = ROOT / "cells/hvinv_x1.cdl"
+
+# typical corner
+CORNER = "typ_3p30V_25C"
+SECTION = "mos_tt"
+VDD = 3.3
+TEMP = 25.0
+
+EPSILON0 = 8.8541878128e-12
+
+# psp cards that the kit's hv subcircuits instantiate when rfmode is 0
+MODEL_CARDS = {"sg13_hv_nmos": "sg13g2_hv_nmos_psp", "sg13_hv_pmos": "sg13g2_hv_pmos_psp"}
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def model_folder():
+    return kit_root() / "libs.tech/ngspice/models"
+
+
+# spice text
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+_PAIR = re.compile(r"(\w+)\s*=\s*('[^']*'|[^\s']+)")
+
+
+def spice_number(text):
+    match = _NUMBER.fullmatch(text.strip())
+    if not match:
+        raise CheckError(f"not a SPICE number: {text!r}")
+    suffix = (match.group(2) or "").lower()
+    return float(match.group(1)) * _SCALE.get(suffix, 1.0)
+
+
+def cards(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise CheckError(f"continuation with no card before it: {line!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+# cell netlists
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    value: float
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    transistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+
+def _transistor(words, line):
+    if len(words) < 6 or words[5] not in MODEL_CARDS:
+        raise CheckError(f"not a kit hv transistor: {line!r}")
+    parameters = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals or not value:
+            raise CheckError(f"cannot read parameter {word!r} in {line!r}")
+        parameters[key.lower()] = value
+    # the hand figure and the leakage deck take one device per card
+    for key in ("m", "ng", "nf"):
+        if key in parameters and spice_number(parameters[key]) != 1:
+            raise CheckError(f"{key}={parameters[key]} is not handled: {line!r}")
+    if "w" not in parameters or "l" not in parameters:
+        raise CheckError(f"transistor without w and l: {line!r}")
+    return Transistor(words[0], *words[1:6], spice_number(parameters["w"]),
+                      spice_number(parameters["l"]))
+
+
+def read_subcircuit(text, cell):
+    """Transistors and capacitors of one cell from a CDL or an extracted netlist."""
+    found = None
+    current = None
+    for line in cards(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise CheckError(f"cannot read {line!r}")
+            current = Subcircuit(words[1], words[2:])
+            if words[1].lower() == cell.lower():
+                if found is not None:
+                    raise CheckError(f"two subcircuits named {cell}")
+                found = current
+        elif head == ".ends":
+            current = None
+        elif current is None:
+            raise CheckError(f"line outside a subcircuit: {line!r}")
+        elif head[0] in "mx":
+            current.transistors.append(_transistor(words, line))
+        elif head[0] == "c":
+            if len(words) != 4:
+                raise CheckError(f"cannot read capacitor {line!r}")
+            current.capacitors.append(Capacitor(words[0], words[1], words[2],
+                                                spice_number(words[3])))
+        else:
+            raise CheckError(f"cannot read {line!r}")
+    if found is None:
+        raise CheckError(f"no subcircuit {cell}")
+    return found
+
+
+def touching(capacitors, net):
+    return [c.value for c in capacitors if net.lower() in (c.first.lower(), c.second.lower())]
+
+
+# model cards of the kit
+
+def includes(text, folder):
+    return [Path(folder) / line.split()[1].strip("'\"") for line in cards(text)
+            if line.split()[0].lower() == ".include"]
+
+
+def model_card(text, name):
+    """Parameters of one .model card, values as written (quotes removed)."""
+    for line in cards(text):
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == ".model" and words[1] == name:
+            return {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
+    raise CheckError(f"no .model {name}")
+
+
+def section_parameters(text, section):
+    """The .param values inside one .LIB section of a corner file."""
+    values = None
+    inside = False
+    for line in cards(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".lib" and len(words) == 2:
+            inside = words[1] == section
+            if inside:
+                values = {}
+        elif head == ".endl":
+            inside = False
+        elif inside and head == ".param":
+            pairs = _PAIR.findall(line)
+            if not pairs:
+                raise CheckError(f"cannot read {line!r}")
+            for key, value in pairs:
+                values[key.lower()] = spice_number(value)
+    if values is None:
+        raise CheckError(f"no section {section}")
+    return values
+
+
+def product(expression, parameters):
+    """A model value written as a number or as factors joined by '*'."""
+    value = 1.0
+    for factor in expression.split("*"):
+        factor = factor.strip()
+        if factor.lower() in parameters:
+            value *= parameters[factor.lower()]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def gate_capacitance(device, section=SECTION, folder=None):
+    """Oxide capacitance per area (F/m2) of a kit hv device, eps0 * epsroxo / toxo."""
+    folder = Path(folder or model_folder())
+    parameters = section_parameters((folder / "cornerMOShv.lib").read_text(), section)
+    top = folder / "sg13g2_moshv_mod.lib"
+    texts = [top.read_text()] + [path.read_text() for path in includes(top.read_text(), folder)]
+    name = MODEL_CARDS[device]
+    for text in texts:
+        try:
+            card = model_card(text, name)
+        except CheckError:
+            continue
+        return EPSILON0 * product(card["epsroxo"], parameters) / product(card["toxo"], parameters)
+    raise CheckError(f"no .model {name} in {top} or its includes")
+
+
+# liberty
+
+def liberty_cell(path=LIBERTY, cell="hvinv_x1"):
+    library = liberty.parse(Path(path).read_text())
+    conditions = library.one("operating_conditions", CORNER)
+    voltage = float(conditions.attributes["voltage"])
+    temperature = float(conditions.attributes["temperature"])
+    if (voltage, temperature) != (VDD, TEMP):
+        raise CheckError(f"{path}: {CORNER} is at {voltage:g} V, {temperature:g} C")
+    return library.one("cell", cell)
+
+
+def leakage_states(cell):
+    """pW by the when string of every leakage_power group."""
+    states = {}
+    for group in cell.find("leakage_power"):
+        when = group.attributes.get("when")
+        value = group.attributes.get("value")
+        if when is None or value is None:
+            raise CheckError(f"leakage_power without when or value: {group.attributes}")
+        if when in states:
+            raise CheckError(f"two leakage_power groups for {when}")
+        try:
+            states[when] = float(value)
+        except ValueError:
+            raise CheckError(f"leakage at {when} is not a number: {value!r}") from None
+    return states
+
+
+def table_entry(group, row, column, slew_ns, load_pf):
+    """One value of a table, after checking that its indices sit where expected."""
+    slews = liberty.numbers(_single(group, "index_1"))
+    loads = liberty.numbers(_single(group, "index_2"))
+    rows = liberty.table(group)
+    if len(rows) != len(slews) or any(len(values) != len(loads) for values in rows):
+        raise CheckError(f"{group.kind}: table is not {len(slews)} by {len(loads)}")
+    if abs(slews[row] - slew_ns) > 1e-9 or abs(loads[column] - load_pf) > 1e-9:
+        raise CheckError(f"{group.kind}: index ({row}, {column}) is "
+                         f"({slews[row]:g} ns, {loads[column]:g} pF)")
+    return rows[row][column]
+
+
+def _single(group, name):
+    value = group.attributes.get(name)
+    if not isinstance(value, list) or len(value) != 1:
+        raise CheckError(f"{group.kind}: cannot read {name}")
+    return value[0]
+
+
+def internal_power(cell, output, related):
+    """The internal_power group of an arc that carries no when condition."""
+    found = [group for group in cell.one("pin", output).find("internal_power")
+             if group.attributes.get("related_pin") == related
+             and "when" not in group.attributes]
+    if len(found) != 1:
+        raise CheckError(f"{output}: {len(found)} internal_power groups related to {related}")
+    return found[0]
+
+
+# ngspice
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+_TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|aborted", re.IGNORECASE)
+
+
+def read_figures(text, names):
+    """Named values printed by ngspice; any error line or a missing name fails."""
+    found = {}
+    for line in text.splitlines():
+        if _TROUBLE.search(line):
+            raise CheckError(f"ngspice reported: {line.strip()}")
+        match = _FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise CheckError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CheckError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def deck_header(title, netlist):
+    return [f"* {title}",
+            f".lib {model_folder() / 'cornerMOShv.lib'} {SECTION}",
+            f".temp {TEMP:g}",
+            f".include {Path(netlist).resolve()}"]
+
+
+def run_ngspice(deck, folder, names):
+    """One batch run of the deck in its own folder; returns the named figures."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise CheckError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = kit_root() / "libs.tech/ngspice/osdi"
+    setup = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(setup) + "\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60, env=dict(os.environ, PDK="ihp-sg13g2"))
+    output = result.stdout + result.stderr
+    (folder / "deck.log").write_text(output)
+    if result.returncode != 0:
+        raise CheckError(f"{folder}/deck.sp: ngspice exited with {result.returncode}")
+    return read_figures(output, names)
+
+
+# comparison
+
+def agrees(value, reference, tolerance):
+    return abs(value - reference) <= tolerance * abs(reference)

@@ -1,0 +1,262 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from swale import functions, verilog
+from swale.char import __main__ as char
+from swale.char import grid, liberty, model, spice
+from swale.char.jobs import ArcJob, Corner, LeakageJob, job_list
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TYP = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+
+
+# functions and arcs
+
+def test_function_values():
+    assert functions.evaluate("!((A1&A2)|B1)", {"A1": 1, "A2": 1, "B1": 0}) is False
+    assert functions.evaluate("!((A1&A2)|B1)", {"A1": 1, "A2": 0, "B1": 0}) is True
+    assert functions.evaluate("(A*!B)+(C^D)", {"A": 0, "B": 0, "C": 1, "D": 0}) is True
+
+
+@pytest.mark.parametrize("text", ["!(A", "A &", "A B", "A & Q", "A $ B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(functions.FunctionError):
+        functions.evaluate(text, {"A": 1, "B": 0})
+
+
+def test_aoi21_arcs_and_side_states():
+    found = functions.arcs("hvaoi21_x1")
+    sides = {pin: [a.side_values for a in found if a.pin == pin] for pin in ("A1", "A2", "B1")}
+    assert sides["A1"] == [{"A2": True, "B1": False}]
+    assert sides["A2"] == [{"A1": True, "B1": False}]
+    assert sides["B1"] == [{"A1": False, "A2": False}, {"A1": False, "A2": True},
+                           {"A1": True, "A2": False}]
+    assert all(not arc.positive for arc in found)
+    assert functions.sense("hvaoi21_x1", "B1", "Y") == "negative_unate"
+
+
+def test_job_list_is_fixed_and_complete():
+    jobs = job_list("hvaoi21_x1", TYP)
+    assert [job.key for job in jobs] == [job.key for job in job_list("hvaoi21_x1", TYP)]
+    assert sum(isinstance(job, ArcJob) for job in jobs) == 5 * 49
+    assert sum(isinstance(job, LeakageJob) for job in jobs) == 8
+    assert len({job.key for job in jobs}) == len(jobs)
+
+
+# worst picking
+
+@pytest.mark.parametrize("rise, fall", [(3.1, 2.9), (2.9, 3.1)])
+def test_pin_capacitance_is_the_worse_of_rise_and_fall(rise, fall):
+    assert model.pin_capacitance(rise, fall) == 3.1
+
+
+def test_slowest_side_state_in_either_order():
+    slow = [[2.0, 1.0], [1.0, 5.0]]
+    fast = [[1.0, 3.0], [0.5, 4.0]]
+    want = [[2.0, 3.0], [1.0, 5.0]]
+    assert model.worst_table([slow, fast]) == want
+    assert model.worst_table([fast, slow]) == want
+
+
+def _figures(delay):
+    return {"d1": delay, "s1": 50e-12, "d2": 2 * delay, "s2": 60e-12,
+            "q1": -10e-15, "q2": -1e-15, "v1": 0.0, "v2": 3.3}
+
+
+def _synthetic(cell, order):
+    """Job results where each B1 side state has its own delay."""
+    jobs = job_list(cell, TYP)
+    delays = dict(zip(("A10A20", "A10A21", "A11A20"), order))
+    results = {}
+    for job in jobs:
+        if isinstance(job, ArcJob):
+            side = "".join(f"{n}{int(v)}" for n, v in job.arc.side)
+            results[job.key] = _figures(delays.get(side, 100e-12))
+        elif isinstance(job, LeakageJob):
+            results[job.key] = {"power": 1e-12}
+        else:
+            results[job.key] = {"q1": -3e-15 * 3.3, "q2": 3e-15 * 3.3}
+    return jobs, results
+
+
+@pytest.mark.parametrize("order", [(100e-12, 150e-12, 120e-12), (150e-12, 120e-12, 100e-12)])
+def test_default_arc_takes_the_slowest_side_state(order):
+    jobs, results = _synthetic("hvaoi21_x1", order)
+    cell = model.build("hvaoi21_x1", jobs, results, "build/char/test")
+    b1 = [t for t in cell.timings if t.pin == "B1"]
+    assert sorted(t.when for t in b1) == ["", "!A1&!A2", "!A1&A2", "A1&!A2"]
+    default = next(t for t in b1 if not t.when)
+    assert default.cell_fall[0][0] == pytest.approx(0.150)
+    assert default.cell_rise[3][3] == pytest.approx(0.300)
+    lone = [t for t in cell.timings if t.pin == "A1"]
+    assert len(lone) == 1 and lone[0].when == ""
+
+
+@pytest.mark.parametrize("name, value, message", [("v1", 1.2, "not settled"),
+                                                   ("s2", 0.0, "transition is 0")])
+def test_bad_figure_fails(name, value, message):
+    jobs, results = _synthetic("hvinv_x1", ())
+    key = next(job.key for job in jobs if isinstance(job, ArcJob))
+    results[key][name] = value
+    with pytest.raises(model.MeasureError, match=message):
+        model.build("hvinv_x1", jobs, results, "build/char/test")
+
+
+def test_energy_less_leakage_and_load():
+    jobs, results = _synthetic("hvinv_x1", ())
+    cell = model.build("hvinv_x1", jobs, results, "build/char/test")
+    timing = cell.timings[0]
+    load = grid.LOADS_PF[0] * 1e-12
+    window = (grid.SLEWS_NS[0] / 0.6 + 5.0 + 100.0 * grid.LOADS_PF[0]) * 1e-9
+    # the first edge of an inverter is the output's fall, so rise_power comes from q2
+    rise = (1e-15 * 3.3 - 1e-12 * window - load * 3.3 ** 2) * 1e12
+    assert timing.rise_power[0][0] == pytest.approx(rise)
+    assert timing.fall_power[0][0] == pytest.approx((10e-15 * 3.3 - 1e-12 * window) * 1e12)
+
+
+# figures printed by ngspice
+
+def test_figures_read():
+    text = "d1                  =  1.632674e-10 targ=  1.2e-09 trig=  1.05e-09\nq1 = -2e-15\n"
+    assert spice.figures(text, ("d1", "q1"), "deck.sp") == {"d1": 1.632674e-10, "q1": -2e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("d1 = 1.6.3e-10\n", "not a number"),
+    ("d1 = 1e-10\n", "no value printed for q1"),
+    ("Error: measure  q1  when(WHEN) : out of interval\nd1 = 1e-10\n", "ngspice reported"),
+    (" .meas tran q1 when v(y)=1.65 rise=1 failed!\nd1 = 1e-10\n", "ngspice reported"),
+])
+def test_garbled_or_failed_figures(text, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.figures(text, ("d1", "q1"), "deck.sp")
+
+
+# runs that must stop and leave no Liberty
+
+def _run(tmp_path, netlists, cells=("hvinv_x1",)):
+    out = tmp_path / "lib" / "out.lib"
+    out.parent.mkdir()
+    out.write_text("stale Liberty of an earlier run\n")
+    status = char.main(["--corner", "typ_3p30V_25C", "--out", str(out),
+                        "--limits", str(ROOT / "signoff/swale.limits.toml"),
+                        "--netlists", str(netlists), "--lef-dir", str(ROOT / "lef"),
+                        "--work", str(tmp_path / "char"), *cells])
+    return status, out
+
+
+def _netlist_dir(tmp_path, case):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    shutil.copy(CASES / case, folder / "hvinv_x1.spice")
+    return folder
+
+
+def test_missing_port_stops(tmp_path, capsys):
+    status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_no_output.spice"))
+    assert status == 1 and not out.exists()
+    assert "has ports A VDD VSS, expected A Y VDD VSS" in capsys.readouterr().err
+
+
+def test_missing_netlist_stops(tmp_path, capsys):
+    status, out = _run(tmp_path, tmp_path)
+    assert status == 1 and not out.exists()
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_unknown_corner_stops(tmp_path, capsys):
+    out = tmp_path / "out.lib"
+    status = char.main(["--corner", "nokit_corner", "--out", str(out), "hvinv_x1"])
+    assert status == 1 and not out.exists()
+    assert "has no corner nokit_corner" in capsys.readouterr().err
+
+
+def test_missing_ngspice_stops(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_stuck.spice"))
+    assert status == 1 and not out.exists()
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_garbled_ngspice_output_stops(tmp_path, capsys, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'd1 = 12..5'\necho 'Total analysis time'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SWALE_JOBS", "1")
+    status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_stuck.spice"))
+    assert status == 1 and not out.exists()
+    err = capsys.readouterr().err
+    assert "deck.sp" in err and "not a number" in err
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_failed_measure_stops_with_the_deck(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SWALE_JOBS", "2")
+    status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_stuck.spice"))
+    assert status == 1 and not out.exists()
+    err = capsys.readouterr().err
+    assert "make lib stopped" in err and "/deck.sp:" in err
+    deck = Path(err.split("stopped: ", 1)[1].split(":", 1)[0])
+    assert deck.is_file() and deck.name == "deck.sp"
+
+
+def test_bad_job_count_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SWALE_JOBS", "many")
+    status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_stuck.spice"))
+    assert status == 1 and "SWALE_JOBS" in capsys.readouterr().err
+
+
+# Liberty and Verilog
+
+def _inverter_model():
+    jobs, results = _synthetic("hvinv_x1", ())
+    return model.build("hvinv_x1", jobs, results, "build/char/test")
+
+
+def test_liberty_reads_back():
+    text = liberty.render(TYP, "swale_hv_typ_3p30V_25C",
+                          [("logic", _inverter_model(), 5.4432),
+                           ("is_filler_cell", "hvfill", 1.8144)])
+    assert text.startswith("/* swale_hv_typ_3p30V_25C: generated by swale.char")
+    library = liberty.parse(text)
+    cell = library.one("cell", "hvinv_x1")
+    assert cell.attributes["area"] == "5.4432"
+    timing = cell.one("pin", "Y").one("timing")
+    assert liberty.table(timing.one("cell_fall"))[0][0] == pytest.approx(0.1)
+    pin = cell.one("pin", "A")
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.003)
+    assert library.one("cell", "hvfill").attributes["is_filler_cell"] == "true"
+
+
+@pytest.mark.parametrize("text", ["library (x) { cell (a) { area : 1; }", "library (x) { a : ; }",
+                                  'library (x) { a : "open }', ""])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text)
+
+
+def test_specify_from_the_liberty(tmp_path):
+    text = liberty.render(TYP, "swale_hv_typ_3p30V_25C", [("logic", _inverter_model(), 5.4432)])
+    path = tmp_path / "typ.lib"
+    path.write_text(text)
+    assert verilog.main([str(tmp_path), "--liberty", str(path), "hvinv_x1"]) == 0
+    body = (tmp_path / "hvinv_x1.v").read_text()
+    assert "(A => Y) = (0.200, 0.100);" in body
+
+
+def test_specify_fails_without_the_cell(tmp_path, capsys):
+    path = tmp_path / "typ.lib"
+    path.write_text(liberty.render(TYP, "swale_hv_typ_3p30V_25C", []))
+    assert verilog.main([str(tmp_path), "--liberty", str(path), "hvinv_x1"]) == 1
+    assert "holds 0 cells" in capsys.readouterr().err
+
+
+def test_specify_fails_without_the_file(tmp_path, capsys):
+    assert verilog.main([str(tmp_path), "--liberty", str(tmp_path / "absent.lib"), "hvinv_x1"]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -8,14 +8,14 @@ library's flop is a differential pass-transistor pulsed latch.
 ## Commands
 
 ```
-make        # builds the library: GDS, LEF and Verilog views
+make        # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog views
 make test   # unit tests, a rebuild of every drawn cell, and signoff run signoff/swale.toml
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
 items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR. It also
-prints the wall time of each stage (unit tests, build, sign-off) against the stage budgets, and
-fails when a stage or the whole run is over its budget.
+prints the wall time of each stage (unit tests, build and extraction, characterisation,
+sign-off) against the stage budgets, and fails when a stage or the whole run is over its budget.
 
 ## Tools
 
@@ -51,3 +51,30 @@ one 0.48 x 3.78 um site.
 
 The row is 3.78 um high on a 0.48 um site (`template/swale_hv.toml`). The other cells of the
 first release are listed in `signoff/pending` until they are drawn.
+
+## Characterisation
+
+`make lib` writes `build/lib/swale_hv_<corner>.lib` for the two corners of the specification
+(`typ_3p30V_25C`, `slow_3p00V_125C`), and `make` copies them to `lib/`. The netlists are the
+ones that `signoff extract` writes into `build/extracted/`, which signoff simulates too. Each
+ngspice run is one job in its own folder under `build/char/<corner>/`, with one thread, and
+`SWALE_JOBS` workers (default: the number of cores) share a fixed job list. A job whose
+simulation or measure fails stops `make lib` with the path of its deck and leaves no Liberty.
+
+| figure | how it is taken |
+|--------|-----------------|
+| delay, transition | straight-ramp input, delay at 50%, transition 20% to 80% with `slew_derate_from_library : 1`, NLDM tables of 7 input transitions by 7 loads (`swale/char/grid.py`) |
+| side inputs | one `when` arc a side state, and an arc without `when` that holds the slowest state at every entry |
+| internal power | energy from VDD over each output edge, less leakage and, on a rising output, the load's C V^2 |
+| pin capacitance | charge over swing from the input's source, worst side state; `capacitance` is the larger of rise and fall |
+| leakage | power from every source at an operating point, for every input vector |
+
+The Verilog `specify` delays are the typical Liberty's values at 0.16 ns input transition and
+25 fF. `make crosscheck` compares the hvinv_x1 input capacitance, leakage and one internal-power
+entry with hand calculations and separate ngspice decks.
+
+The extracted netlists run the kit's models with `pre_layout=0`, which shortens the modelled
+gate overlap on the understanding that extraction adds it back, but Magic's netlist holds only
+the wiring capacitance. On hvinv_x1 at typical the pin capacitance is 3.06 fF, against
+3.96 fF with `pre_layout=1` on the same netlist, so every input capacitance may be up to about
+a quarter low.
