@@ -3,7 +3,7 @@
 PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-DRAWN := hvinv_x1 hvtap hvfill
+DRAWN := hvinv_x1 hvtap hvfill hvaoi21_x1
 SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 

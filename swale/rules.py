@@ -37,6 +37,7 @@ class Rules:
     gate_nmos_hv_l: float
     gate_pmos_hv_l: float
     gate_min_w: float
+    gate_hv_space: float
     nwell_enclosure_activ_tgo: float
     nwell_space_activ_tgo: float
     psd_enclosure_activ_nwell: float
@@ -104,6 +105,7 @@ def kit_rules() -> Rules:
         gate_nmos_hv_l=gate.min_l,
         gate_pmos_hv_l=GAT_A4_PMOS_HV_L,
         gate_min_w=gate.min_w,
+        gate_hv_space=gate.min_gate_space,
         nwell_enclosure_activ_tgo=_enc(activ.min_well_enclosure4oxide[tgo][0]),
         nwell_space_activ_tgo=_enc(activ.min_substrate_enclosure4oxide[tgo]),
         psd_enclosure_activ_nwell=_enc(activ.min_implant_enclosure[0]),

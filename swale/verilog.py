@@ -7,6 +7,8 @@ from pathlib import Path
 # cell: (inputs, outputs, body)
 MODELS = {
     "hvinv_x1": (["A"], ["Y"], ["  not (Y, A);"]),
+    "hvaoi21_x1": (["A1", "A2", "B1"], ["Y"],
+                   ["  wire and_a;", "  and (and_a, A1, A2);", "  nor (Y, and_a, B1);"]),
     "hvtap": ([], [], []),
     "hvfill": ([], [], []),
 }

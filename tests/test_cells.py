@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from swale import build, layers, verilog
+from swale import build, layers, lef, verilog
 from swale import template as tpl
 from swale.cells import DRAWN
 
@@ -79,6 +79,18 @@ def test_signal_pins_cover_a_track_crossing(canvas):
                    for x, y in crossings), (canvas.name, net)
 
 
+def test_labels_are_the_schematic_ports(canvas):
+    texts = canvas.cell.shapes(canvas.layer(layers.METAL1_TEXT))
+    labels = sorted(text.text.string for text in texts.each())
+    ports = lef.read_ports(ROOT / "cells" / f"{canvas.name}.cdl", canvas.name)
+    assert labels == sorted(name for name, _ in ports)
+
+
+def test_aoi21_within_its_site_goal():
+    canvas = DRAWN["hvaoi21_x1"](TEMPLATE)
+    assert round(canvas.width / TEMPLATE.site_width) <= 7
+
+
 def test_build_writes_every_cell(tmp_path):
     assert build.main([str(tmp_path)]) == 0
     assert sorted(p.stem for p in tmp_path.glob("*.gds")) == sorted(DRAWN)
@@ -103,3 +115,9 @@ def test_verilog_models(tmp_path, capsys):
     assert "module hvinv_x1 (A, Y);" in text and "not (Y, A);" in text
     assert verilog.main([str(tmp_path), "hvnand9_x1"]) == 1
     assert "no Verilog model" in capsys.readouterr().err
+
+
+def test_verilog_ports_follow_the_schematic(canvas):
+    inputs, outputs, _ = verilog.MODELS[canvas.name]
+    ports = lef.read_ports(ROOT / "cells" / f"{canvas.name}.cdl", canvas.name)
+    assert inputs + outputs == [name for name, _ in ports if name not in ("VDD", "VSS")]

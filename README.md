@@ -43,6 +43,7 @@ yet, so it is not pinned, and numpy comes in as a dependency of PDKMaster.
 | cell     | function | sites | area, um2 | goal, um2 | drawn by   |
 |----------|----------|-------|-----------|-----------|------------|
 | hvinv_x1 | Y = !A   | 3     | 5.4432    | 7.26      | klayout.db |
+| hvaoi21_x1 | Y = !((A1 & A2) \| B1) | 6 | 10.8864 | 12.7008 | klayout.db |
 | hvtap    | ties     | 2     | 3.6288    | 3.63      | klayout.db |
 | hvfill   | filler   | 1     | 1.8144    | 1.8144    | klayout.db |
 
