@@ -3,7 +3,7 @@
 PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-DRAWN := hvinv_x1 hvtap hvfill
+DRAWN := hvinv_x1 hvaoi21_x1 hvtap hvfill
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 TYPICAL := typ_3p30V_25C
 SIGNOFF_CONFIG := signoff/swale.toml

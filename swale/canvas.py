@@ -72,3 +72,13 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def contact_rows(band, r):
+    """Contact centres in a diffusion band, as many as fit, centred."""
+    pitch = r.cont_width + r.cont_space
+    room = band.width - 2 * r.cont_activ_enclosure
+    count = max(1, int((room - r.cont_width) / pitch + 1e-6) + 1)
+    span = (count - 1) * pitch
+    mid = (band.bottom + band.top) / 2
+    return [mid - span / 2 + k * pitch for k in range(count)]

@@ -8,7 +8,7 @@ cell is therefore drawn here from the same template and rule values.
 """
 
 from swale import layers
-from swale.canvas import Canvas
+from swale.canvas import Canvas, contact_rows
 
 
 def hvinv_x1(template):
@@ -41,7 +41,7 @@ def hvinv_x1(template):
 
     # source and drain contacts
     n_mid = (nb.bottom + nb.top) / 2
-    p_rows = _contact_rows(pb, r)
+    p_rows = contact_rows(pb, r)
     for x in (source_x, drain_x):
         c.contact(x, n_mid)
         for y in p_rows:
@@ -74,13 +74,3 @@ def hvinv_x1(template):
     c.box(layers.METAL1, gate_x - a_half, a_bottom, gate_x + a_half, a_top)
     c.label("A", gate_x, in_y, gate_x - a_half, a_bottom, gate_x + a_half, a_top)
     return c
-
-
-def _contact_rows(band, r):
-    """Contact centres in a diffusion band, as many as fit, centred."""
-    pitch = r.cont_width + r.cont_space
-    room = band.width - 2 * r.cont_activ_enclosure
-    count = max(1, int((room - r.cont_width) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch
-    mid = (band.bottom + band.top) / 2
-    return [mid - span / 2 + k * pitch for k in range(count)]
