@@ -260,3 +260,12 @@ def test_specify_fails_without_the_cell(tmp_path, capsys):
 def test_specify_fails_without_the_file(tmp_path, capsys):
     assert verilog.main([str(tmp_path), "--liberty", str(tmp_path / "absent.lib"), "hvinv_x1"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell", sorted(functions.FUNCTIONS))
+def test_function_table_follows_the_schematic(cell):
+    from swale import lef
+    inputs, outputs = functions.FUNCTIONS[cell]
+    ports = [name for name, _ in lef.read_ports(ROOT / "cells" / f"{cell}.cdl", cell)]
+    assert inputs + list(outputs) + ["VDD", "VSS"] == ports
+    assert verilog.MODELS[cell][:2] == (inputs, list(outputs))
