@@ -2,12 +2,10 @@
 
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from swale.char import liberty
+from swale.char import liberty, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBERTY = ROOT / "build/lib/swale_hv_typ_3p30V_25C.lib"
@@ -24,8 +22,6 @@ EPSILON0 = 8.8541878128e-12
 
 # psp cards that the kit's hv subcircuits instantiate when rfmode is 0
 MODEL_CARDS = {"sg13_hv_nmos": "sg13g2_hv_nmos_psp", "sg13_hv_pmos": "sg13g2_hv_pmos_psp"}
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
 class CheckError(RuntimeError):
@@ -287,26 +283,12 @@ def internal_power(cell, output, related):
 
 # ngspice
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-_TROUBLE = re.compile(r"error|failed|timestep too small|singular matrix|aborted", re.IGNORECASE)
-
-
 def read_figures(text, names):
     """Named values printed by ngspice; any error line or a missing name fails."""
-    found = {}
-    for line in text.splitlines():
-        if _TROUBLE.search(line):
-            raise CheckError(f"ngspice reported: {line.strip()}")
-        match = _FIGURE.match(line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise CheckError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CheckError(f"ngspice printed no {', '.join(missing)}")
-    return found
+    try:
+        return spice.figures(text, names, "ngspice output")
+    except spice.SimulationError as err:
+        raise CheckError(str(err)) from None
 
 
 def deck_header(title, netlist):
@@ -317,23 +299,11 @@ def deck_header(title, netlist):
 
 
 def run_ngspice(deck, folder, names):
-    """One batch run of the deck in its own folder; returns the named figures."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise CheckError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_root() / "libs.tech/ngspice/osdi"
-    setup = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(setup) + "\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=60, env=dict(os.environ, PDK="ihp-sg13g2"))
-    output = result.stdout + result.stderr
-    (folder / "deck.log").write_text(output)
-    if result.returncode != 0:
-        raise CheckError(f"{folder}/deck.sp: ngspice exited with {result.returncode}")
-    return read_figures(output, names)
+    """One batch run of the deck in its own folder, as the characteriser runs its jobs."""
+    try:
+        return spice.run(deck, folder, names, spice.find_ngspice())
+    except spice.SimulationError as err:
+        raise CheckError(str(err)) from None
 
 
 # comparison
