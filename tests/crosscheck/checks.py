@@ -1,11 +1,11 @@
 """Readers, deck runner and comparison shared by the cross-checks of the typical Liberty."""
 
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from swale.char import liberty, spice
+from swale.char.jobs import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBERTY = ROOT / "build/lib/swale_hv_typ_3p30V_25C.lib"
@@ -28,12 +28,8 @@ class CheckError(RuntimeError):
     pass
 
 
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
 def model_folder():
-    return kit_root() / "libs.tech/ngspice/models"
+    return spice.kit_root() / "libs.tech/ngspice/models"
 
 
 # spice text
@@ -292,10 +288,8 @@ def read_figures(text, names):
 
 
 def deck_header(title, netlist):
-    return [f"* {title}",
-            f".lib {model_folder() / 'cornerMOShv.lib'} {SECTION}",
-            f".temp {TEMP:g}",
-            f".include {Path(netlist).resolve()}"]
+    corner = Corner(CORNER, "tt", VDD, TEMP)
+    return spice.header(title, corner, netlist, spice.kit_root())
 
 
 def run_ngspice(deck, folder, names):
