@@ -43,16 +43,22 @@ the project's pending list under the key shown.
        the setup (about -75 ps) met the earlier bounds at the typical corner.
      - The setup bound is -100 ps, and the ``capture`` row requires data arriving 100 ps after
        the clock edge to be captured at every corner. The fault entry names ``spec:capture``.
-     - Not built yet (``review:L3``). The capture row and the pulse-chain fault come with the
-       flop's bench.
+     - The fault ``dptpl_pulse_chain_one_inverter`` in ``signoff/swale.toml`` must fail
+       ``spec:capture``. While the latch has no layout, signoff judges the row on the schematic
+       (``capture/schematic``), and the fault is caught there. The schematic crosscheck
+       ``test_pulse_chain_cut_to_one_inverter_misses_late_data`` runs the bench with the patch at
+       both corners and reads ``capture_late = 0``.
    * - L4. The setup figure jumps on a flat D-Q curve
      - medium
      - The D-Q delay changes by less than 1% over about 100 ps of offset, so the offset of the
        bare minimum moves with the sweep step.
      - ``setup_ps`` is taken at the earliest offset within 2% of the least D-Q delay,
        interpolated between sweep points, and the width of that range is reported.
-     - Not built yet (``review:L4``). Unit tests of the setup rule on a synthetic flat curve and
-       the sweeps at 10 ps and 5 ps steps, which must agree within 10 ps, come with the bench.
+     - ``tests/test_dptpl.py`` holds the rule on synthetic curves (flat plateau, a least point
+       that moves with the step, a curve with no least value inside it, which must fail). The
+       crosscheck ``test_setup_agrees_at_10_and_5_ps_steps`` sweeps the schematic at 10 ps and
+       across the plateau only at 5 ps; at both corners the two setups agree within 0.3 ps
+       (*hvdptpl_x1 sizing study*, Setup and the sweep step).
    * - L5. The row leaves little device width
      - medium
      - At 3.78 um, NW.c1, NW.d1 (0.62 um inside ThickGateOx) and the tap rows leave about 1.4 um
@@ -61,9 +67,9 @@ the project's pending list under the key shown.
      - The template reader prints the width of each band, and the sizing study gives the finger
        count of every device.
      - ``tests/test_template.py`` covers the band widths (0.60 um nMOS and 0.78 um pMOS, 1.38 um
-       a column) and the rejection of a CDL finger wider than its band. The finger counts of
-       hvdptpl_x1 and its area goal are not built yet (``review:L5``) and come with the flop's
-       layout.
+       a column) and the rejection of a CDL finger wider than its band. The sizing study gives
+       the finger count of every device of hvdptpl_x1 (18 nMOS and 15 pMOS fingers). Its area
+       goal is open (``review:L5``) until the latch's layout exists.
    * - O1. Two cells are too few for ABC
      - high
      - With only hvinv_x1 and hvaoi21_x1 in the Liberty, ABC stops with "Library with only 2 cell
@@ -104,8 +110,10 @@ the project's pending list under the key shown.
        by STA leaves out node B.
      - The bench and the characteriser drive D and DB through hvinv_x1, and the D and DB
        capacitance is taken with the pass device on. C2 extends this to the D driver.
-     - Not built yet (``review:O4``). The slow-corner sweep with inverter drivers against ideal
-       sources, with the difference stated in the sizing study, comes with the bench.
+     - ``benches/dptpl.sp`` drives D and DB through the hvinv_x1 pair and measures the pin
+       capacitance with the pass device on. The crosscheck
+       ``test_drivers_against_ideal_sources_at_the_slow_corner`` sweeps the schematic both ways,
+       and the sizing study states the difference (section Drivers against ideal sources).
    * - O5. The pulse shrinks on a slow clock edge
      - medium
      - The NAND sees CLK cross its threshold later than the first delay inverter does, and the
@@ -114,8 +122,10 @@ the project's pending list under the key shown.
        which costs about 150 ps of pulse, and data arriving 100 ps after the edge is then missed.
      - CLK has a ``max_transition`` at the largest slew at which ``capture_late`` still holds,
        and block STA checks the clock slew at every latch against it. C4 sets the corner.
-     - Not built yet (``review:O5``). The sweep of capture against clock slew, up to the largest
-       table index at both corners, comes with the bench.
+     - The crosscheck ``test_capture_against_clock_slew`` sweeps CLK from 0.03 to 2.56 ns at
+       both corners on the schematic. Capture holds up to 0.64 ns at typical and 1.28 ns at slow
+       (*hvdptpl_x1 sizing study*, Clock transition). Writing it into the Liberty is open
+       (``review:O5``) and comes with ``make lib``.
    * - C1. Liberty setup leaves out the CLK->Q growth it allows
      - not rated
      - At the typical corner of the sketch (settled CLK->Q 330 ps, least D-Q 202 ps, last capture
@@ -167,8 +177,10 @@ the project's pending list under the key shown.
        typical. The capture row does not sweep clock slew.
      - CLK ``max_transition`` must be found at every corner, and the smallest value is written
        into the Liberty of every corner.
-     - Not built yet (``review:C4``). Comes with ``make lib`` and the bench's sweep of capture
-       against clock slew.
+     - The sweep of capture against clock slew runs at both corners on the schematic. As C4
+       expects, the typical corner gives the smaller limit for the latch as sized (0.64 ns
+       against 1.28 ns at slow). Writing it into the Liberty of
+       every corner is open (``review:C4``) and comes with ``make lib``.
 
 Budgets
 -------
@@ -192,7 +204,9 @@ Budgets
        58.0608 um2). The latch is sized to sixteen sites with series stacks on shared diffusion,
        or stands as a listed miss with its measured area.
      - signoff's goals check, which passes for hvinv_x1 (5.4432 um2), hvtap (3.6288 um2) and
-       hvfill (1.8144 um2). The latch's goal is open (``review:B1``) until its layout exists.
+       hvfill (1.8144 um2). The latch as sized has 18 nMOS fingers against the 16 that sixteen
+       sites hold, and the sizing study names the devices that set the width. Its goal is open
+       (``review:B1``) until its layout exists.
    * - B2. The latch misses the typical D-Q bound with hvinv_x1 on D and DB
      - high
      - With ideal sources the sketch gives a least D-Q of 195 ps at typical. With hvinv_x1 drivers
@@ -200,8 +214,11 @@ Budgets
        450 ps at the slow corner.
      - The sizing study meets ``dq_min_typ``, ``dq_min`` and ``setup`` with the drivers and a
        wiring estimate, within sixteen sites, before layout. No bound moves.
-     - Not built yet (``review:B2``). The latch rows on the schematic with drivers, then on the
-       extracted netlist, come with the latch's bench and layout.
+     - The crosscheck ``test_latch_rows_with_drivers_and_wiring`` meets every row on the
+       schematic with hvinv_x1 drivers and 1.5 fF on every net inside the cell: 192 ps at typical
+       and 311 ps at slow against 250 and 450 ps (``make crosscheck`` of 2026-12-22). signoff's schematic items, with no wiring inside
+       the cell, pass as well. The run on the extracted netlist is open (``review:B2``) and comes
+       with the latch's layout.
    * - B3. Timing from the D pin hides B2
      - high
      - When the pass device opens, node A pulls the rising D net down. At a source offset of
@@ -210,8 +227,10 @@ Budgets
      - The data edge is timed at the driver's input crossing plus the delay of a twin hvinv_x1
        that drives the D pin's capacitance with no latch attached. The constraint search uses the
        same reference.
-     - Not built yet (``review:B3``). A unit case with a stalled D edge and the bench's D-Q
-       against the twin reference come with the latch's bench.
+     - ``benches/dptpl.sp`` times every data edge at its twin pair. ``tests/test_dptpl.py``
+       holds a synthetic stalled D edge, on which the figures come from the twin and the pin's
+       own crossing is later. The crosscheck ``test_bench_dq_against_meas`` reads the four D-Q
+       delays at +100 ps with ngspice's own measure and agrees within 0.5 ps.
    * - B4. The noise budget's dI/dt measures the corner of the input ramp
      - medium
      - At the template's reference (typical, 100 ps ramp, 25 fF, 1 ps step) the peak dI/dt reads
@@ -232,9 +251,9 @@ Budgets
        of one cell at one corner. Each stage has a budget on the 8-core CI machine, and
        ``make test`` prints its time.
      - ``make test`` times each stage with ``swale.stages`` and fails when a stage or the total
-       is over its budget (``tests/test_stages.py``). The table sizes, warm starts, plateau sweep
-       and fault builds are not built yet (``review:B5``) and come with ``make lib`` and the
-       latch's bench.
+       is over its budget (``tests/test_stages.py``). The 5 ps sweep covers the plateau only
+       (``swale.dptpl.study.fine_range``). The table sizes, warm starts and fault builds are not
+       built yet (``review:B5``) and come with the constraint search of ``make lib``.
 
 Tap rows from side edge to side edge
 ------------------------------------

@@ -1,0 +1,262 @@
+"""Figures of the latch bench: offset sweep, setup by the 2% rule, hold, capture, energy."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from swale.dptpl.waves import crossings, first_crossing
+
+SWEEP_NAMES = ("clk", "dtwin", "dbtwin", "d", "db", "q", "qb")
+ACTIVITY_NAMES = ("clk", "idd", "q", "qb", "dtwin")
+
+# D-Q within this fraction of its least value counts as on the plateau
+SETUP_FRACTION = 0.02
+# data this long after the clock edge must still be captured
+LATE_S = 100e-12
+# a sweep point stands for an offset when it lies this close
+OFFSET_TOLERANCE_S = 2e-12
+# settled output: within this fraction of the rail
+SETTLED_FRACTION = 0.10
+
+
+class FigureError(ValueError):
+    pass
+
+
+@dataclass
+class Edge:
+    """One data edge of one sweep point, timed from the twin reference."""
+
+    sense: str
+    offset: float
+    reached: bool
+    captured: bool
+    q_delay: float = None
+    qb_delay: float = None
+
+
+@dataclass
+class Point:
+    rise: Edge
+    fall: Edge
+
+    @property
+    def offset(self):
+        return 0.5 * (self.rise.offset + self.fall.offset)
+
+    @property
+    def captured(self):
+        return self.rise.captured and self.fall.captured
+
+    def delay(self):
+        """The worst of rise and fall over Q and QB, with the output and data edge it came from."""
+        candidates = [(self.rise.q_delay, "Q rise"), (self.rise.qb_delay, "QB fall"),
+                      (self.fall.q_delay, "Q fall"), (self.fall.qb_delay, "QB rise")]
+        if any(value is None for value, _ in candidates):
+            raise FigureError(f"offset {self.offset * 1e12:.1f} ps has no delay: not captured")
+        return max(candidates)
+
+
+def _edge(waves, sense, clock, period, reference_name, vdd):
+    half = 0.5 * vdd
+    end = min(clock + period, waves.time[-1])
+    earliest = waves.time[0] if sense == "rise" else clock - 0.5 * period
+    reference = first_crossing(waves, reference_name, half, sense, earliest)
+    if reference is None or reference >= end:
+        raise FigureError(f"no {sense} of the data reference between {earliest * 1e9:.3f} and "
+                          f"{end * 1e9:.3f} ns; the offset may lie outside the run")
+    q_sense, qb_sense = (sense, "fall" if sense == "rise" else "rise")
+    t_q = first_crossing(waves, "q", half, q_sense, clock, end)
+    t_qb = first_crossing(waves, "qb", half, qb_sense, clock, end)
+    reached = t_q is not None or t_qb is not None
+    captured = False
+    if t_q is not None and t_qb is not None:
+        back_q = first_crossing(waves, "q", half, qb_sense, t_q, end)
+        back_qb = first_crossing(waves, "qb", half, q_sense, t_qb, end)
+        settle = end - 1e-12
+        q_end, qb_end = waves.at("q", settle), waves.at("qb", settle)
+        high, low = (1 - SETTLED_FRACTION) * vdd, SETTLED_FRACTION * vdd
+        if sense == "rise":
+            settled = q_end >= high and qb_end <= low
+        else:
+            settled = q_end <= low and qb_end >= high
+        captured = back_q is None and back_qb is None and settled
+    edge = Edge(sense, reference - clock, reached, captured)
+    if captured:
+        edge.q_delay = t_q - reference
+        edge.qb_delay = t_qb - reference
+    return edge
+
+
+def sweep_point(waves, vdd):
+    """Rising data before the first clock edge of the run, falling data before the second."""
+    half = 0.5 * vdd
+    first = first_crossing(waves, "clk", half, "rise", waves.time[0])
+    if first is None:
+        raise FigureError("no rising clock edge in the run")
+    second = first_crossing(waves, "clk", half, "rise", first + 1e-12)
+    if second is None:
+        raise FigureError("no second rising clock edge in the run")
+    period = second - first
+    rise = _edge(waves, "rise", first, period, "dtwin", vdd)
+    fall = _edge(waves, "fall", second, period, "dtwin", vdd)
+    if abs(rise.offset - fall.offset) > OFFSET_TOLERANCE_S:
+        raise FigureError(f"rise and fall offsets differ: {rise.offset * 1e12:.2f} and "
+                          f"{fall.offset * 1e12:.2f} ps")
+    return Point(rise, fall)
+
+
+@dataclass
+class Setup:
+    setup: float
+    plateau: float
+    least: float
+    least_offset: float
+    worst_edge: str
+
+
+def setup_rule(offsets, delays, fraction=SETUP_FRACTION):
+    """Setup by the 2% rule on a curve of D-Q against offset, captured points only, in order.
+
+    setup = -(earliest offset at which D-Q is within fraction of its least value), interpolated
+    between the two sweep points that bracket the threshold. The least value must lie inside the
+    sweep, and the curve must start above the threshold, or there is no number to give.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if len(offsets) != len(delays) or len(offsets) < 3:
+        raise FigureError("the setup rule needs at least three captured points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(delays))):
+        raise FigureError("the sweep holds an offset or a D-Q delay that is not a number")
+    if np.any(np.diff(offsets) <= 0):
+        raise FigureError("sweep offsets are not in rising order")
+    least_index = int(np.argmin(delays))
+    least = float(delays[least_index])
+    if least_index in (0, len(delays) - 1):
+        raise FigureError(f"the least D-Q ({least * 1e12:.1f} ps) is at the end of the sweep, so "
+                          f"the curve never comes within {fraction:.0%} of a least value inside it")
+    threshold = (1 + fraction) * least
+    within = np.nonzero(delays <= threshold)[0]
+    first = int(within[0])
+    if first == 0:
+        raise FigureError(f"the sweep starts within {fraction:.0%} of the least D-Q; start earlier")
+    o0, o1, d0, d1 = offsets[first - 1], offsets[first], delays[first - 1], delays[first]
+    earliest = o0 + (threshold - d0) * (o1 - o0) / (d1 - d0)
+    last = first
+    while last + 1 < len(delays) and delays[last + 1] <= threshold:
+        last += 1
+    if last + 1 < len(delays):
+        o0, o1, d0, d1 = offsets[last], offsets[last + 1], delays[last], delays[last + 1]
+        latest = o0 + (threshold - d0) * (o1 - o0) / (d1 - d0)
+    else:
+        latest = offsets[last]
+    return Setup(-earliest, latest - earliest, least, float(offsets[least_index]), "")
+
+
+def captured_run(points):
+    """The points in offset order, cut at the first miss after the first capture."""
+    ordered = sorted(points, key=lambda point: point.offset)
+    run = []
+    for point in ordered:
+        if point.captured:
+            run.append(point)
+        elif run:
+            break
+    if not run:
+        raise FigureError("the latch captured data at no offset of the sweep")
+    return run
+
+
+def sweep_setup(points):
+    run = captured_run(points)
+    worst = [point.delay() for point in run]
+    result = setup_rule([point.offset for point in run], [value for value, _ in worst])
+    result.worst_edge = min(worst)[1]
+    return result
+
+
+def hold(points, sense):
+    """Least offset from which on a data change of this sense reaches neither Q nor QB."""
+    ordered = sorted(points, key=lambda point: point.offset)
+    edges = [getattr(point, sense) for point in ordered]
+    if edges[-1].reached:
+        raise FigureError(f"{sense} data still reaches the output at the sweep's last offset "
+                          f"({edges[-1].offset * 1e12:.1f} ps); sweep later")
+    index = len(edges) - 1
+    while index > 0 and not edges[index - 1].reached:
+        index -= 1
+    if index == 0:
+        raise FigureError(f"{sense} data reaches the output at no offset of the sweep")
+    return edges[index].offset
+
+
+def hold_time(points):
+    return max(hold(points, "rise"), hold(points, "fall"))
+
+
+def capture_late(points, late=LATE_S):
+    """1 when data the given time after the clock edge is captured in both senses, else 0."""
+    near = [point for point in points if abs(point.offset - late) <= OFFSET_TOLERANCE_S]
+    if not near:
+        raise FigureError(f"no sweep point within {OFFSET_TOLERANCE_S * 1e12:.0f} ps of "
+                          f"{late * 1e12:.0f} ps")
+    point = min(near, key=lambda point: abs(point.offset - late))
+    return 1 if point.captured else 0
+
+
+@dataclass
+class Activity:
+    energy_cycle: float
+    peak_idd: float
+    charge_rise: float
+    charge_fall: float
+    cycles: int
+    changes: int
+
+
+def activity(waves, vdd):
+    """Energy and charge per cycle from VDD, over every whole cycle after the first edge.
+
+    A cycle runs from a quarter period before one rising clock edge to a quarter period before
+    the next. Its first half is the rising edge's window, its second the falling edge's. The
+    latch must hold at each edge the data it saw at the edge before.
+    """
+    half = 0.5 * vdd
+    edges = crossings(waves.time, waves["clk"], half, "rise")
+    if len(edges) < 3:
+        raise FigureError("the activity run has fewer than three clock edges")
+    period = float(np.median(np.diff(edges)))
+    supply = -waves["idd"]
+    cycles = []
+    changes = 0
+    for k in range(1, len(edges) - 1):
+        start = edges[k] - 0.25 * period
+        middle = edges[k] + 0.25 * period
+        stop = edges[k + 1] - 0.25 * period
+        if stop > waves.time[-1]:
+            break
+        rise_charge = _integral(waves.time, supply, start, middle)
+        fall_charge = _integral(waves.time, supply, middle, stop)
+        data = waves.at("dtwin", edges[k]) > half
+        before = waves.at("dtwin", edges[k - 1]) > half
+        changes += data != before
+        settle = edges[k + 1] - 1e-12
+        q_high = waves.at("q", settle) > half
+        qb_high = waves.at("qb", settle) > half
+        if q_high != data or qb_high == data:
+            raise FigureError(f"the latch did not take the data of the edge at "
+                              f"{edges[k] * 1e9:.3f} ns")
+        cycles.append((start, stop, rise_charge, fall_charge))
+    if not cycles:
+        raise FigureError("the activity run holds no whole cycle")
+    first, last = cycles[0][0], cycles[-1][1]
+    inside = (waves.time >= first) & (waves.time <= last)
+    rise = float(np.mean([c[2] for c in cycles]))
+    fall = float(np.mean([c[3] for c in cycles]))
+    return Activity(vdd * (rise + fall), float(np.max(supply[inside])), rise, fall,
+                    len(cycles), int(changes))
+
+
+def _integral(time, values, start, stop):
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))

@@ -36,7 +36,8 @@ The rule values come from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Layou
 with the `klayout` Python module, because the layout that c4m-flexcell gives on this row fails
 the kit's DRC deck (`make flexcell-trial` repeats that run). The packages are pinned in
 `pyproject.toml`, and every package the plan names is served by PyPI. matplotlib is not imported
-yet, so it is not pinned, and numpy comes in as a dependency of PDKMaster.
+yet, so it is not pinned. numpy is pinned at the version that PDKMaster's requirements resolve to,
+since the latch bench's figures (`swale.dptpl`) import it.
 
 ## Cells
 
@@ -46,12 +47,26 @@ yet, so it is not pinned, and numpy comes in as a dependency of PDKMaster.
 | hvaoi21_x1 | Y = !((A1 & A2) \| B1) | 6 | 10.8864 | 12.7008 | klayout.db |
 | hvtap    | ties     | 2     | 3.6288    | 3.63      | klayout.db |
 | hvfill   | filler   | 1     | 1.8144    | 1.8144    | klayout.db |
+| hvdptpl_x1 | pulsed latch, Q = D, QB = !D | not drawn | not drawn | 58.0608 | schematic only |
 
 The goals are the specification's maxima (`signoff/swale.limits.toml`). hvfill's goal is exactly
 one 0.48 x 3.78 um site.
 
 The row is 3.78 um high on a 0.48 um site (`template/swale_hv.toml`). The other cells of the
 first release are listed in `signoff/pending` until they are drawn.
+
+## The latch
+
+`cells/hvdptpl_x1.cdl` is the differential pass-transistor pulsed latch, and `doc/dptpl.md` is
+its sizing study. Its layout is not drawn yet, so signoff holds the latch's specification rows to
+the schematic (`signoff sim signoff/swale.toml dptpl --schematic` prints them). The bench
+`benches/dptpl.sp` sweeps the data offset against the clock with hvinv_x1 drivers on D and DB and
+runs 20 cycles at 20% data activity; its post step, `python -m swale.dptpl post`, reads the
+waveforms and prints the figures. `python -m swale.dptpl sweep --corner CORNER --schematic --out
+DIR` runs the same deck outside signoff, split over `SWALE_JOBS` ngspice processes, with a wiring
+estimate of 1.5 fF on every net inside the cell. `make crosscheck` runs the study's cases
+(`tests/crosscheck/test_dptpl_bench.py`) and writes their figures into `build/study/dptpl/`.
+`cells/hvtgff_x1.cdl`, a master-slave D flop for the comparison, is run by the same bench.
 
 ## Characterisation
 

@@ -1,0 +1,221 @@
+# hvdptpl_x1 sizing study
+
+hvdptpl_x1 is the differential pass-transistor pulsed latch of "Differential pass transistor
+pulsed latch" (Electrical Engineering 89, 2007, section 3), built from `sg13_hv_nmos` and
+`sg13_hv_pmos` for 3.3 V. A pulse generator (three delay inverters, a NAND with CLK, and a driver)
+opens two nMOS pass devices for a short pulse after each rising CLK edge. The pass devices write D
+onto node A and DB onto node B, a cross-coupled pMOS pair restores full swing, and two clocked
+nMOS keepers hold A and B while the pulse is low. QB is driven from A and Q from B.
+
+Every figure here comes from the schematic (`cells/hvdptpl_x1.cdl`) with hvinv_x1 drivers on D
+and DB. The layout follows later, and the rows are run again on its extracted netlist then.
+
+## Devices
+
+W is per finger. Every finger fits the single-height bands of the template (0.60 um nMOS,
+0.78 um pMOS), and wider devices are repeated instances.
+
+| devices | function | nMOS W x fingers, L | pMOS W x fingers, L |
+|---|---|---|---|
+| MN1-MN3, MP1-MP3 | pulse delay chain, one inverter each | 0.60 x 1, 0.45 | 0.78 x 1, 0.45 |
+| MN4, MN5, MP4, MP5 | pulse NAND of CLK and c3 (series nMOS) | 0.60 x 2 each, 0.45 | 0.78 x 2 each, 0.40 |
+| MN6, MP6 | pulse driver, dclkb to dck | 0.60 x 1, 0.45 | 0.78 x 2, 0.40 |
+| MN7, MN8 | pass devices D to A, DB to B | 0.60 x 1 each, 0.45 | |
+| MP7, MP8 | cross-coupled restore | | 0.40 x 1 each, 0.40 |
+| MN9-MN12 | keepers, gate pairs B/dclkb and A/dclkb in series | 0.30 x 1 each, 0.45 | |
+| MN13, MP13, MN14, MP14 | output inverters, QB from A and Q from B | 0.60 x 2 each, 0.45 | 0.78 x 2 each, 0.40 |
+
+The cell has 18 nMOS and 15 pMOS fingers (33 devices).
+
+## Bench
+
+`benches/dptpl.sp` follows section 4 of the paper. An hvinv_x1 drives DB from an ideal ramp,
+and a second hvinv_x1, fed from DB, drives D. Q and QB carry 25 fF each, and every bench net that
+the block would wire (D, DB, Q, QB) carries 1.5 fF more. The clock period is 2 ns with 100 ps
+edges. Rising data is set up for one clock edge and falling data for the next, and the offset
+(data at 50% less CLK at 50%) is swept from -300 to +700 ps in 10 ps steps.
+
+The data edge is timed at a twin of the driver pair that drives the D and DB pin capacitance with
+no latch attached (*Design review of the plan*, B3). The pin capacitance is taken first in the same deck, as the
+charge into the pin over the swing with the pass device on: 8.5 fF on D and 8.8 fF on DB at
+typical, 8.1 and 8.4 fF at slow. The twin pair then takes 221 ps at typical from the ramp's
+crossing to the twin D crossing (signoff's schematic run of the deck). Because the real D pin
+switches before the pass device opens, its edge comes well ahead of the twin reference, and a
+D-Q delay read from the reference is what STA sees from the pin capacitance that the Liberty will
+give.
+
+From the sweep `swale.dptpl` reads, for each offset and each data edge, whether the change
+reached Q or QB and whether both outputs settled within 10% of the rail before the next edge. The
+D-Q delay of an offset is the worst of Q and QB over rising and falling data. `dq_min_ps` is the
+least D-Q over the captured offsets, and `setup_ps` is minus the earliest offset at which D-Q is
+within 2% of it, interpolated; `plateau_ps` is the width of that range. `hold_ps` is the least
+offset from which on a data change reaches neither output, the later of the two senses.
+`capture_late` is 1 when the point at +100 ps captures both senses. An activity run of 20 cycles
+with 4 data changes gives the energy per cycle, the peak VDD current, and the charge from VDD in
+the half period around the rising and around the falling clock edge. The drivers, the twins and
+the clock source have their own supply, so these figures hold the latch alone (pulse generator and
+output loads included, clock pin drive excluded).
+
+Until the layout exists, the study puts a wiring estimate of 1.5 fF on every net inside the cell
+(stack nodes included), the middle of the 1 to 2 fF that the budgets review assumed
+(*Design review of the plan*, B2). signoff's own schematic items see no wiring inside the cell.
+
+## Results
+
+The study's figures are from `make crosscheck` (`tests/crosscheck/test_dptpl_bench.py`) of
+2026-12-22, with the wiring estimate. The signoff columns are from `signoff sim
+signoff/swale.toml dptpl --schematic` of the same day, with no wiring inside the cell.
+
+| row | bound | typical, study | slow, study | typical, signoff | slow, signoff |
+|---|---|---|---|---|---|
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 192.5 | 310.8 | 194.4 | 314.2 |
+| setup (ps) | <= -100 | -248.3 | -367.1 | -199.6 | -290.3 |
+| capture | >= 1 | 1 | 1 | 1 | 1 |
+| hold (ps) | <= 600 | 380 | 560 | 300 | 450 |
+| energy_cycle (fJ) | printed | 559.3 | 450.3 | 453.3 | 363.2 |
+| peak_idd (mA) | printed | 0.689 | 0.396 | 0.682 | 0.387 |
+| charge_rise (fC) | printed | 108.2 | 75.3 | 89.0 | 68.7 |
+| charge_fall (fC) | printed | 61.3 | 74.8 | 48.3 | 52.4 |
+
+The plateau within 2% of the least D-Q is 28 ps wide at typical and 43 ps at slow. The least D-Q
+lies near the end of the pulse (+260 ps at typical), where data passes straight through the open
+pass device. For earlier data the output waits for the pulse, so D-Q falls one for one with the
+offset. Every row is met at both corners. The binding row is hold at the slow corner (40 ps
+margin with the wiring estimate).
+
+### Wiring estimate
+
+The pulse is set by the delay chain and the NAND, whose nets are small, so the wiring on them
+moves the pulse end and with it setup and hold. The D-Q delay hardly moves.
+
+| wiring inside the cell | dq_min typical | dq_min slow | setup slow | hold typical | hold slow |
+|---|---|---|---|---|---|
+| none | 194.4 ps | 314.2 ps | -290.3 ps | 300 ps | 450 ps |
+| 1.0 fF a net | 192.1 ps | 310.9 ps | -341.6 ps | 350 ps | 520 ps |
+| 1.5 fF a net | 192.5 ps | 310.8 ps | -367.1 ps | 380 ps | 560 ps |
+
+Hold at slow grows by 110 ps from no wiring to 1.5 fF a net, so an extracted netlist with more
+than about 2 fF a net on the pulse nets would miss the hold row.
+
+## Writability and pulse width
+
+Data is written while the pulse is high. The pass device pulls the high side of A or B down
+against its cross-coupled pMOS, and the other node follows up through its pass device to about
+VDD less a threshold, until the pair regenerates. The driver's nMOS (0.60 um) in series with the
+pass device (0.60 um) is the weak link, because node A or B carries about 7 fF of output-inverter
+gate. If the pulse closes before the two nodes have crossed, the keepers turn on with A and B near
+mid-rail and the latch hangs there.
+
+The pulse (dck from 50% up to 50% down after CLK at 50%) of the final sizing is:
+
+| wiring inside the cell | typical | slow |
+|---|---|---|
+| none | 96 to 294 ps after CLK, 197 ps wide | 141 to 438 ps, 297 ps wide |
+| 1.5 fF a net | 114 to 369 ps, 255 ps wide | 167 to 554 ps, 387 ps wide |
+
+These were read from a transient of the latch alone with D held low (exploration run, deck not
+kept). At the slow corner the hold figure lies within 10 ps of the pulse's 50% fall, although
+the pass device conducts below that point, because the data edge is timed at the twin
+reference, which lags the real pin.
+
+The window between writability and hold was found by exploration runs of the bench on variant
+netlists, whose scripts are not kept:
+
+- The plan's sketch sizes (25 nMOS fingers) met every row at typical but held data to +660 ps at
+  slow, over the 600 ps hold bound.
+- A first fit to sixteen nMOS fingers, with a minimum-width delay chain (0.30/0.40 um), met every
+  row with 1.5 fF a net but captured nothing with no wiring. Its pulse was 120 ps wide at
+  typical, and A and B were both at 1.3 V when it closed.
+- Delay inverters with a channel length of 0.8 um made the pulse longer than the hold bound
+  allowed at slow.
+- The final chain uses full-width fingers (0.60/0.78 um, pMOS at L = 0.45 um), so that its delay
+  is set more by the devices than by the wiring, and a two-finger NAND nMOS stack opens the pulse
+  about 50 ps earlier at typical and 80 ps at slow, which buys back hold.
+
+## Drivers against ideal sources
+
+With the drivers replaced by ideal inverters (no delay, no output resistance), at the slow corner
+(`test_drivers_against_ideal_sources_at_the_slow_corner`, `make crosscheck` of 2026-12-22):
+
+| | hvinv_x1 drivers | ideal sources |
+|---|---|---|
+| dq_min | 310.8 ps | 408.9 ps |
+| setup | -367.1 ps | -209.4 ps |
+| hold | 560 ps | 400 ps |
+
+The figures move by 100 to 160 ps, and D-Q reads shorter with the drivers. The twin pair with
+8 fF of pin capacitance takes about 300 ps at slow, and the reference moves with it, whereas with
+ideal sources the reference is the ramp itself. Measured from the ramp, the drivers make the latch
+slower, but a figure taken from an ideal edge would not match the arrival time that STA computes
+at the D pin.
+
+## Setup and the sweep step
+
+A second sweep in 5 ps steps covers only the plateau, from 20 ps before the 10 ps setup crossing
+to the last captured offset (`test_setup_agrees_at_10_and_5_ps_steps`):
+
+| corner | setup, 10 ps | setup, 5 ps | plateau, 10 ps | plateau, 5 ps |
+|---|---|---|---|---|
+| typical | -248.3 ps | -248.4 ps | 27.7 ps | 28.1 ps |
+| slow | -367.1 ps | -366.8 ps | 43.1 ps | 43.4 ps |
+
+## Clock transition
+
+A slow CLK edge shortens the pulse, because the NAND and the first delay inverter switch at
+different points of the edge. Data 100 ps after the edge is captured at these CLK transitions
+(20% to 80%, the Liberty's slew indices, `test_capture_against_clock_slew`):
+
+| corner | 0.03 | 0.08 | 0.16 | 0.32 | 0.64 | 1.28 | 2.56 ns |
+|---|---|---|---|---|---|---|---|
+| typical | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
+| slow | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
+
+The largest capturing index is 0.64 ns at typical and 1.28 ns at slow, so CLK's
+`max_transition` will be 0.64 ns in the Liberty of both corners. The grid is coarse, and the true
+limit lies between 0.64 and 1.28 ns at typical.
+
+## Cross-checks
+
+| figure | second measurement | typical | slow |
+|---|---|---|---|
+| D-Q at +100 ps, four edges | ngspice `meas` on the same run, within 0.5 ps | 313.2 to 332.1 ps | 532.5 to 564.6 ps |
+| charge_rise | `meas integ` of the VDD current over the 20 rising-edge windows, within 1% | 108.2 fC against 108.2 | 75.3 against 75.4 |
+| energy_cycle | C V^2 of the clock nets each cycle and of A and the output with its load at 20% activity | 559.3 fJ against 373.0 | 450.3 against 300.9 |
+
+The hand figure for energy counts gate capacitance (oxide capacitance from the kit's hv model
+cards) and the wiring estimate. It leaves out diffusion capacitance, crowbar current and the part
+of A or B that the pass device charges, so it reads two thirds of the simulated figure. The test
+accepts a ratio of 0.6 to 1.0, which a factor of 2 in either direction leaves. The rising and the
+falling edge draw 108 and 61 fC at typical, so a swapped edge is caught there. At slow both draw
+about 75 fC, and the swap is not caught at that corner.
+
+## Comparison with hvtgff_x1
+
+`cells/hvtgff_x1.cdl` is an hv transmission-gate master-slave D flop from the same template
+(16 nMOS and 16 pMOS fingers, output inverters as the latch's), run by the same bench with its D
+driven by the same hvinv_x1 pair (`test_comparison_flop`).
+
+| corner | flop | dq_min | setup | energy_cycle | E x D | peak_idd |
+|---|---|---|---|---|---|---|
+| typical | hvdptpl_x1 | 192.5 ps | -248.3 ps | 559.3 fJ | 107.7 fJ ns | 0.689 mA |
+| typical | hvtgff_x1 | 665.6 ps | 166.7 ps | 283.4 fJ | 188.6 fJ ns | 0.488 mA |
+| slow | hvdptpl_x1 | 310.8 ps | -367.1 ps | 450.3 fJ | 139.9 fJ ns | 0.396 mA |
+| slow | hvtgff_x1 | 1035 ps | 269.4 ps | 229.4 fJ | 237.4 fJ ns | 0.280 mA |
+
+The latch draws about twice the energy of the flop, mostly in its pulse generator, which switches
+every cycle, and reaches Q in under a third of the time, so its E x D is 43% lower at typical. Its
+peak VDD current is 41% higher. Neither energy counts the drive of the CLK pin. By hand, the
+latch's CLK gates (8.6 fF) take 94 fJ a cycle at typical and the flop's (2.8 fF) about 31 fJ,
+which leaves the latch's E x D 40% lower. The bench's hold figure is not a hold time for the
+master-slave flop, which captures no data that arrives after the edge, so it is not compared.
+
+## Area
+
+Sixteen double-height sites (7.68 x 7.56 um, 58.0608 um2) give two nMOS bands of 7.68 um. A strip
+of n contacted nMOS gates takes about 0.51 + 0.83 n um, so the two bands hold sixteen fingers.
+The latch has eighteen, which takes 17 sites (61.69 um2) in one unbroken strip a band and 18 to 19
+with the breaks that the nets force. The pMOS bands (15 fingers) fit. The devices that set the
+width are the two-finger NAND stack (MN4, MN5), which the pulse timing needs, and the two-finger
+output nMOS (MN13, MN14), which carry the 25 fF load. With a single-finger NAND stack the exploration
+runs fitted sixteen fingers but held data to +610 ps at slow with the wiring estimate. The area
+goal stands open until the layout measures it.
