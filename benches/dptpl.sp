@@ -25,8 +25,9 @@ vclk clk 0 pulse(0 {vdd} {period/2 - tclk/2} {tclk} {tclk} {period/2 - tclk} {pe
 
 * data source: one rise and one fall for the sweep, or 20 cycles at 20% activity
 vsweep dsweep 0 pwl(0 0 {tdr - tin/2} 0 {tdr + tin/2} {vdd} {tdf - tin/2} {vdd} {tdf + tin/2} 0)
-* data changes 1 ns after the edges at 3, 13, 25 and 37 ns: 4 changes in 20 cycles
-vactive dactive 0 pwl(0 0 3.95n 0 4.05n {vdd} 13.95n {vdd} 14.05n 0 25.95n 0 26.05n {vdd}
+* data changes 1 ns after the clock edges at 9, 23, 35 and 37 ns, in cycles 3, 10, 16 and 17 of
+* the 20 measured (drawn once by Python's random.Random(2026).sample(range(20), 4))
+vactive dactive 0 pwl(0 0 9.95n 0 10.05n {vdd} 23.95n {vdd} 24.05n 0 35.95n 0 36.05n {vdd}
 + 37.95n {vdd} 38.05n 0)
 bdin din 0 v = {activity} > 0.5 ? v(dactive) : v(dsweep)
 

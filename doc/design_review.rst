@@ -216,9 +216,10 @@ Budgets
        wiring estimate, within sixteen sites, before layout. No bound moves.
      - The crosscheck ``test_latch_rows_with_drivers_and_wiring`` meets every row on the
        schematic with hvinv_x1 drivers and 1.5 fF on every net inside the cell: 192 ps at typical
-       and 311 ps at slow against 250 and 450 ps (``make crosscheck`` of 2026-12-22). signoff's schematic items, with no wiring inside
-       the cell, pass as well. The run on the extracted netlist is open (``review:B2``) and comes
-       with the latch's layout.
+       and 311 ps at slow against 250 and 450 ps (``make crosscheck`` of 2026-12-22). signoff's
+       schematic items, with no wiring inside the cell, pass as well. The latch needs 18 nMOS
+       fingers, two more than sixteen sites hold (B1). The run on the extracted netlist is open
+       (``review:B2``) and comes with the latch's layout.
    * - B3. Timing from the D pin hides B2
      - high
      - When the pass device opens, node A pulls the rising D net down. At a source offset of

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from swale.dptpl import __main__ as dptpl
-from swale.dptpl import bench, figures, waves
+from swale.dptpl import bench, figures, study, waves
 from swale.dptpl.figures import Edge, FigureError, Point
 from swale.dptpl.waves import WaveError
 
@@ -15,7 +15,7 @@ FC = 1e-15
 VDD = 3.3
 HALF = 0.5 * VDD
 
-# sweep run as the deck writes it, 2.4 ns to 7 ns with the clock rising at 3 ns and 5 ns
+# a sweep run of the deck's 2 ns period, here from 2.4 ns to 7 ns, the clock rising at 3 and 5 ns
 SWEEP_TIME = np.linspace(2.4 * NS, 7 * NS, 921)
 CLOCK = [(3 * NS, VDD), (4 * NS, 0.0), (5 * NS, VDD), (6 * NS, 0.0), (7 * NS, VDD)]
 
@@ -748,3 +748,25 @@ def test_post_of_a_latch_that_captures_nothing(tmp_path, monkeypatch, capsys):
     assert not any(line.startswith(("dq_min_ps", "setup_ps", "hold_ps")) for line in lines)
     assert "captured data at no offset" in captured.err
     assert "reaches the output at no offset" in captured.err
+
+
+# the 5 ps sweep of the plateau
+
+def plateau_points(offsets, delays, misses):
+    return ([point(offset, (delay, delay - 5, delay - 10, delay - 15))
+             for offset, delay in zip(offsets, delays)]
+            + [point(offset, None, reached=False) for offset in misses])
+
+
+def test_fine_range_covers_the_plateau_only():
+    points = plateau_points(range(-50, 51, 10),
+                            (200, 150, 110, 101, 100, 100, 100, 100, 100, 100, 104), (60, 70))
+    # the 2% threshold (102 ps) is crossed at -21.1 ps, and the last capture is at 50 ps
+    assert study.fine_range(points) == (-45, 50, 5)
+    assert study.fine_range(points[::-1], lead=0) == (-25, 50, 5)
+
+
+def test_fine_range_refuses_a_plateau_shorter_than_three_steps():
+    points = plateau_points(range(-50, -9, 10), (200, 150, 110, 100, 104), (0, 10))
+    with pytest.raises(FigureError, match="too short"):
+        study.fine_range(points, lead=0, step=10)

@@ -36,21 +36,21 @@ edges. Rising data is set up for one clock edge and falling data for the next, a
 (data at 50% less CLK at 50%) is swept from -300 to +700 ps in 10 ps steps.
 
 The data edge is timed at a twin of the driver pair that drives the D and DB pin capacitance with
-no latch attached (*Design review of the plan*, B3). The pin capacitance is taken first in the same deck, as the
-charge into the pin over the swing with the pass device on: 8.5 fF on D and 8.8 fF on DB at
-typical, 8.1 and 8.4 fF at slow. The twin pair then takes 221 ps at typical from the ramp's
-crossing to the twin D crossing (signoff's schematic run of the deck). Because the real D pin
-switches before the pass device opens, its edge comes well ahead of the twin reference, and a
-D-Q delay read from the reference is what STA sees from the pin capacitance that the Liberty will
-give.
+no latch attached (*Design review of the plan*, B3). The pin capacitance is taken first in the same
+deck, as the charge into the pin over the swing with the pass device on. With the wiring estimate
+it is 8.5 fF on D and 8.8 fF on DB at typical, and 8.1 and 8.4 fF at slow. In signoff's schematic
+run, with no wiring inside the cell, it is 7.0 and 7.2 fF at typical, and the twin pair takes
+221 ps from the ramp's crossing to the twin D crossing. Because the real D pin switches before the pass
+device opens, its edge comes well ahead of the twin reference, and a D-Q delay read from the
+reference is what STA sees from the pin capacitance that the Liberty will give.
 
 From the sweep `swale.dptpl` reads, for each offset and each data edge, whether the change
 reached Q or QB and whether both outputs settled within 10% of the rail before the next edge. The
 D-Q delay of an offset is the worst of Q and QB over rising and falling data. `dq_min_ps` is the
 least D-Q over the captured offsets, and `setup_ps` is minus the earliest offset at which D-Q is
 within 2% of it, interpolated; `plateau_ps` is the width of that range. `hold_ps` is the least
-offset from which on a data change reaches neither output, the later of the two senses.
-`capture_late` is 1 when the point at +100 ps captures both senses. An activity run of 20 cycles
+offset from which on a data change reaches neither output, the later of the two senses, to the
+sweep's 10 ps step. `capture_late` is 1 when the point at +100 ps captures both senses. An activity run of 20 cycles
 with 4 data changes gives the energy per cycle, the peak VDD current, and the charge from VDD in
 the half period around the rising and around the falling clock edge. The drivers, the twins and
 the clock source have their own supply, so these figures hold the latch alone (pulse generator and
@@ -72,10 +72,10 @@ signoff/swale.toml dptpl --schematic` of the same day, with no wiring inside the
 | setup (ps) | <= -100 | -248.3 | -367.1 | -199.6 | -290.3 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
 | hold (ps) | <= 600 | 380 | 560 | 300 | 450 |
-| energy_cycle (fJ) | printed | 559.3 | 450.3 | 453.3 | 363.2 |
+| energy_cycle (fJ) | printed | 559.3 | 450.3 | 457.2 | 366.5 |
 | peak_idd (mA) | printed | 0.689 | 0.396 | 0.682 | 0.387 |
-| charge_rise (fC) | printed | 108.2 | 75.3 | 89.0 | 68.7 |
-| charge_fall (fC) | printed | 61.3 | 74.8 | 48.3 | 52.4 |
+| charge_rise (fC) | printed | 108.2 | 75.3 | 90.0 | 69.1 |
+| charge_fall (fC) | printed | 61.3 | 74.8 | 48.5 | 53.1 |
 
 The plateau within 2% of the least D-Q is 28 ps wide at typical and 43 ps at slow. The least D-Q
 lies near the end of the pulse (+260 ps at typical), where data passes straight through the open
@@ -212,10 +212,10 @@ master-slave flop, which captures no data that arrives after the edge, so it is 
 ## Area
 
 Sixteen double-height sites (7.68 x 7.56 um, 58.0608 um2) give two nMOS bands of 7.68 um. A strip
-of n contacted nMOS gates takes about 0.51 + 0.83 n um, so the two bands hold sixteen fingers.
-The latch has eighteen, which takes 17 sites (61.69 um2) in one unbroken strip a band and 18 to 19
-with the breaks that the nets force. The pMOS bands (15 fingers) fit. The devices that set the
-width are the two-finger NAND stack (MN4, MN5), which the pulse timing needs, and the two-finger
-output nMOS (MN13, MN14), which carry the 25 fF load. With a single-finger NAND stack the exploration
-runs fitted sixteen fingers but held data to +610 ps at slow with the wiring estimate. The area
-goal stands open until the layout measures it.
+of n contacted nMOS gates takes about 0.51 + 0.83 n um, so the two bands hold sixteen fingers. The
+latch has eighteen, which takes 17 sites (61.69 um2) in one unbroken strip a band and 18 to 19 with
+the breaks that the nets force. The pMOS bands (15 fingers) fit. The devices that set the width are
+the two-finger NAND stack (MN4, MN5), which the pulse timing needs, and the two-finger output nMOS
+(MN13, MN14), which carry the 25 fF load. With a single-finger NAND stack the exploration runs
+fitted sixteen fingers but held data to +610 ps at slow with the wiring estimate. The area goal
+stands open until the layout measures it.
