@@ -244,7 +244,9 @@ def cdl(tmp_path, wn="0.60u", lp="0.40u", extra=""):
 
 def test_schematic_fits():
     t = tpl.load(TEMPLATE)
-    for name in ("hvinv_x1", "hvtap", "hvfill"):
+    names = sorted(path.stem for path in (ROOT / "cells").glob("*.cdl"))
+    assert {"hvinv_x1", "hvaoi21_x1", "hvtap", "hvfill", "hvdptpl_x1", "hvtgff_x1"} <= set(names)
+    for name in names:
         tpl.check_schematic(ROOT / "cells" / f"{name}.cdl", t)
 
 

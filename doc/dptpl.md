@@ -198,9 +198,9 @@ driven by the same hvinv_x1 pair (`test_comparison_flop`).
 | corner | flop | dq_min | setup | energy_cycle | E x D | peak_idd |
 |---|---|---|---|---|---|---|
 | typical | hvdptpl_x1 | 192.5 ps | -248.3 ps | 559.3 fJ | 107.7 fJ ns | 0.689 mA |
-| typical | hvtgff_x1 | 665.6 ps | 166.7 ps | 283.4 fJ | 188.6 fJ ns | 0.488 mA |
+| typical | hvtgff_x1 | 665.6 ps | 166.7 ps | 283.2 fJ | 188.5 fJ ns | 0.488 mA |
 | slow | hvdptpl_x1 | 310.8 ps | -367.1 ps | 450.3 fJ | 139.9 fJ ns | 0.396 mA |
-| slow | hvtgff_x1 | 1035 ps | 269.4 ps | 229.4 fJ | 237.4 fJ ns | 0.280 mA |
+| slow | hvtgff_x1 | 1035 ps | 269.4 ps | 229.3 fJ | 237.3 fJ ns | 0.280 mA |
 
 The latch draws about twice the energy of the flop, mostly in its pulse generator, which switches
 every cycle, and reaches Q in under a third of the time, so its E x D is 43% lower at typical. Its
