@@ -65,12 +65,12 @@ def deck_text(corner, netlists, values, deck=DECK, dut=None):
             raise BenchError(f"{deck}: no single line {DUT!r} to replace")
         text = text.replace(DUT, dut)
     title, _, body = text.partition("\n")
-    root = spice.kit_root()
-    models = root / "libs.tech/ngspice/models/cornerMOShv.lib"
-    section = spice.MODEL_SECTIONS[corner.process]
-    head = [title, f".lib {models} {section}", f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}"]
-    head += [f".include {Path(path).resolve()}" for path in netlists]
+    if not netlists:
+        raise BenchError("the bench needs the netlists of its cells")
+    first, *others = netlists
+    head = spice.header(title.lstrip("* "), corner, first, spice.kit_root())
+    head += [f".include {Path(path).resolve()}" for path in others]
+    head.append(f".param vdd={corner.vdd:g}")
     return set_params("\n".join(head) + "\n" + body, values)
 
 
@@ -116,15 +116,6 @@ IDEAL_INVERTER = """.subckt hvinv_x1 A Y VDD VSS
 Bideal Y VSS V = v(VDD, VSS) - v(A, VSS)
 .ends
 """
-
-
-@dataclass
-class Result:
-    points: list
-    setup: figures.Setup
-    hold: float
-    capture_late: int
-    activity: figures.Activity = None
 
 
 def offsets(start_ps, stop_ps, step_ps):
