@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -7,11 +8,19 @@ import pytest
 from swale import functions, verilog
 from swale.char import __main__ as char
 from swale.char import grid, liberty, model, spice
-from swale.char.jobs import ArcJob, Corner, LeakageJob, job_list
+from swale.char.corner import Corner
+from swale.char.jobs import (LEAD_NS, ArcJob, CapacitanceJob, LeakageJob, job_list, ramp_ns,
+                             window_ns)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TYP = Corner("typ_3p30V_25C", "tt", 3.3, 25)
+
+
+def approx(expected, rel=1e-6, abs=1e-20):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any charge in
+    coulombs and any delay within a picosecond."""
+    return pytest.approx(expected, rel=rel, abs=abs)
 
 
 # functions and arcs
@@ -90,8 +99,8 @@ def test_default_arc_takes_the_slowest_side_state(order):
     b1 = [t for t in cell.timings if t.pin == "B1"]
     assert sorted(t.when for t in b1) == ["", "!A1&!A2", "!A1&A2", "A1&!A2"]
     default = next(t for t in b1 if not t.when)
-    assert default.cell_fall[0][0] == pytest.approx(0.150)
-    assert default.cell_rise[3][3] == pytest.approx(0.300)
+    assert default.cell_fall[0][0] == approx(0.150)
+    assert default.cell_rise[3][3] == approx(0.300)
     lone = [t for t in cell.timings if t.pin == "A1"]
     assert len(lone) == 1 and lone[0].when == ""
 
@@ -114,8 +123,8 @@ def test_energy_less_leakage_and_load():
     window = (grid.SLEWS_NS[0] / 0.6 + 5.0 + 100.0 * grid.LOADS_PF[0]) * 1e-9
     # the first edge of an inverter is the output's fall, so rise_power comes from q2
     rise = (1e-15 * 3.3 - 1e-12 * window - load * 3.3 ** 2) * 1e12
-    assert timing.rise_power[0][0] == pytest.approx(rise)
-    assert timing.fall_power[0][0] == pytest.approx((10e-15 * 3.3 - 1e-12 * window) * 1e12)
+    assert timing.rise_power[0][0] == approx(rise)
+    assert timing.fall_power[0][0] == approx((10e-15 * 3.3 - 1e-12 * window) * 1e12)
 
 
 # figures printed by ngspice
@@ -127,6 +136,8 @@ def test_figures_read():
 
 @pytest.mark.parametrize("text, message", [
     ("d1 = 1.6.3e-10\n", "not a number"),
+    ("d1 = nan\nq1 = 1e-15\n", "not a finite number"),
+    ("d1 = 1e-10\nq1 = -inf\n", "not a finite number"),
     ("d1 = 1e-10\n", "no value printed for q1"),
     ("Error: measure  q1  when(WHEN) : out of interval\nd1 = 1e-10\n", "ngspice reported"),
     (" .meas tran q1 when v(y)=1.65 rise=1 failed!\nd1 = 1e-10\n", "ngspice reported"),
@@ -195,7 +206,6 @@ def test_garbled_ngspice_output_stops(tmp_path, capsys, monkeypatch):
     assert "deck.sp" in err and "not a number" in err
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_failed_measure_stops_with_the_deck(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SWALE_JOBS", "2")
     status, out = _run(tmp_path, _netlist_dir(tmp_path, "hvinv_x1_stuck.spice"))
@@ -228,9 +238,10 @@ def test_liberty_reads_back():
     cell = library.one("cell", "hvinv_x1")
     assert cell.attributes["area"] == "5.4432"
     timing = cell.one("pin", "Y").one("timing")
-    assert liberty.table(timing.one("cell_fall"))[0][0] == pytest.approx(0.1)
+    assert liberty.table(timing.one("cell_fall"))[0][0] == approx(0.1)
     pin = cell.one("pin", "A")
-    assert float(pin.attributes["capacitance"]) == pytest.approx(0.003)
+    assert float(pin.attributes["capacitance"]) == approx(0.003)
+    assert float(pin.attributes["max_transition"]) == max(grid.SLEWS_NS)
     assert library.one("cell", "hvfill").attributes["is_filler_cell"] == "true"
 
 
@@ -269,3 +280,83 @@ def test_function_table_follows_the_schematic(cell):
     ports = [name for name, _ in lef.read_ports(ROOT / "cells" / f"{cell}.cdl", cell)]
     assert inputs + list(outputs) + ["VDD", "VSS"] == ports
     assert verilog.MODELS[cell][:2] == (inputs, list(outputs))
+
+
+# decks run on stand-in netlists
+
+def _measures(deck):
+    """Every .meas line of a deck as name: {key: value in ns}."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:2] == [".meas", "tran"]:
+            found[words[2]] = {key: float(value) for key, value in
+                               re.findall(r"(from|to|at)=([0-9.e+-]+)n", line)}
+    return found
+
+
+def _ramp_starts(deck, pin):
+    """Times at which the pin's pwl source leaves a level, ns."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{pin.lower()} "))
+    values = re.findall(r"([0-9.e+-]+)n? ", line.split("pwl(", 1)[1].rstrip(")") + " ")
+    points = list(zip(values[0::2], values[1::2]))
+    return [float(t) for (t, v), (_, after) in zip(points, points[1:]) if v != after]
+
+
+@pytest.mark.parametrize("slew, load", [(0, 0), (2, 3), (6, 6)])
+def test_arc_deck_reads_the_settled_output_where_each_window_ends(slew, load):
+    arc = functions.arcs("hvinv_x1")[0]
+    job = ArcJob(arc, TYP, slew, load)
+    deck = job.deck(Path("cell.spice"), spice.kit_root())
+    found = _measures(deck)
+    second, = [t for t in _ramp_starts(deck, "A") if t > LEAD_NS]
+    stop = found["q2"]["to"]
+
+    # the first edge's energy window ends where its settled output is read
+    assert found["v1"]["at"] == found["q1"]["to"] == found["q2"]["from"]
+    assert found["v1"]["at"] < second
+    assert stop - found["v2"]["at"] == approx(second - found["v1"]["at"])
+    assert second - found["v1"]["at"] == approx(0.01)
+
+
+def test_leakage_deck_counts_every_source(tmp_path):
+    netlist = CASES / "hvaoi21_x1_resistive.spice"
+    state = (("A1", True), ("A2", False), ("B1", True))
+    job = LeakageJob("hvaoi21_x1", state, TYP)
+    power = spice.run(job.deck(netlist, spice.kit_root()), tmp_path / "leak", job.names)["power"]
+    assert power == approx(TYP.vdd ** 2 * (1 / 1e6 + 1 / 4e6 + 1 / 8e6), rel=1e-6)
+
+
+def _injected(tmp_path, at_ns, charge=1e-15, width_ns=0.004):
+    """hvinv_x1 stand-in: 3 fF on A, and a pulse that draws the given charge out of A."""
+    # flat top less one 1 ps edge, as the trapezoid's area
+    height = charge / ((width_ns - 0.001) * 1e-9)
+    start = at_ns - width_ns / 2
+    netlist = tmp_path / "hvinv_x1.spice"
+    netlist.write_text(
+        ".subckt hvinv_x1 A Y VDD VSS\n"
+        "cin A VSS 3f\n"
+        f"idraw A VSS pwl(0 0 {start:.6f}n 0 {start + 0.001:.6f}n {height:g} "
+        f"{start + width_ns - 0.001:.6f}n {height:g} {start + width_ns:.6f}n 0)\n"
+        "ry Y VSS 1meg\nrvdd VDD VSS 1meg\n.ends\n")
+    return netlist
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+@pytest.mark.parametrize("place, counted", [("start", -0.006), ("start", 0.006),
+                                            ("end", -0.006), ("end", 0.006)])
+def test_capacitance_counts_charge_inside_the_input_ramp_only(tmp_path, sense, place, counted):
+    slew = grid.SLEWS_NS[grid.CAPACITANCE_POINT[0]]
+    load = grid.LOADS_PF[grid.CAPACITANCE_POINT[1]]
+    ramp = ramp_ns(slew)
+    begin = LEAD_NS if sense == "rise" else LEAD_NS + window_ns(slew, load)
+    boundary = begin if place == "start" else begin + ramp
+    inside = (counted > 0) == (place == "start")
+    job = CapacitanceJob("hvinv_x1", "A", (), TYP)
+    netlist = _injected(tmp_path, boundary + counted)
+    found = spice.run(job.deck(netlist, spice.kit_root()), tmp_path / "cap", job.names)
+
+    # the pulse draws 1 fC out of A, which the source gives on a rise and takes less on a fall
+    charge = -found["q1"] if sense == "rise" else found["q2"]
+    expected = 3e-15 * TYP.vdd + (1e-15 if sense == "rise" else -1e-15) * inside
+    assert charge == approx(expected, rel=0.01)

@@ -4,11 +4,11 @@ import argparse
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from swale.char import liberty, model, pool
-from swale.char.jobs import Corner, job_list, ports
+from swale.char.corner import CornerError, read_corner
+from swale.char.jobs import job_list, ports
 from swale.char.spice import SimulationError
 from swale.functions import FUNCTIONS, NO_LOGIC
 
@@ -17,20 +17,6 @@ _SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
 class CharError(RuntimeError):
     pass
-
-
-def read_corner(limits, name):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise CharError(f"cannot read corners from {limits}: {err}") from None
-    for entry in data.get("corner", []):
-        if entry.get("name") == name:
-            try:
-                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            except KeyError as err:
-                raise CharError(f"{limits}: corner {name} lacks {err}") from None
-    raise CharError(f"{limits} has no corner {name}")
 
 
 def read_area(lef):
@@ -91,7 +77,7 @@ def main(argv=None):
     try:
         corner = read_corner(args.limits, args.corner)
         text, count = characterise(args.cells, corner, args.netlists, args.lef_dir, args.work)
-    except (CharError, SimulationError, model.MeasureError, ValueError) as err:
+    except (CharError, CornerError, SimulationError, model.MeasureError, ValueError) as err:
         print(f"error: make lib stopped: {err}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

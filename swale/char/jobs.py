@@ -3,19 +3,12 @@
 from dataclasses import dataclass
 
 from swale.char import grid
+from swale.char.corner import Corner
 from swale.char.spice import header
 from swale.functions import FUNCTIONS, arcs, states
 
 # lead time before the first edge, ns
 LEAD_NS = 0.5
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 def ports(cell):
@@ -127,7 +120,11 @@ class ArcJob:
 
 @dataclass(frozen=True)
 class CapacitanceJob:
-    """Charge that the pin's source gives on its rise and takes back on its fall."""
+    """Charge that the pin's source gives over its rising ramp and takes back over its falling one.
+
+    Only the ramp itself counts. After the input has settled the output is still swinging and
+    pulls charge through the gate-drain overlap, which a driver no longer sees as delay.
+    """
     cell: str
     pin: str
     side: tuple
@@ -143,12 +140,13 @@ class CapacitanceJob:
     def deck(self, netlist, root):
         slew = grid.SLEWS_NS[grid.CAPACITANCE_POINT[0]]
         load = grid.LOADS_PF[grid.CAPACITANCE_POINT[1]]
-        lines, b, stop = _two_edges(f"{self.key} at {self.corner.name}", self.corner, netlist,
-                                    root, self.cell, self.side, self.pin, slew, load)
+        lines, b, _ = _two_edges(f"{self.key} at {self.corner.name}", self.corner, netlist,
+                                 root, self.cell, self.side, self.pin, slew, load)
+        ramp = ramp_ns(slew)
+        source = f"v{self.pin.lower()}"
         lines += [
-            f".meas tran q1 integ i(v{self.pin.lower()}) from={LEAD_NS - 0.01:g}n "
-            f"to={b - 0.01:g}n",
-            f".meas tran q2 integ i(v{self.pin.lower()}) from={b - 0.01:g}n to={stop:g}n",
+            f".meas tran q1 integ i({source}) from={LEAD_NS:g}n to={LEAD_NS + ramp:g}n",
+            f".meas tran q2 integ i({source}) from={b:g}n to={b + ramp:g}n",
             ".end",
         ]
         return "\n".join(lines) + "\n"

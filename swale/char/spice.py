@@ -1,5 +1,6 @@
 """ngspice decks of the characteriser, their runs and their printed figures."""
 
+import math
 import os
 import re
 import shutil
@@ -91,6 +92,8 @@ def figures(text, names, deck):
                 found[name] = float(value)
             except ValueError:
                 raise SimulationError(deck, f"{name} is not a number: {value!r}") from None
+            if not math.isfinite(found[name]):
+                raise SimulationError(deck, f"{name} is not a finite number: {value!r}")
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(deck, f"no value printed for {', '.join(missing)}")

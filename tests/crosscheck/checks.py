@@ -1,5 +1,8 @@
 """Readers, deck runner and comparison shared by the cross-checks of the typical Liberty."""
 
+import ast
+import math
+import operator
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -150,6 +153,35 @@ def touching(capacitors, net):
     return [c.value for c in capacitors if net.lower() in (c.first.lower(), c.second.lower())]
 
 
+def between(capacitors, first, second):
+    pair = {first.lower(), second.lower()}
+    return [c.value for c in capacitors if {c.first.lower(), c.second.lower()} == pair]
+
+
+def instance_parameters(text, cell):
+    """Parameters of every transistor card of one cell, by instance name, values as written."""
+    found = None
+    inside = False
+    for line in cards(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            if inside:
+                if found is not None:
+                    raise CheckError(f"two subcircuits named {cell}")
+                found = {}
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "mx":
+            if words[0] in found:
+                raise CheckError(f"two transistors named {words[0]} in {cell}")
+            found[words[0]] = {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
+    if found is None:
+        raise CheckError(f"no subcircuit {cell}")
+    return found
+
+
 # model cards of the kit
 
 def includes(text, folder):
@@ -216,6 +248,101 @@ def gate_capacitance(device, section=SECTION, folder=None):
             continue
         return EPSILON0 * product(card["epsroxo"], parameters) / product(card["toxo"], parameters)
     raise CheckError(f"no .model {name} in {top} or its includes")
+
+
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+              ast.Div: operator.truediv}
+
+
+def evaluate(expression, parameters):
+    """A model value written with numbers, names, + - * / and parentheses."""
+    try:
+        return spice_number(expression)
+    except CheckError:
+        pass
+    try:
+        tree = ast.parse(expression.strip(), mode="eval")
+    except SyntaxError:
+        raise CheckError(f"cannot read expression {expression!r}") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in parameters:
+                raise CheckError(f"{node.id} is not set in {expression!r}")
+            return parameters[node.id.lower()]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            operand = value(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise CheckError(f"cannot evaluate {expression!r}")
+
+    try:
+        return value(tree.body)
+    except ZeroDivisionError:
+        raise CheckError(f"division by zero in {expression!r}") from None
+
+
+def subcircuit_defaults(text, name):
+    """Parameters on the .subckt line of a kit device, values as written."""
+    for line in cards(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
+    raise CheckError(f"no .subckt {name}")
+
+
+def overlap_capacitance(transistor, instance, section=SECTION, folder=None):
+    """Gate-drain overlap and outer fringe capacitance (F) of one kit hv device.
+
+    The geometry follows PSP 103 with swgeo=1: CGOV = eps0 * epsroxo * WEcv * lov / toxovo and
+    CFR = cfrw * Wcv / 1um, with the drain-side parameters when swjunasym is set. The instance
+    parameters (pre_layout above all) override the kit subcircuit's defaults.
+    """
+    folder = Path(folder or model_folder())
+    values = section_parameters((folder / "cornerMOShv.lib").read_text(), section)
+    top = folder / "sg13g2_moshv_mod.lib"
+    texts = [top.read_text()] + [path.read_text() for path in includes(top.read_text(), folder)]
+    defaults = subcircuit_defaults(texts[0], transistor.model)
+    for key, text in {**defaults, **instance}.items():
+        values[key] = spice_number(text)
+    values["w"], values["l"] = transistor.width, transistor.length
+    if values.get("ng") != 1 or values.get("rfmode") != 0:
+        raise CheckError(f"{transistor.name}: only ng=1 and rfmode=0 are handled")
+
+    name = MODEL_CARDS[transistor.model]
+    for text in texts:
+        try:
+            card = model_card(text, name)
+        except CheckError:
+            continue
+        break
+    else:
+        raise CheckError(f"no .model {name} in {top} or its includes")
+
+    def parameter(key):
+        if key not in card:
+            raise CheckError(f"{name} has no {key}")
+        return evaluate(card[key], values)
+
+    if parameter("swgeo") != 1:
+        raise CheckError(f"{name}: only swgeo=1 is handled")
+    drain = "d" if parameter("swjunasym") == 1 else ""
+    length = "lov" + drain
+    thickness = "toxovdo" if drain else "toxovo"
+    fringe = "cfrdw" if drain else "cfrw"
+
+    width_ratio = 1e-6 / transistor.width
+    length_ratio = 1e-6 / transistor.length
+    variation = (parameter("wvaro") * (1 + parameter("wvarl") * length_ratio)
+                 * (1 + parameter("wvarw") * width_ratio))
+    width_cv = transistor.width + variation + parameter("dwq")
+    effective_cv = width_cv - 2 * parameter("wot")
+    overlap = (EPSILON0 * parameter("epsroxo") * effective_cv * parameter(length)
+               / parameter(thickness))
+    return overlap + parameter(fringe) * width_cv / 1e-6
 
 
 # liberty
@@ -285,6 +412,14 @@ def read_figures(text, names):
         return spice.figures(text, names, "ngspice output")
     except spice.SimulationError as err:
         raise CheckError(str(err)) from None
+
+
+def finite(figures):
+    """The figures, after checking that none is NaN or infinite."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise CheckError(f"not a finite number: {', '.join(bad)}")
+    return figures
 
 
 def deck_header(title, netlist):

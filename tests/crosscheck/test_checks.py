@@ -4,6 +4,12 @@ import checks
 from checks import CheckError
 from swale.char.liberty import LibertyError
 
+
+def approx(expected, rel=1e-6, abs=1e-30):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any capacitance in
+    farads."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 CDL = """* hvinv_x1: Y = !A
 .SUBCKT hvinv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
@@ -39,6 +45,21 @@ PARAMETERS = """.model sg13g2_hv_nmos_psp psp103va             type          =  
 + dlq           =  '5.2202e-08 -((1-pre_layout)*0.0 )'
 """
 
+MODULE = """.subckt sg13_hv_nmos d g s b
++ w=0.35u l=0.34u ng=1 m=1 rfmode=0 pre_layout=1
+.include sg13g2_moshv_parm.lib
+.ends
+"""
+
+OVERLAP = """.model sg13g2_hv_nmos_psp psp103va             type          =  +1
++ swgeo         =  1.0                         swjunasym     =  0.0
++ wvaro         =  0.0                         wvarl         =  0.0         wvarw = 0.0
++ wot           =  3e-08                       dwq           =  3e-08       epsroxo = 3.9
++ toxovo        =  '7.4256e-09*sg13g2_hv_nmos_toxo'          toxovdo       =  2e-09
++ lov           =  '6.3866e-08 -((1-pre_layout)*1e-08 )'     lovd          =  0.0
++ cfrw          =  'pre_layout * 1.2e-16/ng'                  cfrdw         =  0.0
+"""
+
 LIBRARY = """library (test) {
   operating_conditions (typ_3p30V_25C) { voltage : 3.3; temperature : 25; }
   cell (hvinv_x1) {
@@ -64,7 +85,7 @@ LIBRARY = """library (test) {
 @pytest.mark.parametrize("text, value", [("0.60u", 6e-7), ("1.6587e-16", 1.6587e-16),
                                          ("3.3", 3.3), ("2MEG", 2e6), ("-.5f", -5e-16)])
 def test_spice_number(text, value):
-    assert checks.spice_number(text) == pytest.approx(value)
+    assert checks.spice_number(text) == approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "0.6um", "u", "1.2.3", "7.4e-9*x"])
@@ -86,14 +107,26 @@ def test_schematic_devices():
     assert cell.ports == ["A", "Y", "VDD", "VSS"]
     nmos, pmos = cell.transistors
     assert (nmos.drain, nmos.gate, nmos.source, nmos.bulk) == ("Y", "A", "VSS", "VSS")
-    assert nmos.width == pytest.approx(0.6e-6) and nmos.length == pytest.approx(0.45e-6)
-    assert pmos.model == "sg13_hv_pmos" and pmos.length == pytest.approx(0.4e-6)
+    assert nmos.width == approx(0.6e-6) and nmos.length == approx(0.45e-6)
+    assert pmos.model == "sg13_hv_pmos" and pmos.length == approx(0.4e-6)
 
 
 def test_extracted_capacitors_on_a_net():
     cell = checks.read_subcircuit(EXTRACTED, "hvinv_x1")
     assert len(cell.transistors) == 1
-    assert sum(checks.touching(cell.capacitors, "A")) == pytest.approx(4e-16)
+    assert sum(checks.touching(cell.capacitors, "A")) == approx(4e-16)
+
+
+def test_instance_parameters_and_wiring_between_nets():
+    assert checks.instance_parameters(EXTRACTED, "HVINV_X1") == {
+        "X0": {"ad": "0.204p", "w": "0.6u", "l": "0.45u", "pre_layout": "0"}}
+    cell = checks.read_subcircuit(EXTRACTED, "hvinv_x1")
+    assert checks.between(cell.capacitors, "a", "VSS") == [2.5e-16]
+    assert checks.between(cell.capacitors, "A", "Y") == []
+    with pytest.raises(CheckError):
+        checks.instance_parameters(EXTRACTED, "hvinv_x2")
+    with pytest.raises(CheckError):
+        checks.instance_parameters(EXTRACTED.replace("Cw0", "X0"), "hvinv_x1")
 
 
 @pytest.mark.parametrize("text", [
@@ -119,7 +152,7 @@ def test_model_card_and_section():
     assert card["epsroxo"] == "3.9" and card["dlq"] == "5.2202e-08 -((1-pre_layout)*0.0 )"
     parameters = checks.section_parameters(CORNER, "mos_tt")
     assert parameters == {"sg13g2_hv_nmos_toxo": 1.0, "sg13g2_hv_nmos_dphiblw": 0.8712}
-    assert checks.product(card["toxo"], parameters) == pytest.approx(7.4256e-9)
+    assert checks.product(card["toxo"], parameters) == approx(7.4256e-9)
     assert checks.includes(CORNER, "/kit") == [checks.Path("/kit/sg13g2_moshv_mod.lib")]
 
 
@@ -143,12 +176,66 @@ def test_gate_capacitance_from_a_kit_folder(tmp_path):
     (tmp_path / "sg13g2_moshv_mod.lib").write_text(".include sg13g2_moshv_parm.lib\n")
     (tmp_path / "sg13g2_moshv_parm.lib").write_text(PARAMETERS)
     value = checks.gate_capacitance("sg13_hv_nmos", folder=tmp_path)
-    assert value == pytest.approx(8.8541878128e-12 * 3.9 / 7.4256e-9)
+    assert value == approx(8.8541878128e-12 * 3.9 / 7.4256e-9)
     with pytest.raises(CheckError):
         checks.gate_capacitance("sg13_hv_pmos", folder=tmp_path)
     (tmp_path / "sg13g2_moshv_parm.lib").unlink()
     with pytest.raises(FileNotFoundError):
         checks.gate_capacitance("sg13_hv_nmos", folder=tmp_path)
+
+
+@pytest.mark.parametrize("expression, value", [
+    ("6.3866e-08 -((1-pre_layout)*1e-08 )", 5.3866e-8), ("pre_layout * 1.2e-16/ng", 0.0),
+    ("-2.5", -2.5), ("0.6u", 6e-7), ("+(w)/2", 3e-7)])
+def test_expression(expression, value):
+    parameters = {"pre_layout": 0.0, "ng": 1.0, "w": 6e-7}
+    assert checks.evaluate(expression, parameters) == approx(value)
+
+
+@pytest.mark.parametrize("expression", [
+    "", "1e-8 -", "(1-pre_layout", "rfmode*2", "2**3", "ng>0 ? 1 : 0", "abs(w)", "'1'",
+    "1/(1-pre_layout*1)", "1.2u*w"])
+def test_garbled_model_expression_fails(expression):
+    with pytest.raises(CheckError):
+        checks.evaluate(expression, {"pre_layout": 1.0, "ng": 1.0, "w": 6e-7})
+
+
+def test_subcircuit_defaults():
+    assert checks.subcircuit_defaults(MODULE, "sg13_hv_nmos")["pre_layout"] == "1"
+    with pytest.raises(CheckError):
+        checks.subcircuit_defaults(MODULE, "sg13_hv_pmos")
+
+
+def _kit(tmp_path, card):
+    (tmp_path / "cornerMOShv.lib").write_text(CORNER)
+    (tmp_path / "sg13g2_moshv_mod.lib").write_text(MODULE)
+    (tmp_path / "sg13g2_moshv_parm.lib").write_text(card)
+    return tmp_path
+
+
+def test_overlap_capacitance_from_a_kit_folder(tmp_path):
+    folder = _kit(tmp_path, OVERLAP)
+    device = checks.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 0.6e-6, 0.45e-6)
+    width = 0.6e-6 + 3e-8 - 2 * 3e-8
+    oxide = 8.8541878128e-12 * 3.9 / 7.4256e-9
+    post = checks.overlap_capacitance(device, {"pre_layout": "0"}, folder=folder)
+    assert post == approx(oxide * width * 5.3866e-8)
+    pre = checks.overlap_capacitance(device, {}, folder=folder)
+    assert pre == approx(oxide * width * 6.3866e-8 + 1.2e-16 * 0.63)
+
+
+@pytest.mark.parametrize("card, instance", [
+    (OVERLAP.replace("lov           =", "lv ="), {}),
+    (OVERLAP.replace("swgeo         =  1.0", "swgeo = 2.0"), {}),
+    (OVERLAP.replace("*sg13g2_hv_nmos_toxo", "*sg13g2_hv_nmos_toxovo"), {}),
+    (OVERLAP.replace("sg13g2_hv_nmos_psp", "sg13g2_hv_nmos_psp_rf"), {}),
+    (OVERLAP, {"ng": "2"}),
+    (OVERLAP, {"pre_layout": "zero"}),
+])
+def test_garbled_overlap_fails(tmp_path, card, instance):
+    device = checks.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 0.6e-6, 0.45e-6)
+    with pytest.raises(CheckError):
+        checks.overlap_capacitance(device, instance, folder=_kit(tmp_path, card))
 
 
 # liberty
@@ -212,6 +299,13 @@ def test_figures_read():
 def test_garbled_figures_fail(text):
     with pytest.raises(CheckError):
         checks.read_figures(text, ["charge_rise", "charge_fall"])
+
+
+def test_finite_figures():
+    assert checks.finite({"gate": 2.5e-15}) == {"gate": 2.5e-15}
+    for value in (float("nan"), float("inf")):
+        with pytest.raises(CheckError):
+            checks.finite({"gate": 2.5e-15, "drain": value})
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -2,11 +2,12 @@ from checks import (EXTRACTED, SCHEMATIC, agrees, gate_capacitance, liberty_cell
                     read_subcircuit, touching)
 
 # The hand figure is the oxide capacitance over the drawn gates plus the extracted wiring on A.
-# It leaves out the gate overlap, the fringe field at the poly edges and the Miller doubling of
-# the A-Y coupling, all of which raise the simulated figure. It also counts the full oxide
-# capacitance over the whole swing, although the channel sits in depletion around threshold,
-# which lowers it. The two sides nearly cancel and the Liberty comes out near 0.9 of the hand
-# figure, so 25% holds with margin while a factor of 2 either way fails.
+# It leaves out the gate overlap and the fringe field at the poly edges, which raise the
+# simulated figure. It counts the full oxide capacitance over the whole swing, although the
+# channel sits in depletion around threshold, and the Liberty takes charge over the input ramp
+# only, so it misses the part of the A-Y coupling that flows while Y is still swinging. Both
+# lower the simulated figure, and the Liberty comes out at 0.78 of the hand figure, inside 25%
+# by three points. A factor of 2 either way fails.
 TOLERANCE = 0.25
 
 
