@@ -7,6 +7,9 @@ who had no part in the plan. Cases C1 to C4 come from a second review of the pla
 specification, made by reading alone. Nothing was simulated for them, and they carry no severity.
 Findings B1 to B5 come from the budgets review of the plan (*Design review of the plan*, section
 "Budgets"), held after the first cells had landed; its slow-corner latch figures are estimates.
+Findings B6 to B9 come from the review of the latch's data reference (*Design review of the plan*,
+section "Data reference of the latch"), which ran the bench on the extracted netlists in three
+driver arrangements and checked one figure with a second measurement.
 Findings D1 to D9 come from the review of the latch's first layout, which carried dck and dclkb
 between its rows on Metal2 over the VDD rail; that reviewer had no part in the layout, ran
 signoff's drawn checks, the latch bench on the extracted netlist and an OpenROAD probe of twelve
@@ -62,8 +65,9 @@ the project's pending list under the key shown.
      - ``tests/test_dptpl.py`` holds the rule on synthetic curves (flat plateau, a least point
        that moves with the step, a curve with no least value inside it, which must fail). The
        crosscheck ``test_setup_agrees_at_10_and_5_ps_steps`` sweeps the schematic at 10 ps and
-       across the plateau only at 5 ps; at both corners the two setups agree within 0.3 ps
-       (*hvdptpl_x1 sizing and layout study*, Setup and the sweep step).
+       across the plateau only at 5 ps, and ``test_setup_steps_after_extraction`` does the same on
+       the extracted netlist. At both corners the two setups agree within 0.2 ps (*hvdptpl_x1
+       sizing and layout study*, Setup and the sweep step).
    * - L5. The row leaves little device width
      - medium
      - At 3.78 um, NW.c1, NW.d1 (0.62 um inside ThickGateOx) and the tap rows leave about 1.4 um
@@ -117,8 +121,9 @@ the project's pending list under the key shown.
        by STA leaves out node B.
      - The bench and the characteriser drive D and DB through hvinv_x1, and the D and DB
        capacitance is taken with the pass device on. C2 extends this to the D driver.
-     - ``benches/dptpl.sp`` drives D and DB through the hvinv_x1 pair and measures the pin
-       capacitance with the pass device on. The crosscheck
+     - ``benches/dptpl.sp`` drives D through an hvinv_x1 and DB from D through a second one, as
+       the block maps each latch (B6), and measures the pin capacitance with the pass device on,
+       each pin and sense apart. The crosscheck
        ``test_drivers_against_ideal_sources_at_the_slow_corner`` sweeps the schematic both ways,
        and the sizing study states the difference (section Drivers against ideal sources).
    * - O5. The pulse shrinks on a slow clock edge
@@ -131,9 +136,9 @@ the project's pending list under the key shown.
        and block STA checks the clock slew at every latch against it. C4 sets the corner.
      - The crosscheck ``test_capture_against_clock_slew`` sweeps CLK from 0.03 to 2.56 ns at
        both corners on the schematic, and ``test_capture_against_clock_slew_after_extraction`` on
-       the extracted netlist. Capture holds up to 0.64 ns at typical and 1.28 ns at slow on the
-       schematic, and up to 0.32 ns and 0.64 ns after extraction (*hvdptpl_x1 sizing and layout
-       study*, Results after extraction). Writing it into the Liberty is open (``review:O5``) and
+       the extracted netlist. Capture holds up to 1.28 ns at both corners on the schematic with
+       the wiring estimate, and up to 0.32 ns at typical and 0.64 ns at slow after extraction
+       (*hvdptpl_x1 sizing and layout study*, Clock transition). Writing it into the Liberty is open (``review:O5``) and
        comes with ``make lib``.
    * - C1. Liberty setup leaves out the CLK->Q growth it allows
      - not rated
@@ -158,11 +163,13 @@ the project's pending list under the key shown.
        lifted, which disturbs the inverter that makes DB. The write is slower and may not finish
        within the pulse. CLK->Q has no index for the D driver, so STA cannot see this, and the
        latch rows still pass.
-     - The latch must be characterised and benched with the D driver the block uses. The block
-       maps each flop with a dedicated pair of hvinv_x1, one driving DB and a second, fed from
-       DB, driving D, and keeps both from optimisation. The characteriser and the bench use the
-       same pair.
-     - Not built yet (``review:C2``). Comes with the block's synthesis and ``make lib``.
+     - The latch must be characterised and benched with the D driver the block uses. The plan
+       was changed after B6 and B7: the block makes DB from D with one hvinv_x1 kept from
+       optimisation, and D comes from logic.
+     - The bench drives D from an hvinv_x1 and DB from D, as the block does, but an hvinv_x1 on
+       D is a stand-in for the logic gate that drives D in the block. A bench case with
+       hvaoi21_x1 on D is open (``review:C2``) and comes with the block's synthesis and the
+       latch's Liberty.
    * - C3. Min-path timing uses the slowest gate delays
      - not rated
      - Every Liberty delay is the slowest over the side-input states, and ``make block-sta`` uses
@@ -186,10 +193,11 @@ the project's pending list under the key shown.
        typical. The capture row does not sweep clock slew.
      - CLK ``max_transition`` must be found at every corner, and the smallest value is written
        into the Liberty of every corner.
-     - The sweep of capture against clock slew runs at both corners on the schematic. As C4
-       expects, the typical corner gives the smaller limit for the latch as sized (0.64 ns
-       against 1.28 ns at slow). Writing it into the Liberty of
-       every corner is open (``review:C4``) and comes with ``make lib``.
+     - The sweep of capture against clock slew runs at both corners on the schematic and on the
+       extracted netlist. After extraction the typical corner gives the smaller limit, as C4
+       expects (0.32 ns against 0.64 ns at slow). On the schematic both corners reach 1.28 ns on
+       the Liberty's coarse grid. Writing it into the Liberty of every corner is open
+       (``review:C4``) and comes with ``make lib``.
 
 Budgets
 -------
@@ -228,9 +236,13 @@ Budgets
        schematic with hvinv_x1 drivers and 1.5 fF on every net inside the cell: 192 ps at typical
        and 311 ps at slow against 250 and 450 ps (``make crosscheck`` of 2026-12-22). signoff's
        schematic items, with no wiring inside the cell, pass as well. The latch needs 18 nMOS
-       fingers, two more than sixteen sites hold (B1). signoff's rows run on the extracted netlist
-       and pass at both corners: 202.4 ps at typical and 332.0 ps at slow (``signoff run`` of
-       2026-12-23 on the twenty-site layout, figures in the study).
+       fingers, two more than sixteen sites hold (B1). These figures, and the 202.4 ps at typical
+       and 332.0 ps at slow that signoff gave on the extracted netlist, were taken with DB driven
+       first and D from DB, which hides most of B2 (B6). Driven as the block drives it, the
+       extracted latch gives 327.4 ps at typical and 527.0 ps at slow and misses both rows, as
+       well as setup at typical (-91.7 ps against -100 ps). These are open items
+       (``swale:spec:dq_min_typ``, ``swale:spec:dq_min``, ``swale:spec:setup``) until the latch
+       is re-designed.
    * - B3. Timing from the D pin hides B2
      - high
      - When the pass device opens, node A pulls the rising D net down. At a source offset of
@@ -239,10 +251,11 @@ Budgets
      - The data edge is timed at the driver's input crossing plus the delay of a twin hvinv_x1
        that drives the D pin's capacitance with no latch attached. The constraint search uses the
        same reference.
-     - ``benches/dptpl.sp`` times every data edge at its twin pair. ``tests/test_dptpl.py``
-       holds a synthetic stalled D edge, on which the figures come from the twin and the pin's
-       own crossing is later. The crosscheck ``test_bench_dq_against_meas`` reads the four D-Q
-       delays at +100 ps with ngspice's own measure and agrees within 0.5 ps.
+     - ``benches/dptpl.sp`` times every data edge at the earlier of its twins (B6).
+       ``tests/test_dptpl.py`` holds a synthetic stalled D edge, on which the figures come from
+       the twin and the pin's own crossing is later. The crosscheck ``test_bench_dq_against_meas``
+       reads the four D-Q delays at +100 ps on the extracted netlists with ngspice's own measure
+       from the earlier twin, and agrees within 1 ps.
    * - B4. The noise budget's dI/dt measures the corner of the input ramp
      - medium
      - At the template's reference (typical, 100 ps ramp, 25 fF, 1 ps step) the peak dI/dt reads
@@ -266,6 +279,67 @@ Budgets
        is over its budget (``tests/test_stages.py``). The 5 ps sweep covers the plateau only
        (``swale.dptpl.study.fine_range``). The table sizes, warm starts and fault builds are not
        built yet (``review:B5``) and come with the constraint search of ``make lib``.
+
+Data reference of the latch
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B6. The driver order hides B2 again
+     - high
+     - The bench drove DB from the ramp and D from DB and timed data at D's twin, so DB arrived
+       one inverter before the reference. The twins also carried the mean of a rising D's 5 fF
+       and a falling D's 9 fF. The rows passed at 202 ps (typical) and 332 ps (slow).
+     - The bench drives the latch as the block does, D from the ramp's hvinv_x1 and DB from D.
+       Each pin's twin carries that pin's capacitance for the edge's own sense, and the data edge
+       of each sense is the earlier twin. No bound moves.
+     - ``benches/dptpl.sp`` and ``swale.dptpl.figures``. ``tests/test_dptpl.py`` holds DB 100 ps
+       ahead of D (the reference is DB's), D 100 ps ahead of DB (it is D's) and a twin that never
+       crosses, which fails. ``test_bench_dq_against_meas`` checks the bench's D-Q at +100 ps
+       against ngspice's measure from the earlier twin, within 1 ps. signoff now reads 327.4 ps
+       at typical and 527.0 ps at slow, and ``dq_min_typ``, ``dq_min`` and ``setup`` (typical)
+       are open items until the latch is re-designed.
+   * - B7. Balanced drive is not what a block builds
+     - high
+     - Judged with each pin driven from its own hvinv_x1, every flop of a block runs about 80 ps
+       slower than the rows say, because logic gives one output a signal and the block makes DB
+       from D.
+     - The rows are judged in the block's arrangement. The balanced arrangement is reported for
+       comparison with the paper.
+     - signoff judges ``benches/dptpl.sp`` with ``balanced=0``. The crosscheck
+       ``test_latch_rows_after_extraction`` runs both arrangements, and
+       ``test_block_arrangement_against_balanced_drive`` requires the block's D-Q to be the
+       longer. The study gives both (*hvdptpl_x1 sizing and layout study*, Results after
+       extraction).
+   * - B8. The safety condition of the per-pin checks was written backwards
+     - high
+     - A Liberty hold of 170 ps at typical, which balanced ramps can give, lets OpenSTA accept a
+       change on D that the latch in the block's arrangement still captures, so data moves two
+       stages on one edge.
+     - ``make lib`` checks, at both corners and for each sense, that the per-pin checks with
+       hvinv_x1's delay at DB's Liberty load enforce at least the block arrangement's window.
+     - The bench prints that window for each sense at both corners (``setup_d_rise_ps``,
+       ``last_capture_d_rise_ps``, ``hold_d_rise_ps`` and the same for fall). The check in
+       ``make lib`` comes with the latch's Liberty (``review:B8``).
+   * - B9. CLK->Q is longer in the block's arrangement than in the Liberty
+     - medium
+     - With data long settled, Q rises 416.2 ps after CLK with DB made from D, against 401.6 ps
+       with balanced drive (typical), and no table shows it.
+     - The bench reports settled CLK->Q per output in the block's arrangement, and ``make
+       block-sta`` derates the latch's CLK->Q arcs by the excess over the Liberty.
+     - The bench prints ``clk_q_rise_ps``, ``clk_qb_fall_ps``, ``clk_q_fall_ps`` and
+       ``clk_qb_rise_ps`` at both corners; ``swale.dptpl.figures.settled_clock_to_output``
+       refuses a sweep whose first two captures differ by more than 1%. On the extracted
+       netlists Q rises 416.2 ps after CLK in the block's arrangement and 401.6 ps with balanced
+       drive (typical). The comparison with the Liberty and the derate come with the latch's
+       Liberty and ``make block-sta`` (``review:B9``).
 
 Tap rows from side edge to side edge
 ------------------------------------

@@ -15,6 +15,12 @@ FC = 1e-15
 VDD = 3.3
 HALF = 0.5 * VDD
 
+
+def approx(expected, rel=1e-6, abs=1e-20):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any charge in
+    coulombs and any delay within a picosecond."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 # a sweep run of the deck's 2 ns period, here from 2.4 ns to 7 ns, the clock rising at 3 and 5 ns
 SWEEP_TIME = np.linspace(2.4 * NS, 7 * NS, 921)
 CLOCK = [(3 * NS, VDD), (4 * NS, 0.0), (5 * NS, VDD), (6 * NS, 0.0), (7 * NS, VDD)]
@@ -35,14 +41,16 @@ def inverted(changes):
     return [(centre, VDD - value) for centre, value in changes]
 
 
-def sweep_run(offset, delay=200 * PS, time=SWEEP_TIME):
+def sweep_run(offset, delay=200 * PS, time=SWEEP_TIME, db_after=60 * PS):
     """One run of the offset sweep with Q rise the slowest of the four output edges.
 
-    A delay of None leaves the data out of reach, and the latch takes the rise at the next
-    clock edge instead.
+    D's twins cross at the clock edges plus offset and DB's twins db_after later, as DB's
+    inverter follows D in a block. A delay of None leaves the data out of reach, and the latch
+    takes the rise at the next clock edge instead.
     """
     rise, fall = 3 * NS + offset, 5 * NS + offset
     data = [(rise, VDD), (fall, 0.0)]
+    complement = [(rise + db_after, 0.0), (fall + db_after, VDD)]
     if delay is None:
         q = [(5 * NS + 150 * PS, VDD)]
         qb = [(5 * NS + 130 * PS, 0.0)]
@@ -51,8 +59,10 @@ def sweep_run(offset, delay=200 * PS, time=SWEEP_TIME):
         qb = [(rise + delay - 20 * PS, 0.0), (fall + delay - 30 * PS, VDD)]
     columns = {
         "clk": wave(time, 0.0, CLOCK),
-        "dtwin": wave(time, 0.0, data),
-        "dbtwin": wave(time, VDD, inverted(data)),
+        "twind_r": wave(time, 0.0, data),
+        "twindb_r": wave(time, VDD, complement),
+        "twind_f": wave(time, 0.0, data),
+        "twindb_f": wave(time, VDD, complement),
         "d": wave(time, 0.0, data),
         "db": wave(time, VDD, inverted(data)),
         "q": wave(time, 0.0, q, 60 * PS),
@@ -86,11 +96,11 @@ def test_setup_on_a_flat_plateau():
 
     # 102 ps is crossed between -30 ps (110) and -20 ps (101), and left between 40 and 50 ps
     earliest = -30 + 10 * (102 - 110) / (101 - 110)
-    assert result.setup == pytest.approx(-earliest * PS)
-    assert result.setup == pytest.approx(21.111 * PS, abs=0.001 * PS)
-    assert result.plateau == pytest.approx((45 - earliest) * PS)
-    assert result.least == pytest.approx(100 * PS)
-    assert result.least_offset == pytest.approx(-10 * PS)
+    assert result.setup == approx(-earliest * PS)
+    assert result.setup == approx(21.111 * PS, abs=0.001 * PS)
+    assert result.plateau == approx((45 - earliest) * PS)
+    assert result.least == approx(100 * PS)
+    assert result.least_offset == approx(-10 * PS)
 
 
 def smooth_curve(offset_ps):
@@ -103,9 +113,9 @@ def test_setup_holds_when_the_least_point_moves_with_the_step():
     at_coarse = figures.setup_rule(coarse * PS, smooth_curve(coarse) * PS)
     at_fine = figures.setup_rule(fine * PS, smooth_curve(fine) * PS)
 
-    assert at_coarse.least_offset == pytest.approx(-40 * PS)
-    assert at_fine.least_offset == pytest.approx(-35 * PS)
-    assert at_coarse.setup == pytest.approx(at_fine.setup, abs=10 * PS)
+    assert at_coarse.least_offset == approx(-40 * PS)
+    assert at_fine.least_offset == approx(-35 * PS)
+    assert at_coarse.setup == approx(at_fine.setup, abs=10 * PS)
     assert at_coarse.setup > 0
 
 
@@ -121,7 +131,7 @@ def test_plateau_edge_just_inside_and_just_past_two_percent(beside, on_plateau):
     else:
         earliest = -20 + 10 * (102 - 100 * beside) / (100 - 100 * beside)
         assert result.setup < 20 * PS
-    assert result.setup == pytest.approx(-earliest * PS)
+    assert result.setup == approx(-earliest * PS)
 
 
 def test_curve_falling_to_the_end_has_no_setup():
@@ -176,7 +186,7 @@ def test_setup_refuses_a_nan_delay():
     ((180, 170, 190, 240), "QB rise"),
 ])
 def test_point_delay_is_the_worst_of_four(delays, label):
-    assert point(0, delays).delay() == (pytest.approx(240 * PS), label)
+    assert point(0, delays).delay() == (approx(240 * PS), label)
 
 
 def test_point_without_delay_fails():
@@ -190,8 +200,8 @@ def test_sweep_setup_uses_the_worst_edge_of_each_point():
                                        (200, 150, 110, 101, 100, 100, 100, 100, 100, 100, 104))]
     result = figures.sweep_setup(points[::-1])
     expected = figures.setup_rule(PLATEAU_OFFSETS, PLATEAU_DELAYS + 5 * PS)
-    assert result.setup == pytest.approx(expected.setup)
-    assert result.least == pytest.approx(105 * PS)
+    assert result.setup == approx(expected.setup)
+    assert result.least == approx(105 * PS)
     assert result.worst_edge == "QB fall"
 
 
@@ -217,22 +227,49 @@ def test_offset_and_delay_come_from_the_twin_not_the_stalled_pin():
                                  run.columns["db"])
     found = figures.sweep_point(run, VDD)
 
-    twin = waves.first_crossing(run, "dtwin", HALF, "rise", 2.4 * NS)
+    twin = waves.first_crossing(run, "twind_r", HALF, "rise", 2.4 * NS)
     pin = waves.first_crossing(run, "d", HALF, "rise", 2.4 * NS)
     q = waves.first_crossing(run, "q", HALF, "rise", 2.4 * NS)
-    assert twin == pytest.approx(3 * NS + offset)
-    assert found.rise.offset == pytest.approx(offset)
-    assert found.rise.q_delay == pytest.approx(q - twin)
-    assert found.rise.q_delay == pytest.approx(300 * PS)
+    assert twin == approx(3 * NS + offset)
+    assert found.rise.offset == approx(offset)
+    assert found.rise.q_delay == approx(q - twin)
+    assert found.rise.q_delay == approx(300 * PS)
     assert pin - twin > 70 * PS
     assert q - pin < found.rise.q_delay - 70 * PS
     assert found == clean
 
 
+# the data edge is the earlier twin of each sense
+
+@pytest.mark.parametrize("db_after, reference, start", [(-100, "DB", -200), (100, "D", -100)],
+                         ids=["DB 100 ps ahead of D", "D 100 ps ahead of DB"])
+def test_data_edge_is_the_earlier_twin(db_after, reference, start):
+    run = sweep_run(-100 * PS, 300 * PS, db_after=db_after * PS)
+    found = figures.sweep_point(run, VDD)
+    q = waves.first_crossing(run, "q", HALF, "rise", 2.4 * NS)
+    qb = waves.first_crossing(run, "qb", HALF, "rise", 4.4 * NS)
+
+    for edge in (found.rise, found.fall):
+        assert edge.reference == reference
+        assert edge.offset == approx(start * PS)
+    assert found.rise.q_delay == approx(q - (3 * NS + start * PS))
+    assert found.fall.qb_delay == approx(qb - (5 * NS + start * PS))
+    assert found.rise.q_clock == approx(q - 3 * NS)
+
+
+@pytest.mark.parametrize("name, sense, pin", [("twind_r", "rise", "D"), ("twindb_r", "rise", "DB"),
+                                              ("twind_f", "fall", "D"), ("twindb_f", "fall", "DB")])
+def test_twin_that_never_crosses_fails(name, sense, pin):
+    run = sweep_run(-100 * PS)
+    run.columns[name] = np.full_like(run.time, VDD if "db" in name else 0.0)
+    with pytest.raises(FigureError, match=f"the {pin} twin of {sense} data"):
+        figures.sweep_point(run, VDD)
+
+
 def test_rise_and_fall_offsets_that_disagree_fail():
     run = sweep_run(-100 * PS)
     late = [(3 * NS - 100 * PS, VDD), (5 * NS - 95 * PS, 0.0)]
-    run.columns["dtwin"] = wave(run.time, 0.0, late)
+    run.columns["twind_f"] = wave(run.time, 0.0, late)
     with pytest.raises(FigureError, match="offsets differ"):
         figures.sweep_point(run, VDD)
 
@@ -246,8 +283,8 @@ def test_run_with_one_clock_edge_fails():
 
 def test_run_without_a_column_fails():
     run = sweep_run(-100 * PS)
-    del run.columns["dtwin"]
-    with pytest.raises(WaveError, match="dtwin"):
+    del run.columns["twindb_f"]
+    with pytest.raises(WaveError, match="twindb_f"):
         figures.sweep_point(run, VDD)
 
 
@@ -330,7 +367,7 @@ def test_glitch_before_the_falling_data_is_not_its_response(recovers):
     if recovers:
         # the falling edge itself is clean, 190 ps to Q and 170 ps to QB
         assert found.fall.captured
-        assert found.fall.q_delay == pytest.approx(190 * PS)
+        assert found.fall.q_delay == approx(190 * PS)
     else:
         # nothing moves after the falling data
         assert not found.fall.reached
@@ -340,7 +377,7 @@ def test_glitch_before_the_falling_data_is_not_its_response(recovers):
 def test_captured_run_is_sorted_and_stops_at_the_first_miss():
     points = [point(30), point(-10), point(20, None), point(-20, None), point(0), point(10)]
     run = figures.captured_run(points)
-    assert [p.offset for p in run] == pytest.approx([-10 * PS, 0.0, 10 * PS])
+    assert [p.offset for p in run] == approx([-10 * PS, 0.0, 10 * PS])
 
 
 # hold
@@ -360,15 +397,15 @@ def hold_points(rise_last, fall_last):
 @pytest.mark.parametrize("rise_last, fall_last, expected", [(10, 30, 40), (30, 10, 40)])
 def test_hold_is_the_larger_of_rise_and_fall(rise_last, fall_last, expected):
     points = hold_points(rise_last, fall_last)
-    assert figures.hold(points, "rise") == pytest.approx((rise_last + 10) * PS)
-    assert figures.hold(points, "fall") == pytest.approx((fall_last + 10) * PS)
-    assert figures.hold_time(points[::-1]) == pytest.approx(expected * PS)
+    assert figures.hold(points, "rise") == approx((rise_last + 10) * PS)
+    assert figures.hold(points, "fall") == approx((fall_last + 10) * PS)
+    assert figures.hold_time(points[::-1]) == approx(expected * PS)
 
 
 def test_hold_is_the_start_of_the_last_unreached_run():
     points = hold_points(10, 10)
     points[0] = Point(edge("rise", -40, None, False), edge("fall", -40, None, False))
-    assert figures.hold_time(points) == pytest.approx(20 * PS)
+    assert figures.hold_time(points) == approx(20 * PS)
 
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])
@@ -383,6 +420,77 @@ def test_data_reaching_at_no_offset_fails(sense):
     points = hold_points(-50 if sense == "rise" else 10, -50 if sense == "fall" else 10)
     with pytest.raises(FigureError, match="no offset"):
         figures.hold_time(points)
+
+
+# window of each data sense and settled CLK->Q
+
+def sense_points(rise_delays, fall_delays, offsets=range(-50, 51, 10), clock=(400, 380)):
+    """Points whose two senses follow their own D-Q curves; CLK->Q is clock plus the delay's
+    excess over the offset's own share, so it is flat while the data is early."""
+    points = []
+    for offset, rise, fall in zip(offsets, rise_delays, fall_delays):
+        edges = []
+        for sense, delay in (("rise", rise), ("fall", fall)):
+            if delay is None:
+                edges.append(edge(sense, offset, None))
+                continue
+            found = edge(sense, offset, (delay, delay - 5))
+            found.q_clock, found.qb_clock = clock[0] * PS, clock[1] * PS
+            edges.append(found)
+        points.append(Point(*edges))
+    return points
+
+
+SLOWER = (200, 150, 110, 101, 100, 100, 100, 100, 100, 100, 104)
+FASTER = (180, 130, 95, 92, 91, 90, 90, 90, 90, 95, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_sense_has_its_own_setup_and_last_capture(order):
+    points = sense_points(SLOWER, FASTER)[::order]
+    rise = figures.sense_setup(points, "rise")
+    fall = figures.sense_setup(points, "fall")
+
+    assert rise.setup == approx(figures.setup_rule(PLATEAU_OFFSETS,
+                                                          np.array(SLOWER) * PS).setup)
+    # 91.8 ps is crossed between -20 ps (92) and -10 ps (91)
+    assert fall.setup == approx(-(-20 + 10 * (91.8 - 92) / (91 - 92)) * PS)
+    assert fall.setup == approx(18 * PS)
+    assert figures.last_capture(points, "rise") == approx(50 * PS)
+    assert figures.last_capture(points, "fall") == approx(40 * PS)
+
+    swapped = sense_points(FASTER, SLOWER)[::order]
+    assert figures.sense_setup(swapped, "fall").setup == approx(rise.setup)
+    assert figures.sense_setup(swapped, "rise").setup == approx(fall.setup)
+
+
+def test_sense_that_captures_nothing_fails():
+    points = sense_points(SLOWER, [None] * 11)
+    with pytest.raises(FigureError, match="captured fall data at no offset"):
+        figures.last_capture(points, "fall")
+
+
+@pytest.mark.parametrize("output", ["q_clock", "qb_clock"])
+@pytest.mark.parametrize("change, settled", [(0.0099, True), (0.0101, False),
+                                             (-0.0099, True), (-0.0101, False)])
+def test_settled_clock_to_output_within_one_percent(output, change, settled):
+    points = sense_points(SLOWER, SLOWER)
+    second = points[1].fall
+    setattr(second, output, getattr(second, output) * (1 + change))
+    if settled:
+        assert figures.settled_clock_to_output(points, "fall") == (
+            approx(400 * PS), approx(380 * PS))
+    else:
+        with pytest.raises(FigureError, match="start the sweep earlier"):
+            figures.settled_clock_to_output(points, "fall")
+    assert figures.settled_clock_to_output(points, "rise") == (
+        approx(400 * PS), approx(380 * PS))
+
+
+def test_settled_clock_to_output_needs_two_captures():
+    points = sense_points(SLOWER, [100] + [None] * 10)
+    with pytest.raises(FigureError, match="fewer than two"):
+        figures.settled_clock_to_output(points, "fall")
 
 
 # capture at +100 ps
@@ -432,7 +540,7 @@ def activity_run(supply, follow=True, time=ACTIVITY_TIME):
         "idd": -supply,
         "q": wave(time, 0.0, outputs if follow else [], 60 * PS),
         "qb": wave(time, VDD, inverted(outputs) if follow else [], 60 * PS),
-        "dtwin": wave(time, 0.0, ACTIVITY_CHANGES),
+        "data": wave(time, 0.0, ACTIVITY_CHANGES),
     }
     return waves.Waves(time, columns)
 
@@ -447,21 +555,29 @@ def test_activity_with_a_constant_supply():
     result = figures.activity(activity_run(np.full_like(ACTIVITY_TIME, 10e-6)), VDD)
     assert result.cycles == 20
     assert result.changes == 4
-    assert result.charge_rise == pytest.approx(10 * FC)
-    assert result.charge_fall == pytest.approx(10 * FC)
-    assert result.energy_cycle == pytest.approx(VDD * 20 * FC)
-    assert result.peak_idd == pytest.approx(10e-6)
+    assert result.charge_rise == approx(10 * FC)
+    assert result.charge_fall == approx(10 * FC)
+    assert result.energy_cycle == approx(VDD * 20 * FC)
+    assert result.peak_idd == approx(10e-6)
 
 
 @pytest.mark.parametrize("rise_charge, fall_charge", [(30 * FC, 12 * FC), (12 * FC, 30 * FC)])
 def test_activity_with_a_pulse_at_each_clock_edge(rise_charge, fall_charge):
     supply = clock_pulses(ACTIVITY_TIME, rise_charge, fall_charge)
     result = figures.activity(activity_run(supply), VDD)
-    assert result.charge_rise == pytest.approx(rise_charge, rel=1e-6)
-    assert result.charge_fall == pytest.approx(fall_charge, rel=1e-6)
-    assert result.energy_cycle == pytest.approx(VDD * 42 * FC, rel=1e-6)
-    assert (result.charge_rise + result.charge_fall) * VDD == pytest.approx(result.energy_cycle)
-    assert result.peak_idd == pytest.approx(2 * 30 * FC / (100 * PS), rel=1e-6)
+    assert result.charge_rise == approx(rise_charge, rel=1e-6)
+    assert result.charge_fall == approx(fall_charge, rel=1e-6)
+    assert result.energy_cycle == approx(VDD * 42 * FC, rel=1e-6)
+    assert (result.charge_rise + result.charge_fall) * VDD == approx(result.energy_cycle)
+    assert result.peak_idd == approx(2 * 30 * FC / (100 * PS), rel=1e-6)
+
+
+def test_activity_with_exactly_three_clock_edges():
+    time = np.linspace(0.0, 6.5 * NS, 1301)
+    run = activity_run(np.full_like(time, 10e-6), time=time)
+    result = figures.activity(run, VDD)
+    assert result.cycles == 1
+    assert result.charge_rise == approx(10 * FC)
 
 
 def test_latch_that_does_not_take_data_fails_activity():
@@ -524,8 +640,8 @@ def test_read_blocks_refuses_a_missing_file(tmp_path):
 def test_crossings_rise_and_fall():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
     values = np.array([0.0, 1.0, 3.0, 1.0, 0.0, 4.0])
-    assert list(waves.crossings(time, values, 2.0, "rise")) == pytest.approx([1.5, 4.5])
-    assert list(waves.crossings(time, values, 2.0, "fall")) == pytest.approx([2.5])
+    assert list(waves.crossings(time, values, 2.0, "rise")) == approx([1.5, 4.5])
+    assert list(waves.crossings(time, values, 2.0, "fall")) == approx([2.5])
     assert len(waves.crossings(time, values, 5.0, "rise")) == 0
 
 
@@ -675,6 +791,18 @@ def test_post_prints_the_figures(signoff_dir, capsys):
         "least_offset_ps = 40.00",
         "hold_ps = 160.00",
         "capture_late = 1",
+        "setup_d_rise_ps = -35.20",
+        "last_capture_d_rise_ps = 140.00",
+        "hold_d_rise_ps = 160.00",
+        "clk_q_rise_ps = 150.00",
+        "clk_qb_fall_ps = 130.00",
+        # falling data is timed on the worse of Q (delay - 10 ps) and QB (delay - 30 ps):
+        # 112.2 ps is crossed between 20 ps (120) and 40 ps (110)
+        "setup_d_fall_ps = -35.60",
+        "last_capture_d_fall_ps = 140.00",
+        "hold_d_fall_ps = 160.00",
+        "clk_q_fall_ps = 140.00",
+        "clk_qb_rise_ps = 120.00",
         "energy_cycle_fj = 138.60",
         "peak_idd_ma = 0.6000",
         "charge_rise_fc = 30.00",

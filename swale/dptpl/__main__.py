@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from swale.char.spice import SimulationError
-from swale.char.__main__ import CharError, read_corner
+from swale.char.corner import CornerError, read_corner
 from swale.dptpl import bench, figures, waves
 
 LIMITS = bench.ROOT / "signoff/swale.limits.toml"
@@ -29,9 +29,21 @@ def figure_lines(points, activity=None):
                 f"plateau_ps = {setup.plateau * 1e12:.2f}",
                 f"least_offset_ps = {setup.least_offset * 1e12:.2f}"]
 
+    def window_lines(sense):
+        setup = figures.sense_setup(points, sense)
+        q, qb = figures.settled_clock_to_output(points, sense)
+        q_edge, qb_edge = (sense, "fall" if sense == "rise" else "rise")
+        return [f"setup_d_{sense}_ps = {setup.setup * 1e12:.2f}",
+                f"last_capture_d_{sense}_ps = {figures.last_capture(points, sense) * 1e12:.2f}",
+                f"hold_d_{sense}_ps = {figures.hold(points, sense) * 1e12:.2f}",
+                f"clk_q_{q_edge}_ps = {q * 1e12:.2f}",
+                f"clk_qb_{qb_edge}_ps = {qb * 1e12:.2f}"]
+
     add(setup_lines)
     add(lambda: [f"hold_ps = {figures.hold_time(points) * 1e12:.2f}"])
     add(lambda: [f"capture_late = {figures.capture_late(points)}"])
+    for sense in ("rise", "fall"):
+        add(lambda sense=sense: window_lines(sense))
     if activity is not None:
         add(lambda: [f"energy_cycle_fj = {activity().energy_cycle * 1e15:.2f}",
                      f"peak_idd_ma = {activity().peak_idd * 1e3:.4f}",
@@ -44,13 +56,13 @@ def point_table(points):
     """One line a sweep point: offset, then per data edge reached, captured and delays, ps."""
     def delay(value):
         return "-" if value is None else f"{value * 1e12:.2f}"
-    lines = ["offset_ps\trise_reached\trise_captured\tq_rise_ps\tqb_fall_ps"
-             "\tfall_reached\tfall_captured\tq_fall_ps\tqb_rise_ps"]
+    lines = ["offset_ps\trise_reference\trise_reached\trise_captured\tq_rise_ps\tqb_fall_ps"
+             "\tfall_reference\tfall_reached\tfall_captured\tq_fall_ps\tqb_rise_ps"]
     for point in sorted(points, key=lambda point: point.offset):
         cells = [f"{point.offset * 1e12:.2f}"]
         for edge in (point.rise, point.fall):
-            cells += [str(int(edge.reached)), str(int(edge.captured)), delay(edge.q_delay),
-                      delay(edge.qb_delay)]
+            cells += [edge.reference, str(int(edge.reached)), str(int(edge.captured)),
+                      delay(edge.q_delay), delay(edge.qb_delay)]
         lines.append("\t".join(cells))
     return "\n".join(lines) + "\n"
 
@@ -92,6 +104,8 @@ def main(argv=None):
                        help="cells/*.cdl with the wiring estimate on the latch's own nets")
     sweep.add_argument("--netlist", action="append", default=[], type=Path)
     sweep.add_argument("--ideal-drivers", action="store_true")
+    sweep.add_argument("--balanced", action="store_true",
+                       help="each pin from its own hvinv_x1, complementary sources")
     sweep.add_argument("--flop", default="hvdptpl_x1", help="the cell in place of the latch")
     sweep.add_argument("--out", required=True, type=Path)
     sweep.add_argument("--from-ps", type=float, default=-400)
@@ -110,6 +124,8 @@ def main(argv=None):
         else:
             corner = read_corner(LIMITS, args.corner)
             values = dict(pair.split("=", 1) for pair in args.param)
+            if args.balanced:
+                values["balanced"] = 1
             netlists = list(args.netlist)
             if args.schematic:
                 netlists += bench.schematic_netlists(args.out, args.ideal_drivers, args.flop)
@@ -126,7 +142,7 @@ def main(argv=None):
             lines, errors = figure_lines(
                 sweep.points, None if sweep.activity is None
                 else lambda: figures.activity(sweep.activity, corner.vdd))
-    except (CharError, figures.FigureError, waves.WaveError, bench.BenchError, SimulationError,
+    except (CornerError, figures.FigureError, waves.WaveError, bench.BenchError, SimulationError,
             OSError) as err:
         print(f"dptpl: {err}", file=sys.stderr)
         return 1

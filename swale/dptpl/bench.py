@@ -127,6 +127,20 @@ def offsets(start_ps, stop_ps, step_ps):
     return [start_ps + k * step_ps for k in range(count + 1)]
 
 
+# pin capacitance with the pass device on, each pin and sense apart, as the deck prints it
+PINS = ("cpin_d_rise", "cpin_d_fall", "cpin_db_rise", "cpin_db_fall")
+
+
+def pin_values(pins):
+    """Deck parameters that give the twins these capacitances and skip the deck's own run."""
+    missing = [name for name in PINS if f"{name}_ff" not in pins]
+    if missing:
+        raise BenchError(f"no pin capacitance {', '.join(missing)}")
+    values = {name: f"{pins[name + '_ff']:.6g}f" for name in PINS}
+    values["measure_pin"] = 0
+    return values
+
+
 @dataclass
 class Sweep:
     points: list
@@ -159,7 +173,7 @@ def run_sweep(corner, netlists, folder, start_ps, stop_ps, step_ps, values=None,
         for name in ("sweep.dat", "activity.dat"):
             (work / name).unlink(missing_ok=True)
         pins = spice.run(deck_text(corner, netlists, values, dut=dut), work,
-                         ["cpin_d_ff", "cpin_db_ff"] if measured else [], ngspice, root)
+                         [f"{name}_ff" for name in PINS] if measured else [], ngspice, root)
         blocks = waves.read_blocks(work / "sweep.dat", figures.SWEEP_NAMES)
         if len(blocks) != len(part):
             raise BenchError(f"{work}: {len(blocks)} runs in sweep.dat, expected {len(part)}")

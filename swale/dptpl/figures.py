@@ -6,8 +6,12 @@ import numpy as np
 
 from swale.dptpl.waves import crossings, first_crossing
 
-SWEEP_NAMES = ("clk", "dtwin", "dbtwin", "d", "db", "q", "qb")
-ACTIVITY_NAMES = ("clk", "idd", "q", "qb", "dtwin")
+SWEEP_NAMES = ("clk", "twind_r", "twindb_r", "twind_f", "twindb_f", "d", "db", "q", "qb")
+ACTIVITY_NAMES = ("clk", "idd", "q", "qb", "data")
+
+# the two twins of each data sense: column, its own edge, and the pin it stands for
+TWINS = {"rise": (("twind_r", "rise", "D"), ("twindb_r", "fall", "DB")),
+         "fall": (("twind_f", "fall", "D"), ("twindb_f", "rise", "DB"))}
 
 # D-Q within this fraction of its least value counts as on the plateau
 SETUP_FRACTION = 0.02
@@ -17,6 +21,8 @@ LATE_S = 100e-12
 OFFSET_TOLERANCE_S = 2e-12
 # settled output: within this fraction of the rail
 SETTLED_FRACTION = 0.10
+# CLK->Q counts as settled when the first two captured offsets agree to this fraction
+SETTLED_CLK_Q = 0.01
 
 
 class FigureError(ValueError):
@@ -25,7 +31,7 @@ class FigureError(ValueError):
 
 @dataclass
 class Edge:
-    """One data edge of one sweep point, timed from the twin reference."""
+    """One data edge of one sweep point, timed from the earlier of its two twins."""
 
     sense: str
     offset: float
@@ -33,6 +39,12 @@ class Edge:
     captured: bool
     q_delay: float = None
     qb_delay: float = None
+    reference: str = "D"
+    q_clock: float = None
+    qb_clock: float = None
+
+    def worst(self):
+        return max(self.q_delay, self.qb_delay)
 
 
 @dataclass
@@ -57,14 +69,27 @@ class Point:
         return max(candidates)
 
 
-def _edge(waves, sense, clock, period, reference_name, vdd):
+def reference(waves, sense, earliest, end, vdd):
+    """The earlier of the sense's two twin crossings, and the pin whose twin it was.
+
+    The latch starts to move on whichever input arrives first. Both twins must cross.
+    """
+    found = []
+    for name, edge, pin in TWINS[sense]:
+        time = first_crossing(waves, name, 0.5 * vdd, edge, earliest)
+        if time is None or time >= end:
+            raise FigureError(f"the {pin} twin of {sense} data does not {edge} between "
+                              f"{earliest * 1e9:.3f} and {end * 1e9:.3f} ns; the offset may lie "
+                              "outside the run")
+        found.append((time, pin))
+    return min(found)
+
+
+def _edge(waves, sense, clock, period, vdd):
     half = 0.5 * vdd
     end = min(clock + period, waves.time[-1])
     earliest = waves.time[0] if sense == "rise" else clock - 0.5 * period
-    reference = first_crossing(waves, reference_name, half, sense, earliest)
-    if reference is None or reference >= end:
-        raise FigureError(f"no {sense} of the data reference between {earliest * 1e9:.3f} and "
-                          f"{end * 1e9:.3f} ns; the offset may lie outside the run")
+    start, pin = reference(waves, sense, earliest, end, vdd)
     q_sense, qb_sense = (sense, "fall" if sense == "rise" else "rise")
     t_q = first_crossing(waves, "q", half, q_sense, clock, end)
     t_qb = first_crossing(waves, "qb", half, qb_sense, clock, end)
@@ -81,10 +106,10 @@ def _edge(waves, sense, clock, period, reference_name, vdd):
         else:
             settled = q_end <= low and qb_end >= high
         captured = back_q is None and back_qb is None and settled
-    edge = Edge(sense, reference - clock, reached, captured)
+    edge = Edge(sense, start - clock, reached, captured, reference=pin)
     if captured:
-        edge.q_delay = t_q - reference
-        edge.qb_delay = t_qb - reference
+        edge.q_delay, edge.qb_delay = t_q - start, t_qb - start
+        edge.q_clock, edge.qb_clock = t_q - clock, t_qb - clock
     return edge
 
 
@@ -98,8 +123,8 @@ def sweep_point(waves, vdd):
     if second is None:
         raise FigureError("no second rising clock edge in the run")
     period = second - first
-    rise = _edge(waves, "rise", first, period, "dtwin", vdd)
-    fall = _edge(waves, "fall", second, period, "dtwin", vdd)
+    rise = _edge(waves, "rise", first, period, vdd)
+    fall = _edge(waves, "fall", second, period, vdd)
     if abs(rise.offset - fall.offset) > OFFSET_TOLERANCE_S:
         raise FigureError(f"rise and fall offsets differ: {rise.offset * 1e12:.2f} and "
                           f"{fall.offset * 1e12:.2f} ps")
@@ -175,6 +200,49 @@ def sweep_setup(points):
     return result
 
 
+def sense_run(points, sense):
+    """Edges of one data sense in offset order, cut at the first miss after the first capture."""
+    run = []
+    for point in sorted(points, key=lambda point: point.offset):
+        edge = getattr(point, sense)
+        if edge.captured:
+            run.append(edge)
+        elif run:
+            break
+    if not run:
+        raise FigureError(f"the latch captured {sense} data at no offset of the sweep")
+    return run
+
+
+def sense_setup(points, sense):
+    """Setup of one data sense by the 2% rule, on the worse of Q and QB."""
+    run = sense_run(points, sense)
+    return setup_rule([edge.offset for edge in run], [edge.worst() for edge in run])
+
+
+def last_capture(points, sense):
+    return sense_run(points, sense)[-1].offset
+
+
+def settled_clock_to_output(points, sense):
+    """CLK->Q and CLK->QB of one data sense with the data long settled: the earliest capture.
+
+    The next captured offset must give the same figures within SETTLED_CLK_Q, or the sweep
+    starts too late for the data to have settled.
+    """
+    run = sense_run(points, sense)
+    if len(run) < 2:
+        raise FigureError(f"{sense} data is captured at fewer than two offsets")
+    first, second = run[0], run[1]
+    for a, b, name in ((first.q_clock, second.q_clock, "Q"),
+                       (first.qb_clock, second.qb_clock, "QB")):
+        if abs(b - a) > SETTLED_CLK_Q * a:
+            raise FigureError(f"CLK->{name} of {sense} data moves from {a * 1e12:.1f} to "
+                              f"{b * 1e12:.1f} ps between the first two captured offsets; "
+                              "start the sweep earlier")
+    return first.q_clock, first.qb_clock
+
+
 def hold(points, sense):
     """Least offset from which on a data change of this sense reaches neither Q nor QB."""
     ordered = sorted(points, key=lambda point: point.offset)
@@ -237,8 +305,8 @@ def activity(waves, vdd):
             break
         rise_charge = _integral(waves.time, supply, start, middle)
         fall_charge = _integral(waves.time, supply, middle, stop)
-        data = waves.at("dtwin", edges[k]) > half
-        before = waves.at("dtwin", edges[k - 1]) > half
+        data = waves.at("data", edges[k]) > half
+        before = waves.at("data", edges[k - 1]) > half
         changes += data != before
         settle = edges[k + 1] - 1e-12
         q_high = waves.at("q", settle) > half

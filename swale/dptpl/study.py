@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from swale.char import grid
-from swale.char.__main__ import read_corner
+from swale.char.corner import read_corner
 from swale.dptpl import bench, figures
 
 LIMITS = bench.ROOT / "signoff/swale.limits.toml"
@@ -50,10 +50,12 @@ def extracted_netlists():
 
 
 def latch(corner_name, folder, sweep=SWEEP_PS, wiring=bench.WIRE_INTERNAL, ideal=False,
-          flop="hvdptpl_x1", energy=False, values=None, netlists=None):
+          flop="hvdptpl_x1", energy=False, values=None, netlists=None, balanced=False):
     """One bench run on the schematic with the given wiring estimate, or on the netlists given;
-    every figure or an error."""
+    every figure or an error. balanced drives each pin from its own hvinv_x1."""
     folder = Path(folder)
+    if balanced:
+        values = dict(values or {}, balanced=1)
     if netlists is None:
         netlists = bench.schematic_netlists(folder, ideal, flop, wiring)
     dut = None if flop == "hvdptpl_x1" else bench.dut_line(flop, bench.ROOT / f"cells/{flop}.cdl")
@@ -96,8 +98,7 @@ def capture_against_slew(corner_name, folder, pins, slews_ns=grid.SLEWS_NS, netl
     for slew in slews_ns:
         ramp = slew / (grid.SLEW_HIGH - grid.SLEW_LOW)
         period = max(2.0, 2 * (ramp + SLEW_MARGIN_NS))
-        values = {"tclk": f"{ramp:.4f}n", "period": f"{period:.4f}n", "measure_pin": 0,
-                  "cpin_d": f"{pins['cpin_d_ff']:.4f}f", "cpin_db": f"{pins['cpin_db_ff']:.4f}f"}
+        values = dict(bench.pin_values(pins), tclk=f"{ramp:.4f}n", period=f"{period:.4f}n")
         work = Path(folder) / f"slew_{slew:g}"
         result = bench.run_sweep(corner(corner_name), netlists or bench.schematic_netlists(work),
                                  work, 100, 100, 10, values=values)

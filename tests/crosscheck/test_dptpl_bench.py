@@ -29,9 +29,14 @@ def latch(corner, wiring=bench.WIRE_INTERNAL, ideal=False, flop="hvdptpl_x1"):
 
 
 @lru_cache(maxsize=None)
+def extracted_run(corner, balanced=False):
+    tag = f"extracted_{corner}{'_balanced' if balanced else ''}"
+    return study.latch(corner, STUDY / tag, energy=True, netlists=study.extracted_netlists(),
+                       balanced=balanced)
+
+
 def extracted(corner):
-    return study.latch(corner, STUDY / f"extracted_{corner}", energy=True,
-                       netlists=study.extracted_netlists())[1]
+    return extracted_run(corner)[1]
 
 
 # the latch with the wiring estimate, and its sensitivity to it
@@ -45,7 +50,21 @@ def record_rows(name, result):
            peak_idd_ma=result.activity.peak_idd * 1e3,
            charge_rise_fc=result.activity.charge_rise * 1e15,
            charge_fall_fc=result.activity.charge_fall * 1e15,
-           cpin_d_ff=result.pins["cpin_d_ff"], cpin_db_ff=result.pins["cpin_db_ff"])
+           **{f"{name}_ff": result.pins[f"{name}_ff"] for name in bench.PINS})
+
+
+def record_window(name, points):
+    """Window from D and settled CLK->Q of each data sense."""
+    values = {}
+    for sense in ("rise", "fall"):
+        q, qb = figures.settled_clock_to_output(points, sense)
+        other = "fall" if sense == "rise" else "rise"
+        values.update({f"setup_d_{sense}_ps": figures.sense_setup(points, sense).setup * 1e12,
+                       f"last_capture_d_{sense}_ps": figures.last_capture(points, sense) * 1e12,
+                       f"hold_d_{sense}_ps": figures.hold(points, sense) * 1e12,
+                       f"clk_q_{sense}_ps": q * 1e12, f"clk_qb_{other}_ps": qb * 1e12})
+    record(name, **values)
+    return values
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -58,12 +77,30 @@ def test_latch_rows_with_drivers_and_wiring(corner):
 
 # the same bench on the netlists that signoff extract wrote
 
+@pytest.mark.parametrize("balanced", [False, True], ids=["block", "balanced"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_latch_rows_after_extraction(corner):
-    result = extracted(corner)
-    record_rows(f"extracted_{corner}", result)
+def test_latch_rows_after_extraction(corner, balanced):
+    sweep, result = extracted_run(corner, balanced)
+    tag = f"extracted_{corner}{'_balanced' if balanced else ''}"
+    record_rows(tag, result)
+    record_window(f"window_{tag}", sweep.points)
     assert result.capture_late == 1
     assert result.activity.changes == 4 and result.activity.cycles == 20
+
+
+# design review B9: the block's arrangement is slower than balanced drive
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_block_arrangement_against_balanced_drive(corner):
+    block = extracted_run(corner)
+    balanced = extracted_run(corner, True)
+    record(f"arrangements_{corner}", dq_min_block_ps=block[1].dq_min * 1e12,
+           dq_min_balanced_ps=balanced[1].dq_min * 1e12,
+           clk_q_rise_block_ps=figures.settled_clock_to_output(block[0].points, "rise")[0] * 1e12,
+           clk_q_rise_balanced_ps=figures.settled_clock_to_output(balanced[0].points,
+                                                                  "rise")[0] * 1e12)
+    assert block[1].dq_min > balanced[1].dq_min
+    assert {point.rise.reference for point in block[0].points} == {"D"}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -182,30 +219,44 @@ def test_pulse_chain_cut_to_one_inverter_misses_late_data(tmp_path):
         assert latch(corner)[1].capture_late == 1
 
 
-# second measurements: D-Q by ngspice's meas, and the charge on the rising edge by its integral
+# second measurements: D-Q by ngspice's meas from the earlier twin, and the charge on the
+# rising edge by its integral, on the extracted netlists
+
+TWIN_MEAS = """meas tran {prefix}d_rise when v(twind_r)=$half rise=1 from={rise}
+meas tran {prefix}db_rise when v(twindb_r)=$half fall=1 from={rise}
+meas tran {prefix}d_fall when v(twind_f)=$half fall=1 from={fall}
+meas tran {prefix}db_fall when v(twindb_f)=$half rise=1 from={fall}
+"""
 
 SEPARATE_CONTROL = """.control
 set wr_singlescale
 let half_value = const.vsup / 2
 set half = "$&half_value"
 
-* data 100 ps after the clock edges at 3 and 5 ns, by the twin pair
+* lead of each twin over the source
 tran 2p 6.4n 0 10p
-meas tran din_rise when v(din)=$half rise=1 from=2.4n
-meas tran twin_rise when v(dtwin)=$half rise=1 from=2.4n
-meas tran din_fall when v(din)=$half fall=1 from=4.4n
-meas tran twin_fall when v(dtwin)=$half fall=1 from=4.4n
-let rise_at = 3.1n - (twin_rise - din_rise)
-let fall_at = 5.1n - (twin_fall - din_fall)
+meas tran source_rise when v(nd)=$half fall=1 from=2.4n
+meas tran source_fall when v(nd)=$half rise=1 from=4.4n
+""" + TWIN_MEAS.format(prefix="", rise="2.4n", fall="4.4n") + """let lead_rise = min(d_rise, db_rise) - source_rise
+let lead_fall = min(d_fall, db_fall) - source_fall
+
+* data 100 ps after the clock edges at 3 and 5 ns
+let rise_at = 3.1n - lead_rise
+let fall_at = 5.1n - lead_fall
 alterparam tdr = $&rise_at
 alterparam tdf = $&fall_at
 reset
 tran 2p 7n 2n 10p
-wrdata point.dat v(clk) v(dtwin) v(dbtwin) v(d) v(db) v(q) v(qb)
-meas tran dq_q_rise trig v(dtwin) val=$half rise=1 from=2.5n targ v(q) val=$half rise=1 from=3n
-meas tran dq_qb_fall trig v(dtwin) val=$half rise=1 from=2.5n targ v(qb) val=$half fall=1 from=3n
-meas tran dq_q_fall trig v(dtwin) val=$half fall=1 from=4.5n targ v(q) val=$half fall=1 from=5n
-meas tran dq_qb_rise trig v(dtwin) val=$half fall=1 from=4.5n targ v(qb) val=$half rise=1 from=5n
+wrdata point.dat v(clk) v(twind_r) v(twindb_r) v(twind_f) v(twindb_f) v(d) v(db) v(q) v(qb)
+""" + TWIN_MEAS.format(prefix="at_", rise="2.5n", fall="4.5n") + """meas tran at_q_rise when v(q)=$half rise=1 from=3n
+meas tran at_qb_fall when v(qb)=$half fall=1 from=3n
+meas tran at_q_fall when v(q)=$half fall=1 from=5n
+meas tran at_qb_rise when v(qb)=$half rise=1 from=5n
+let dq_q_rise = at_q_rise - min(at_d_rise, at_db_rise)
+let dq_qb_fall = at_qb_fall - min(at_d_rise, at_db_rise)
+let dq_q_fall = at_q_fall - min(at_d_fall, at_db_fall)
+let dq_qb_rise = at_qb_rise - min(at_d_fall, at_db_fall)
+print dq_q_rise dq_qb_fall dq_q_fall dq_qb_rise
 
 * charge from VDD in the half period around each rising edge from 3 to 41 ns
 alterparam activity = 1
@@ -231,12 +282,9 @@ SEPARATE_NAMES = ["charge_rise_fc", "dq_q_rise", "dq_qb_fall", "dq_q_fall", "dq_
 
 @lru_cache(maxsize=None)
 def separate(corner):
-    _, result = latch(corner)
     folder = STUDY / f"separate_{corner}"
-    netlists = bench.schematic_netlists(folder)
-    values = {"cpin_d": f"{result.pins['cpin_d_ff']:.6g}f",
-              "cpin_db": f"{result.pins['cpin_db_ff']:.6g}f"}
-    text = bench.deck_text(study.corner(corner), netlists, values)
+    values = bench.pin_values(extracted(corner).pins)
+    text = bench.deck_text(study.corner(corner), study.extracted_netlists(), values)
     text = text[:text.index(".control")] + SEPARATE_CONTROL
     found = spice.run(text, folder / "run", SEPARATE_NAMES)
     run, = waves.read_blocks(folder / "run/point.dat", figures.SWEEP_NAMES)
@@ -253,13 +301,13 @@ def test_bench_dq_against_meas(corner):
     bench_values = [point.rise.q_delay, point.rise.qb_delay, point.fall.q_delay,
                     point.fall.qb_delay]
     for name, value in zip(SEPARATE_NAMES[1:], bench_values):
-        assert abs(found[name] - value) <= 0.5e-12, name
+        assert abs(found[name] - value) <= 1e-12, name
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_charge_rise_against_integral(corner):
     found, _ = separate(corner)
-    _, result = latch(corner)
+    result = extracted(corner)
     bench_rise = result.activity.charge_rise * 1e15
     bench_fall = result.activity.charge_fall * 1e15
     record(f"charge_{corner}", bench_rise_fc=bench_rise, bench_fall_fc=bench_fall,
@@ -267,11 +315,11 @@ def test_charge_rise_against_integral(corner):
     assert checks.agrees(bench_rise, found["charge_rise_fc"], 0.01)
 
 
-def test_charge_edges_differ_at_the_typical_corner():
-    # at the slow corner the two edges draw nearly the same charge, so a swapped edge is
-    # caught here only
-    found, _ = separate(TYPICAL)
-    _, result = latch(TYPICAL)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_charge_edges_differ(corner):
+    # a swapped edge is caught only where the two edges draw unlike charges
+    found, _ = separate(corner)
+    result = extracted(corner)
     assert not checks.agrees(result.activity.charge_fall * 1e15, found["charge_rise_fc"], 0.10)
 
 
@@ -315,5 +363,5 @@ def test_bench_whose_measure_fails_stops_the_run(tmp_path):
     netlist = tmp_path / "hvdptpl_x1.spice"
     netlist.write_text(bench.schematic_netlist(checks.ROOT / "cells/hvdptpl_x1.cdl"))
     stuck = checks.ROOT / "tests/cases/hvinv_x1_stuck.spice"
-    with pytest.raises(spice.SimulationError, match="twin_rise .* failed"):
+    with pytest.raises(spice.SimulationError, match=r"d_rise when v\(twind_r\).* failed"):
         bench.run_sweep(study.corner(TYPICAL), [netlist, stuck], tmp_path / "run", 100, 100, 10)

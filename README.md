@@ -68,11 +68,16 @@ first release are listed in `signoff/pending` until they are drawn.
 draws its double-height layout, and `doc/dptpl.md` is its sizing and layout study. signoff runs
 the latch's specification rows on the netlist that `signoff extract` writes from the layout
 (`signoff sim signoff/swale.toml dptpl --schematic` gives the schematic's figures). The bench
-`benches/dptpl.sp` sweeps the data offset against the clock with hvinv_x1 drivers on D and DB and
-runs 20 cycles at 20% data activity; its post step, `python -m swale.dptpl post`, reads the
-waveforms and prints the figures. `python -m swale.dptpl sweep --corner CORNER --schematic --out
+`benches/dptpl.sp` drives the latch as a block does, D from an hvinv_x1 and DB from D through a
+second hvinv_x1, sweeps the data offset against the clock, and runs 20 cycles at 20% data
+activity. Each data edge is timed at the earlier of two twin drivers that carry the D and DB pin
+capacitance of that edge's sense and no latch. Its post step, `python -m swale.dptpl post`, reads
+the waveforms and prints the specification's figures, and for each data sense the window from D
+(setup by the 2% rule, last captured offset, hold) and the settled CLK->Q and CLK->QB. `python -m swale.dptpl sweep --corner CORNER --schematic --out
 DIR` runs the same deck outside signoff, split over `SWALE_JOBS` ngspice processes, with a wiring
 estimate of 1.5 fF on every net inside the cell, or on given netlists with `--netlist`.
+`--balanced` drives each pin from its own hvinv_x1 with complementary sources that cross together,
+the arrangement of the paper, whose figures are reported and not judged.
 `make crosscheck` runs the study's cases on the schematic and on the extracted netlists
 (`tests/crosscheck/test_dptpl_bench.py`) and writes their figures into `build/study/dptpl/`.
 The latch has no Liberty or Verilog view yet, so `make lib` and `make verilog` leave it out.
@@ -92,8 +97,14 @@ simulation or measure fails stops `make lib` with the path of its deck and leave
 | delay, transition | straight-ramp input, delay at 50%, transition 20% to 80% with `slew_derate_from_library : 1`, NLDM tables of 7 input transitions by 7 loads (`swale/char/grid.py`) |
 | side inputs | one `when` arc a side state, and an arc without `when` that holds the slowest state at every entry |
 | internal power | energy from VDD over each output edge, less leakage and, on a rising output, the load's C V^2 |
-| pin capacitance | charge over swing from the input's source, worst side state; `capacitance` is the larger of rise and fall |
+| pin capacitance | charge from the input's source over its own ramp, divided by the swing, worst side state; the rising ramp gives `rise_capacitance` and the falling one `fall_capacitance`, and `capacitance` is the larger |
 | leakage | power from every source at an operating point, for every input vector |
+
+The pin capacitance leaves out the charge that the output's swing pulls through the gate-drain
+overlap after the input ramp has ended, because a driver has finished its edge by then and that
+charge does not slow it. On hvinv_x1 at typical the whole window gave 3.07 fF and the ramp gives
+2.66 fF rising and 2.61 fF falling. `make crosscheck` holds the hvinv_x1 figures to an AC run
+with the overlap term by hand.
 
 The Verilog `specify` delays are the typical Liberty's values at 0.16 ns input transition and
 25 fF. `make crosscheck` compares the hvinv_x1 input capacitance, leakage and one internal-power
@@ -101,6 +112,6 @@ entry with hand calculations and separate ngspice decks.
 
 The extracted netlists run the kit's models with `pre_layout=0`, which shortens the modelled
 gate overlap on the understanding that extraction adds it back, but Magic's netlist holds only
-the wiring capacitance. On hvinv_x1 at typical the pin capacitance is 3.06 fF, against
-3.96 fF with `pre_layout=1` on the same netlist, so every input capacitance may be up to about
-a quarter low.
+the wiring capacitance. On hvinv_x1 at typical the rising pin capacitance is 2.66 fF, against
+3.41 fF with `pre_layout=1` on the same netlist, so every input capacitance may be up to about
+a fifth low.

@@ -7,9 +7,10 @@ opens two nMOS pass devices for a short pulse after each rising CLK edge. The pa
 onto node A and DB onto node B, a cross-coupled pMOS pair restores full swing, and two clocked
 nMOS keepers hold A and B while the pulse is low. QB is driven from A and Q from B.
 
-The sizing figures come from the schematic (`cells/hvdptpl_x1.cdl`) with hvinv_x1 drivers on D
-and DB. The layout (`swale/cells/dptpl.py`) is described under Layout, and the figures after
-extraction stand beside the schematic's under Results after extraction.
+The sizing was done on the schematic (`cells/hvdptpl_x1.cdl`) with hvinv_x1 drivers on D and
+DB. The layout (`swale/cells/dptpl.py`) is described under Layout. The figures after extraction,
+taken as a block drives the latch, are under Results after extraction, and the latch misses
+its D-Q rows there until it is re-designed.
 
 ## Devices
 
@@ -30,20 +31,29 @@ The cell has 18 nMOS and 15 pMOS fingers (33 devices).
 
 ## Bench
 
-`benches/dptpl.sp` follows section 4 of the paper. An hvinv_x1 drives DB from an ideal ramp,
-and a second hvinv_x1, fed from DB, drives D. Q and QB carry 25 fF each, and every bench net that
-the block would wire (D, DB, Q, QB) carries 1.5 fF more. The clock period is 2 ns with 100 ps
-edges. Rising data is set up for one clock edge and falling data for the next, and the offset
-(data at 50% less CLK at 50%) is swept from -300 to +700 ps in 10 ps steps.
+`benches/dptpl.sp` follows section 4 of the paper, with the latch driven as a block drives it.
+An hvinv_x1 drives D from an ideal ramp, and a second hvinv_x1, fed from D, drives DB. Q and QB
+carry 25 fF each, and every bench net that the block would wire (D, DB, Q, QB) carries 1.5 fF
+more. The clock period is 2 ns with 100 ps edges. Rising data is set up for one clock edge and
+falling data for the next, and the offset is swept from -300 to +700 ps in 10 ps steps.
 
-The data edge is timed at a twin of the driver pair that drives the D and DB pin capacitance with
-no latch attached (*Design review of the plan*, B3). The pin capacitance is taken first in the same
-deck, as the charge into the pin over the swing with the pass device on. With the wiring estimate
-it is 8.5 fF on D and 8.8 fF on DB at typical, and 8.1 and 8.4 fF at slow. In signoff's schematic
-run, with no wiring inside the cell, it is 7.0 and 7.2 fF at typical, and the twin pair takes
-221 ps from the ramp's crossing to the twin D crossing. Because the real D pin switches before the pass
-device opens, its edge comes well ahead of the twin reference, and a D-Q delay read from the
-reference is what STA sees from the pin capacitance that the Liberty will give.
+The data edge is timed at twins of the D and DB drivers, which drive the pin capacitance with no
+latch attached (*Design review of the plan*, B3 and B6). There is one pair of twins for each data
+sense. Each twin carries the capacitance of its pin for that pin's own edge, because a rising D
+draws far less charge than a falling one. The capacitance is taken first in the same deck, as
+the charge into each pin over one period with the pass device opening, divided by the swing:
+
+| pin and edge | typical, extracted | slow, extracted |
+|---|---|---|
+| D rising | 5.52 fF | 5.19 fF |
+| D falling | 9.93 fF | 9.61 fF |
+| DB rising | 5.46 fF | 5.14 fF |
+| DB falling | 9.64 fF | 9.23 fF |
+
+The latch starts to move on whichever input arrives first, so the data edge of a sense is the
+earlier of its two twins, and each sense is placed against its clock edge by its own reference.
+With DB made from D the D twin is always the earlier. The offset is the data edge at 50% less
+CLK at 50%.
 
 From the sweep `swale.dptpl` reads, for each offset and each data edge, whether the change
 reached Q or QB and whether both outputs settled within 10% of the rail before the next edge. The
@@ -51,53 +61,69 @@ D-Q delay of an offset is the worst of Q and QB over rising and falling data. `d
 least D-Q over the captured offsets, and `setup_ps` is minus the earliest offset at which D-Q is
 within 2% of it, interpolated; `plateau_ps` is the width of that range. `hold_ps` is the least
 offset from which on a data change reaches neither output, the later of the two senses, to the
-sweep's 10 ps step. `capture_late` is 1 when the point at +100 ps captures both senses. An activity run of 20 cycles
-with 4 data changes gives the energy per cycle, the peak VDD current, and the charge from VDD in
-the half period around the rising and around the falling clock edge. The drivers, the twins and
-the clock source have their own supply, so these figures hold the latch alone (pulse generator and
-output loads included, clock pin drive excluded).
+sweep's 10 ps step. `capture_late` is 1 when the point at +100 ps captures both senses. For each
+sense apart the bench also prints the window from D (setup by the 2% rule on that sense, the last
+captured offset and the hold) and the settled CLK->Q and CLK->QB, read at the earliest captured
+offset and refused unless the next offset agrees within 1%. These are for the latch's Liberty and
+the block (*Design review of the plan*, B8 and B9). An activity run of 20 cycles with 4 data
+changes gives the energy per cycle, the peak VDD current, and the charge from VDD in the half
+period around the rising and around the falling clock edge. The drivers, the twins and the clock
+source have their own supply, so these figures hold the latch alone (pulse generator and output
+loads included, clock pin drive excluded).
+
+With `balanced=1` the deck drives each pin from its own hvinv_x1, fed from complementary ramps
+that cross together, which is the arrangement of the paper. Its figures are reported and not
+judged, because a block gives one logic output a signal and makes DB from D (B7).
 
 The sizing put a wiring estimate of 1.5 fF on every net inside the cell (stack nodes included),
 the middle of the 1 to 2 fF that the budgets review assumed (*Design review of the plan*, B2).
 signoff's schematic runs see no wiring inside the cell.
 
+Until `make crosscheck` of 2026-12-23, the bench drove DB from the ramp and D from DB, and timed
+data at D's twin with the mean of the rising and falling pin capacitance. DB then arrived one
+inverter before the reference, which hid about 125 ps of D-Q at typical. Every figure that the
+study took that way has been run again, and the old figures are quoted below only where they
+are named as such.
+
 ## Results on the schematic
 
 The study's figures are from `make crosscheck` (`tests/crosscheck/test_dptpl_bench.py`) of
-2026-12-22, with the wiring estimate. The signoff columns are from `signoff sim
+2026-12-23, with the wiring estimate. The signoff columns are from `signoff sim
 signoff/swale.toml dptpl --schematic` of the same day, with no wiring inside the cell.
 
 | row | bound | typical, study | slow, study | typical, signoff | slow, signoff |
 |---|---|---|---|---|---|
-| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 192.5 | 310.8 | 194.4 | 314.2 |
-| setup (ps) | <= -100 | -248.3 | -367.1 | -199.6 | -290.3 |
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 326.8 | 518.2 | 313.4 | 497.6 |
+| setup (ps) | <= -100 | -108.8 | -150.8 | -76.3 | -100.3 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 380 | 560 | 300 | 450 |
-| energy_cycle (fJ) | printed | 559.3 | 450.3 | 457.2 | 366.5 |
-| peak_idd (mA) | printed | 0.689 | 0.396 | 0.682 | 0.387 |
-| charge_rise (fC) | printed | 108.2 | 75.3 | 90.0 | 69.1 |
-| charge_fall (fC) | printed | 61.3 | 74.8 | 48.5 | 53.1 |
+| hold (ps) | <= 600 | 200 | 280 | 150 | 200 |
+| energy_cycle (fJ) | printed | 571.2 | 459.3 | 457.2 | 366.5 |
+| peak_idd (mA) | printed | 0.698 | 0.402 | 0.682 | 0.387 |
+| charge_rise (fC) | printed | 111.5 | 76.0 | 90.0 | 69.1 |
+| charge_fall (fC) | printed | 61.6 | 77.1 | 48.5 | 53.1 |
 
-The plateau within 2% of the least D-Q is 28 ps wide at typical and 43 ps at slow. The least D-Q
-lies near the end of the pulse (+260 ps at typical), where data passes straight through the open
-pass device. For earlier data the output waits for the pulse, so D-Q falls one for one with the
-offset. Every row is met at both corners. The binding row is hold at the slow corner (40 ps
-margin with the wiring estimate).
+The schematic misses `dq_min_typ` and `dq_min` by 48 to 77 ps in either column, and setup at
+typical with no wiring inside the cell. The plateau within 2% of the least D-Q is 37 ps wide at
+typical and 58 ps at slow. The least D-Q lies near the end of the pulse (+100 ps at typical in
+signoff's run), where data passes straight through the open pass device. For earlier data the
+output waits for the pulse, so D-Q falls one for one with the offset. With the DB-first bench
+the same sizing had read 192.5 ps at typical and 310.8 ps at slow with the wiring estimate, and
+met every row.
 
 ### Wiring estimate
 
 The pulse is set by the delay chain and the NAND, whose nets are small, so the wiring on them
-moves the pulse end and with it setup and hold. The D-Q delay hardly moves.
+moves the pulse end and with it setup and hold. The D-Q delay moves less.
 
-| wiring inside the cell | dq_min typical | dq_min slow | setup slow | hold typical | hold slow |
-|---|---|---|---|---|---|
-| none | 194.4 ps | 314.2 ps | -290.3 ps | 300 ps | 450 ps |
-| 1.0 fF a net | 192.1 ps | 310.9 ps | -341.6 ps | 350 ps | 520 ps |
-| 1.5 fF a net | 192.5 ps | 310.8 ps | -367.1 ps | 380 ps | 560 ps |
+| wiring inside the cell | dq_min typical | dq_min slow | setup typical | setup slow | hold typical | hold slow |
+|---|---|---|---|---|---|---|
+| none | 313.4 ps | 497.6 ps | -76.3 ps | -100.3 ps | 150 ps | 200 ps |
+| 1.0 fF a net | 321.1 ps | 509.9 ps | -98.9 ps | -134.8 ps | 180 ps | 260 ps |
+| 1.5 fF a net | 326.8 ps | 518.2 ps | -108.8 ps | -150.8 ps | 200 ps | 280 ps |
 
-Hold at slow grows by 110 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
-4.1 fF on the pulse nets but almost none on the stack nodes, holds to 480 ps at slow (Results
-after extraction).
+Hold at slow grows by 80 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
+4.1 fF on the pulse nets but almost none on the stack nodes, has its setup and hold between the
+first two rows and its D-Q just above the last (Results after extraction).
 
 ## Writability and pulse width
 
@@ -116,12 +142,11 @@ The pulse (dck from 50% up to 50% down after CLK at 50%) of the final sizing is:
 | 1.5 fF a net | 114 to 369 ps, 255 ps wide | 167 to 554 ps, 387 ps wide |
 
 These were read from a transient of the latch alone with D held low (exploration run, deck not
-kept). At the slow corner the hold figure lies within 10 ps of the pulse's 50% fall, although
-the pass device conducts below that point, because the data edge is timed at the twin
-reference, which lags the real pin.
+kept).
 
 The window between writability and hold was found by exploration runs of the bench on variant
-netlists, whose scripts are not kept:
+netlists, whose scripts are not kept. They ran the DB-first bench, so their hold figures read
+about 100 to 200 ps later than the present bench would give:
 
 - The plan's sketch sizes (25 nMOS fingers) met every row at typical but held data to +660 ps at
   slow, over the 600 ps hold bound.
@@ -136,80 +161,88 @@ netlists, whose scripts are not kept:
 
 ## Drivers against ideal sources
 
-With the drivers replaced by ideal inverters (no delay, no output resistance), at the slow corner
-(`test_drivers_against_ideal_sources_at_the_slow_corner`, `make crosscheck` of 2026-12-22):
+With the drivers and twins replaced by ideal inverters (no delay, no output resistance), at the
+slow corner (`test_drivers_against_ideal_sources_at_the_slow_corner`, `make crosscheck` of
+2026-12-23, schematic with the wiring estimate):
 
 | | hvinv_x1 drivers | ideal sources |
 |---|---|---|
-| dq_min | 310.8 ps | 408.9 ps |
-| setup | -367.1 ps | -209.4 ps |
-| hold | 560 ps | 400 ps |
+| dq_min | 518.2 ps | 408.3 ps |
+| setup | -150.8 ps | -209.6 ps |
+| hold | 280 ps | 410 ps |
 
-The figures move by 100 to 160 ps, and D-Q reads shorter with the drivers. The twin pair with
-8 fF of pin capacitance takes about 300 ps at slow, and the reference moves with it, whereas with
-ideal sources the reference is the ramp itself. Measured from the ramp, the drivers make the latch
-slower, but a figure taken from an ideal edge would not match the arrival time that STA computes
-at the D pin.
+The drivers add 110 ps of D-Q and close the window 130 ps earlier. Part of the D-Q is the pass
+device pulling on a driven D net when the pulse opens (*Design review of the plan*, O4), and part
+is DB, which follows D one inverter later. With the DB-first bench the drivers had read 100 ps shorter than ideal
+sources, since the reference lagged the pin that moved first.
 
 ## Setup and the sweep step
 
 A second sweep in 5 ps steps covers only the plateau, from 20 ps before the 10 ps setup crossing
-to the last captured offset (`test_setup_agrees_at_10_and_5_ps_steps`):
+to the last captured offset (`test_setup_agrees_at_10_and_5_ps_steps` and
+`test_setup_steps_after_extraction`, `make crosscheck` of 2026-12-23):
 
-| corner | setup, 10 ps | setup, 5 ps | plateau, 10 ps | plateau, 5 ps |
-|---|---|---|---|---|
-| typical | -248.3 ps | -248.4 ps | 27.7 ps | 28.1 ps |
-| slow | -367.1 ps | -366.8 ps | 43.1 ps | 43.4 ps |
+| netlist | corner | setup, 10 ps | setup, 5 ps | plateau, 10 ps | plateau, 5 ps |
+|---|---|---|---|---|---|
+| schematic, 1.5 fF a net | typical | -108.8 ps | -108.7 ps | 37.2 ps | 37.8 ps |
+| schematic, 1.5 fF a net | slow | -150.8 ps | -150.8 ps | 57.6 ps | 57.9 ps |
+| extracted | typical | -91.7 ps | -91.6 ps | 31.6 ps | 33.0 ps |
+| extracted | slow | -120.6 ps | -120.5 ps | 51.4 ps | 51.8 ps |
 
 ## Clock transition
 
 A slow CLK edge shortens the pulse, because the NAND and the first delay inverter switch at
 different points of the edge. Data 100 ps after the edge is captured at these CLK transitions
-(20% to 80%, the Liberty's slew indices, `test_capture_against_clock_slew`):
+(20% to 80%, the Liberty's slew indices, `test_capture_against_clock_slew` and
+`test_capture_against_clock_slew_after_extraction`, `make crosscheck` of 2026-12-23):
 
-| corner | 0.03 | 0.08 | 0.16 | 0.32 | 0.64 | 1.28 | 2.56 ns |
-|---|---|---|---|---|---|---|---|
-| typical | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
-| slow | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
+| netlist | corner | 0.03 | 0.08 | 0.16 | 0.32 | 0.64 | 1.28 | 2.56 ns |
+|---|---|---|---|---|---|---|---|---|
+| schematic, 1.5 fF a net | typical | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
+| schematic, 1.5 fF a net | slow | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
+| extracted | typical | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| extracted | slow | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
 
-The largest capturing index is 0.64 ns at typical and 1.28 ns at slow, so CLK's
-`max_transition` will be 0.64 ns in the Liberty of both corners. The grid is coarse, and the true
-limit lies between 0.64 and 1.28 ns at typical.
+The extracted netlist sets the limit: 0.32 ns at typical and 0.64 ns at slow, so CLK's
+`max_transition` will be 0.32 ns in the Liberty of both corners. The grid is coarse, and the
+true limit lies between 0.32 and 0.64 ns at typical.
 
 ## Cross-checks
 
 | figure | second measurement | typical | slow |
 |---|---|---|---|
-| D-Q at +100 ps, four edges | ngspice `meas` on the same run, within 0.5 ps | 313.2 to 332.1 ps | 532.5 to 564.6 ps |
-| charge_rise | `meas integ` of the VDD current over the 20 rising-edge windows, within 1% | 108.2 fC against 108.2 | 75.3 against 75.4 |
-| energy_cycle | C V^2 of the clock nets each cycle and of A and the output with its load at 20% activity | 559.3 fJ against 373.0 | 450.3 against 300.9 |
+| D-Q at +100 ps, four edges, extracted | ngspice `meas` from the earlier twin on the same run, within 1 ps | 296.9 to 329.6 ps | 513.1 to 551.7 ps |
+| charge_rise, extracted | `meas integ` of the VDD current over the 20 rising-edge windows, within 1% | 99.73 fC against 99.66 | 73.65 against 73.69 |
+| energy_cycle, schematic with 1.5 fF a net | C V^2 of the clock nets each cycle and of A and the output with its load at 20% activity | 571.2 fJ against 373.0 | 459.3 against 300.9 |
 
 The hand figure for energy counts gate capacitance (oxide capacitance from the kit's hv model
 cards) and the wiring estimate. It leaves out diffusion capacitance, crowbar current and the part
 of A or B that the pass device charges, so it reads two thirds of the simulated figure. The test
-accepts a ratio of 0.6 to 1.0, which a factor of 2 in either direction leaves. The rising and the
-falling edge draw 108 and 61 fC at typical, so a swapped edge is caught there. At slow both draw
-about 75 fC, and the swap is not caught at that corner.
+accepts a ratio of 0.6 to 1.0, which a factor of 2 in either direction leaves. After extraction
+the rising and the falling edge draw 99.7 and 50.7 fC at typical and 73.7 and 59.8 fC at slow,
+so a swapped edge is caught at both corners.
 
 ## Comparison with hvtgff_x1
 
 `cells/hvtgff_x1.cdl` is an hv transmission-gate master-slave D flop from the same template
 (16 nMOS and 16 pMOS fingers, output inverters as the latch's), run by the same bench with its D
-driven by the same hvinv_x1 pair (`test_comparison_flop`).
+and DB driven as the latch's (`test_comparison_flop`, `make crosscheck` of 2026-12-23, schematic
+with the wiring estimate).
 
 | corner | flop | dq_min | setup | energy_cycle | E x D | peak_idd |
 |---|---|---|---|---|---|---|
-| typical | hvdptpl_x1 | 192.5 ps | -248.3 ps | 559.3 fJ | 107.7 fJ ns | 0.689 mA |
-| typical | hvtgff_x1 | 665.6 ps | 166.7 ps | 283.2 fJ | 188.5 fJ ns | 0.488 mA |
-| slow | hvdptpl_x1 | 310.8 ps | -367.1 ps | 450.3 fJ | 139.9 fJ ns | 0.396 mA |
-| slow | hvtgff_x1 | 1035 ps | 269.4 ps | 229.3 fJ | 237.3 fJ ns | 0.280 mA |
+| typical | hvdptpl_x1 | 326.8 ps | -108.8 ps | 571.2 fJ | 186.6 fJ ns | 0.698 mA |
+| typical | hvtgff_x1 | 679.1 ps | 180.9 ps | 283.7 fJ | 192.7 fJ ns | 0.488 mA |
+| slow | hvdptpl_x1 | 518.2 ps | -150.8 ps | 459.3 fJ | 238.0 fJ ns | 0.402 mA |
+| slow | hvtgff_x1 | 1058 ps | 291.9 ps | 229.5 fJ | 242.8 fJ ns | 0.280 mA |
 
 The latch draws about twice the energy of the flop, mostly in its pulse generator, which switches
-every cycle, and reaches Q in under a third of the time, so its E x D is 43% lower at typical. Its
-peak VDD current is 41% higher. Neither energy counts the drive of the CLK pin. By hand, the
-latch's CLK gates (8.6 fF) take 94 fJ a cycle at typical and the flop's (2.8 fF) about 31 fJ,
-which leaves the latch's E x D 40% lower. The bench's hold figure is not a hold time for the
-master-slave flop, which captures no data that arrives after the edge, so it is not compared.
+every cycle, and reaches Q in about half the time, so its E x D is only 2 to 3% lower. Its peak
+VDD current is 43% higher. Neither energy counts the drive of the CLK pin. By hand, the latch's
+CLK gates (8.6 fF) take 94 fJ a cycle at typical and the flop's (2.8 fF) about 31 fJ, which puts
+the latch's E x D 2% above the flop's (217 against 214 fJ ns). The DB-first bench had given the latch an E x D 43% lower. The
+bench's hold figure is not a hold time for the master-slave flop, which captures no data that
+arrives after the edge, so it is not compared.
 
 ## Layout
 
@@ -264,41 +297,55 @@ The devices that set the width are the two-finger output nMOS (MN13, MN14), whic
 
 signoff runs the bench on the netlists that `signoff extract` writes, the latch's and hvinv_x1's
 (`signoff run signoff/swale.toml` of 2026-12-23 on the twenty-site layout). `make crosscheck` of
-the same day ran the same netlists through `swale.dptpl` (`test_latch_rows_after_extraction`)
-and gave the same figures to the printed digit. The data edge is timed at the twin reference in
-both columns (*Design review of the plan*, B3). The schematic columns are from `signoff sim
-signoff/swale.toml dptpl --schematic` of 2026-12-23, on the schematic with the NAND's stack nodes
-apart, with no wiring inside the cell; they equal the runs of 2026-12-22 with one stack node to
-the printed digit.
+the same day ran the same netlists through `swale.dptpl` (`test_latch_rows_after_extraction`) in
+both arrangements, and its block column equals signoff's to the printed digit.
 
-| row | bound | typical, schematic | typical, extracted | slow, schematic | slow, extracted |
+| row | bound | typical, block | slow, block | typical, balanced | slow, balanced |
 |---|---|---|---|---|---|
-| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 194.4 | 202.4 | 314.2 | 332.0 |
-| setup (ps) | <= -100 | -199.6 | -220.0 | -290.3 | -321.6 |
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 327.4 | 527.0 | 242.5 | 396.5 |
+| setup (ps) | <= -100 | -91.7 | -120.6 | -163.3 | -228.5 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 300 | 330 | 450 | 480 |
-| energy_cycle (fJ) | printed | 457.2 | 496.3 | 366.5 | 400.2 |
-| peak_idd (mA) | printed | 0.682 | 0.662 | 0.387 | 0.376 |
-| charge_rise (fC) | printed | 90.0 | 99.7 | 69.1 | 73.7 |
-| charge_fall (fC) | printed | 48.5 | 50.7 | 53.1 | 59.7 |
+| hold (ps) | <= 600 | 160 | 220 | 240 | 350 |
+| energy_cycle (fJ) | printed | 496.3 | 400.2 | 495.9 | 399.9 |
+| peak_idd (mA) | printed | 0.660 | 0.375 | 0.671 | 0.380 |
+| charge_rise (fC) | printed | 99.7 | 73.7 | 100.0 | 74.1 |
+| charge_fall (fC) | printed | 50.7 | 59.8 | 50.3 | 59.2 |
 
-Every row is met at both corners after extraction. The least margin is hold at slow, 120 ps. The
-figures of the study that are not rows, from `make crosscheck` of 2026-12-22 (schematic) and
-2026-12-23 (extracted):
+The rows are judged in the block's arrangement. There the latch misses `dq_min_typ` by 77 ps,
+`dq_min` at slow by 77 ps, and setup at typical by 8 ps. These are open items until the latch is
+re-designed, and no bound moves. The balanced arrangement is 85 ps faster at typical and 130 ps at
+slow, which agrees with the review's second measurement (*Design review of the plan*, B6) within
+5 ps. With the DB-first bench signoff had read 202.4 ps and 332.0 ps, and every row passed.
+
+Window from D and settled CLK->Q of each data sense, in the block's arrangement (the bench's own
+figures, `make crosscheck` of 2026-12-23):
+
+| figure | typical, rising D | typical, falling D | slow, rising D | slow, falling D |
+|---|---|---|---|---|
+| setup by the 2% rule (ps) | -91.7 | -116.3 | -120.5 | -158.3 |
+| last captured offset (ps) | 150 | 150 | 210 | 210 |
+| hold (ps) | 160 | 160 | 220 | 220 |
+| settled CLK->Q (ps) | 416.2 (Q rise) | 394.1 (Q fall) | 642.6 (Q rise) | 619.8 (Q fall) |
+| settled CLK->QB (ps) | 401.3 (QB fall) | 401.1 (QB rise) | 636.8 (QB fall) | 612.4 (QB rise) |
+
+Rising data sets the setup. With balanced drive Q rises 401.6 ps after CLK at typical and
+613.6 ps at slow, so the block's arrangement adds 14.6 ps and 29.0 ps to a rising Q (*Design
+review of the plan*, B9). The window closes at +160 ps at typical in the block's
+arrangement and at +240 ps with balanced drive.
+
+The figures of the study that are not rows, from `make crosscheck` of 2026-12-23:
 
 | figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted |
 |---|---|---|---|---|
-| D pin capacitance (fF) | 8.5 | 7.5 | 8.1 | 7.1 |
-| plateau within 2% (ps) | 27.7 | 26.5 | 43.1 | 41.3 |
-| setup at 5 ps steps (ps) | -248.4 | -221.2 | -366.8 | -322.3 |
-| largest capturing CLK transition (ns) | 0.64 | 0.32 | 1.28 | 0.64 |
+| plateau within 2% (ps) | 37.2 | 31.6 | 57.6 | 51.4 |
+| setup at 5 ps steps (ps) | -108.7 | -91.6 | -150.8 | -120.5 |
+| largest capturing CLK transition (ns) | 1.28 | 0.32 | 1.28 | 0.64 |
 
-The schematic column of this table is the study's run with the wiring estimate of 1.5 fF, which
-is the only schematic run that measured all four. After extraction the latch captures data
-100 ps after the edge up to a CLK transition of 0.32 ns at typical and 0.64 ns at slow, half the
-schematic's figures. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
+The schematic column is the study's run with the wiring estimate of 1.5 fF. After extraction
+the latch captures data 100 ps after the edge up to a CLK transition of 0.32 ns at typical and
+0.64 ns at slow. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
 wiring than the estimate (below), so CLK's `max_transition` in the Liberty must come from the
-extracted netlist: 0.32 ns, the smaller of the two corners.
+extracted netlist.
 
 ### Wiring against the estimate
 
@@ -311,8 +358,8 @@ Magic's wiring capacitance on each net inside the cell (`build/study/dptpl/wirin
 
 The pulse nets together carry 10.8 fF against 7.5 fF estimated, dclkb most because it spans both
 rows, and the poly links add to dclkb and dck. The stack nodes carry almost none, against 1.5 fF
-each. D-Q grows by 8 ps at typical and 18 ps at slow over the schematic with no wiring, from the
-wiring on A, B and the outputs. Setup and hold move by 20 to 30 ps, between the study's cases of
+each. D-Q grows by 14 ps at typical and 29 ps at slow over the schematic with no wiring, from the
+wiring on A, B and the outputs. Setup and hold move by 10 to 20 ps, between the study's cases of
 no wiring and 1 fF a net. The extracted netlist runs the kit's models with `pre_layout=0`, which trims the
 modelled gate overlap that the schematic runs keep, so part of the wiring is offset there (the
 README's Characterisation section gives the size of that effect on hvinv_x1).
