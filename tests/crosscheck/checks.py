@@ -79,6 +79,8 @@ class Transistor:
     model: str
     width: float
     length: float
+    # every parameter of the card as written, keys in lower case
+    parameters: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -105,7 +107,7 @@ def _transistor(words, line):
         key, equals, value = word.partition("=")
         if not equals or not value:
             raise CheckError(f"cannot read parameter {word!r} in {line!r}")
-        parameters[key.lower()] = value
+        parameters[key.lower()] = value.strip("'")
     # the hand figure and the leakage deck take one device per card
     for key in ("m", "ng", "nf"):
         if key in parameters and spice_number(parameters[key]) != 1:
@@ -113,7 +115,7 @@ def _transistor(words, line):
     if "w" not in parameters or "l" not in parameters:
         raise CheckError(f"transistor without w and l: {line!r}")
     return Transistor(words[0], *words[1:6], spice_number(parameters["w"]),
-                      spice_number(parameters["l"]))
+                      spice_number(parameters["l"]), tuple(sorted(parameters.items())))
 
 
 def read_subcircuit(text, cell):
@@ -158,30 +160,6 @@ def between(capacitors, first, second):
     return [c.value for c in capacitors if {c.first.lower(), c.second.lower()} == pair]
 
 
-def instance_parameters(text, cell):
-    """Parameters of every transistor card of one cell, by instance name, values as written."""
-    found = None
-    inside = False
-    for line in cards(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell.lower()
-            if inside:
-                if found is not None:
-                    raise CheckError(f"two subcircuits named {cell}")
-                found = {}
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] in "mx":
-            if words[0] in found:
-                raise CheckError(f"two transistors named {words[0]} in {cell}")
-            found[words[0]] = {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
-    if found is None:
-        raise CheckError(f"no subcircuit {cell}")
-    return found
-
-
 # model cards of the kit
 
 def includes(text, folder):
@@ -189,13 +167,18 @@ def includes(text, folder):
             if line.split()[0].lower() == ".include"]
 
 
-def model_card(text, name):
-    """Parameters of one .model card, values as written (quotes removed)."""
+def _named_card(text, keyword, name):
+    """Parameters on the first card that starts with keyword and name, values as written."""
     for line in cards(text):
         words = line.split()
-        if len(words) >= 3 and words[0].lower() == ".model" and words[1] == name:
+        if len(words) >= 2 and words[0].lower() == keyword and words[1] == name:
             return {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
-    raise CheckError(f"no .model {name}")
+    raise CheckError(f"no {keyword} {name}")
+
+
+def model_card(text, name):
+    """Parameters of one .model card, values as written (quotes removed)."""
+    return _named_card(text, ".model", name)
 
 
 def section_parameters(text, section):
@@ -287,18 +270,14 @@ def evaluate(expression, parameters):
 
 def subcircuit_defaults(text, name):
     """Parameters on the .subckt line of a kit device, values as written."""
-    for line in cards(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return {key.lower(): value.strip("'") for key, value in _PAIR.findall(line)}
-    raise CheckError(f"no .subckt {name}")
+    return _named_card(text, ".subckt", name)
 
 
-def overlap_capacitance(transistor, instance, section=SECTION, folder=None):
+def overlap_capacitance(transistor, section=SECTION, folder=None):
     """Gate-drain overlap and outer fringe capacitance (F) of one kit hv device.
 
     The geometry follows PSP 103 with swgeo=1: CGOV = eps0 * epsroxo * WEcv * lov / toxovo and
-    CFR = cfrw * Wcv / 1um, with the drain-side parameters when swjunasym is set. The instance
+    CFR = cfrw * Wcv / 1um, with the drain-side parameters when swjunasym is set. The card's own
     parameters (pre_layout above all) override the kit subcircuit's defaults.
     """
     folder = Path(folder or model_folder())
@@ -306,7 +285,7 @@ def overlap_capacitance(transistor, instance, section=SECTION, folder=None):
     top = folder / "sg13g2_moshv_mod.lib"
     texts = [top.read_text()] + [path.read_text() for path in includes(top.read_text(), folder)]
     defaults = subcircuit_defaults(texts[0], transistor.model)
-    for key, text in {**defaults, **instance}.items():
+    for key, text in {**defaults, **dict(transistor.parameters)}.items():
         values[key] = spice_number(text)
     values["w"], values["l"] = transistor.width, transistor.length
     if values.get("ng") != 1 or values.get("rfmode") != 0:

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 import checks
@@ -117,16 +119,14 @@ def test_extracted_capacitors_on_a_net():
     assert sum(checks.touching(cell.capacitors, "A")) == approx(4e-16)
 
 
-def test_instance_parameters_and_wiring_between_nets():
-    assert checks.instance_parameters(EXTRACTED, "HVINV_X1") == {
-        "X0": {"ad": "0.204p", "w": "0.6u", "l": "0.45u", "pre_layout": "0"}}
-    cell = checks.read_subcircuit(EXTRACTED, "hvinv_x1")
+def test_card_parameters_and_wiring_between_nets():
+    cell = checks.read_subcircuit(EXTRACTED, "HVINV_X1")
+    assert dict(cell.transistors[0].parameters) == {
+        "ad": "0.204p", "w": "0.6u", "l": "0.45u", "pre_layout": "0"}
     assert checks.between(cell.capacitors, "a", "VSS") == [2.5e-16]
     assert checks.between(cell.capacitors, "A", "Y") == []
     with pytest.raises(CheckError):
-        checks.instance_parameters(EXTRACTED, "hvinv_x2")
-    with pytest.raises(CheckError):
-        checks.instance_parameters(EXTRACTED.replace("Cw0", "X0"), "hvinv_x1")
+        checks.read_subcircuit(EXTRACTED, "hvinv_x2")
 
 
 @pytest.mark.parametrize("text", [
@@ -218,9 +218,10 @@ def test_overlap_capacitance_from_a_kit_folder(tmp_path):
     device = checks.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 0.6e-6, 0.45e-6)
     width = 0.6e-6 + 3e-8 - 2 * 3e-8
     oxide = 8.8541878128e-12 * 3.9 / 7.4256e-9
-    post = checks.overlap_capacitance(device, {"pre_layout": "0"}, folder=folder)
+    post = checks.overlap_capacitance(replace(device, parameters=(("pre_layout", "0"),)),
+                                      folder=folder)
     assert post == approx(oxide * width * 5.3866e-8)
-    pre = checks.overlap_capacitance(device, {}, folder=folder)
+    pre = checks.overlap_capacitance(device, folder=folder)
     assert pre == approx(oxide * width * 6.3866e-8 + 1.2e-16 * 0.63)
 
 
@@ -233,9 +234,10 @@ def test_overlap_capacitance_from_a_kit_folder(tmp_path):
     (OVERLAP, {"pre_layout": "zero"}),
 ])
 def test_garbled_overlap_fails(tmp_path, card, instance):
-    device = checks.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 0.6e-6, 0.45e-6)
+    device = checks.Transistor("X0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", 0.6e-6, 0.45e-6,
+                               tuple(instance.items()))
     with pytest.raises(CheckError):
-        checks.overlap_capacitance(device, instance, folder=_kit(tmp_path, card))
+        checks.overlap_capacitance(device, folder=_kit(tmp_path, card))
 
 
 # liberty

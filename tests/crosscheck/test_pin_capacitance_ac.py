@@ -1,7 +1,7 @@
 import math
 
-from checks import (EXTRACTED, VDD, agrees, between, deck_header, finite, instance_parameters,
-                    liberty_cell, overlap_capacitance, read_subcircuit, run_ngspice)
+from checks import (EXTRACTED, VDD, agrees, between, deck_header, finite, liberty_cell,
+                    overlap_capacitance, read_subcircuit, run_ngspice)
 from swale.char import grid
 from swale.char.jobs import LEAD_NS, ramp_ns, step_ns, window_ns
 
@@ -66,22 +66,20 @@ def ac_deck(subcircuit, swing):
                         EXTRACTED)
     lines += supplies()
     measures = {}
+    def held(name, level_a, level_y, driven):
+        nets = {"A": f"a{name}", "Y": f"y{name}", "VDD": "vdd", "VSS": "vss"}
+        return [instance(subcircuit, name, nets),
+                f"va{name} a{name} 0 dc {level_a:.6g}" + (" ac 1" if driven == "A" else ""),
+                f"vy{name} y{name} 0 dc {level_y:.6g}" + (" ac 1" if driven == "Y" else "")]
+
     for edge, (_, final, rail) in EDGES.items():
         for k in range(STEPS + 1):
-            name = f"{edge}{k}"
-            nets = {"A": f"a{name}", "Y": f"y{name}", "VDD": "vdd", "VSS": "vss"}
-            lines += [instance(subcircuit, name, nets),
-                      f"va{name} a{name} 0 dc {VDD * k / STEPS:.6g} ac 1",
-                      f"vy{name} y{name} 0 dc {rail:g}"]
-            measures[f"gate_{name}"] = f"-imag(i(va{name}))"
+            lines += held(f"{edge}{k}", VDD * k / STEPS, rail, "A")
+            measures[f"gate_{edge}{k}"] = f"-imag(i(va{edge}{k}))"
 
         # ac on Y, so the current into the held A is the transcapacitance
-        name = f"{edge}end"
-        nets = {"A": f"a{name}", "Y": f"y{name}", "VDD": "vdd", "VSS": "vss"}
-        lines += [instance(subcircuit, name, nets),
-                  f"va{name} a{name} 0 dc {final:g}",
-                  f"vy{name} y{name} 0 dc {swing[edge]:.6g} ac 1"]
-        measures[f"drain_{edge}"] = f"imag(i(va{name}))"
+        lines += held(f"{edge}end", final, swing[edge], "Y")
+        measures[f"drain_{edge}"] = f"imag(i(va{edge}end))"
 
     lines += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     lines += [f"let {name} = {current} / (2 * pi * {FREQUENCY:g})"
@@ -100,11 +98,10 @@ def simpson(values, spacing):
 
 def hand_gate_drain(subcircuit):
     """Gate-drain overlap of both devices and the extracted A-Y wiring, F."""
-    parameters = instance_parameters(EXTRACTED.read_text(), subcircuit.name)
     devices = [t for t in subcircuit.transistors if t.gate.upper() == "A"]
     assert len(devices) == 2 and all("Y" in (t.drain.upper(), t.source.upper()) for t in devices)
-    assert all(parameters[t.name].get("pre_layout") == "0" for t in devices)
-    overlap = sum(overlap_capacitance(t, parameters[t.name]) for t in devices)
+    assert all(dict(t.parameters).get("pre_layout") == "0" for t in devices)
+    overlap = sum(overlap_capacitance(t) for t in devices)
     wiring = between(subcircuit.capacitors, "A", "Y")
     assert len(wiring) == 1, f"{EXTRACTED}: A-Y wiring is {wiring}"
     return overlap + wiring[0]
