@@ -30,14 +30,8 @@ def figure_lines(points, activity=None):
                 f"least_offset_ps = {setup.least_offset * 1e12:.2f}"]
 
     def window_lines(sense):
-        setup = figures.sense_setup(points, sense)
-        q, qb = figures.settled_clock_to_output(points, sense)
-        q_edge, qb_edge = (sense, "fall" if sense == "rise" else "rise")
-        return [f"setup_d_{sense}_ps = {setup.setup * 1e12:.2f}",
-                f"last_capture_d_{sense}_ps = {figures.last_capture(points, sense) * 1e12:.2f}",
-                f"hold_d_{sense}_ps = {figures.hold(points, sense) * 1e12:.2f}",
-                f"clk_q_{q_edge}_ps = {q * 1e12:.2f}",
-                f"clk_qb_{qb_edge}_ps = {qb * 1e12:.2f}"]
+        return [f"{name}_ps = {value * 1e12:.2f}"
+                for name, value in figures.window(points, sense).items()]
 
     add(setup_lines)
     add(lambda: [f"hold_ps = {figures.hold_time(points) * 1e12:.2f}"])

@@ -178,18 +178,22 @@ def setup_rule(offsets, delays, fraction=SETUP_FRACTION):
     return Setup(-earliest, latest - earliest, least, float(offsets[least_index]), "")
 
 
-def captured_run(points):
-    """The points in offset order, cut at the first miss after the first capture."""
-    ordered = sorted(points, key=lambda point: point.offset)
+def _first_run(items, what):
+    """Items in the given order from the first captured one to the first miss after it."""
     run = []
-    for point in ordered:
-        if point.captured:
-            run.append(point)
+    for item in items:
+        if item.captured:
+            run.append(item)
         elif run:
             break
     if not run:
-        raise FigureError("the latch captured data at no offset of the sweep")
+        raise FigureError(f"the latch captured {what} at no offset of the sweep")
     return run
+
+
+def captured_run(points):
+    """The points in offset order, cut at the first miss after the first capture."""
+    return _first_run(sorted(points, key=lambda point: point.offset), "data")
 
 
 def sweep_setup(points):
@@ -202,16 +206,8 @@ def sweep_setup(points):
 
 def sense_run(points, sense):
     """Edges of one data sense in offset order, cut at the first miss after the first capture."""
-    run = []
-    for point in sorted(points, key=lambda point: point.offset):
-        edge = getattr(point, sense)
-        if edge.captured:
-            run.append(edge)
-        elif run:
-            break
-    if not run:
-        raise FigureError(f"the latch captured {sense} data at no offset of the sweep")
-    return run
+    ordered = sorted(points, key=lambda point: point.offset)
+    return _first_run([getattr(point, sense) for point in ordered], f"{sense} data")
 
 
 def sense_setup(points, sense):
@@ -241,6 +237,17 @@ def settled_clock_to_output(points, sense):
                               f"{b * 1e12:.1f} ps between the first two captured offsets; "
                               "start the sweep earlier")
     return first.q_clock, first.qb_clock
+
+
+def window(points, sense):
+    """Window from D and settled CLK->Q of one data sense, by figure name, in seconds."""
+    q, qb = settled_clock_to_output(points, sense)
+    other = "fall" if sense == "rise" else "rise"
+    return {f"setup_d_{sense}": sense_setup(points, sense).setup,
+            f"last_capture_d_{sense}": last_capture(points, sense),
+            f"hold_d_{sense}": hold(points, sense),
+            f"clk_q_{sense}": q,
+            f"clk_qb_{other}": qb}
 
 
 def hold(points, sense):

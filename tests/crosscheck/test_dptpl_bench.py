@@ -55,14 +55,8 @@ def record_rows(name, result):
 
 def record_window(name, points):
     """Window from D and settled CLK->Q of each data sense."""
-    values = {}
-    for sense in ("rise", "fall"):
-        q, qb = figures.settled_clock_to_output(points, sense)
-        other = "fall" if sense == "rise" else "rise"
-        values.update({f"setup_d_{sense}_ps": figures.sense_setup(points, sense).setup * 1e12,
-                       f"last_capture_d_{sense}_ps": figures.last_capture(points, sense) * 1e12,
-                       f"hold_d_{sense}_ps": figures.hold(points, sense) * 1e12,
-                       f"clk_q_{sense}_ps": q * 1e12, f"clk_qb_{other}_ps": qb * 1e12})
+    values = {f"{key}_ps": value * 1e12 for sense in ("rise", "fall")
+              for key, value in figures.window(points, sense).items()}
     record(name, **values)
     return values
 
