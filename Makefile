@@ -4,8 +4,7 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DRAWN := hvinv_x1 hvaoi21_x1 hvtap hvfill hvdptpl_x1
-# the latch has layout views only until its constraint characterisation lands
-CHARACTERISED := hvinv_x1 hvaoi21_x1 hvtap hvfill
+CHARACTERISED := hvinv_x1 hvaoi21_x1 hvtap hvfill hvdptpl_x1
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 TYPICAL := typ_3p30V_25C
 SIGNOFF_CONFIG := signoff/swale.toml
@@ -35,12 +34,21 @@ lef: gds
 extract: gds
 	signoff extract $(SIGNOFF_CONFIG) $(DRAWN)
 
-# make test times the build and the characterisation apart, so it sets SKIP_BUILD here
+# make test times the build and the characterisation apart, so it sets SKIP_BUILD here. The
+# latch bench in the block's arrangement runs first, because the latch's constraints must
+# enforce its window; the CLK max_transition is the least over the corners, so they run together.
 lib: $(if $(SKIP_BUILD),venv,lef extract)
 	@for corner in $(CORNERS); do \
-		$(PY) -m swale.char --corner $$corner --out build/lib/swale_hv_$$corner.lib $(CHARACTERISED) \
-			|| exit 1; \
+		mkdir -p build/dptpl/$$corner && \
+		$(PY) -m swale.dptpl sweep --corner $$corner --no-energy --from-ps -300 --to-ps 700 \
+			--netlist build/extracted/hvdptpl_x1.spice --netlist build/extracted/hvinv_x1.spice \
+			--out build/dptpl/$$corner > build/dptpl/$$corner/figures.txt || exit 1; \
 	done
+	$(PY) -m swale.char $(CORNERS:%=--corner %) --out 'build/lib/swale_hv_{corner}.lib' \
+		--window 'build/dptpl/{corner}/figures.txt' $(CHARACTERISED)
+	$(PY) -m swale.char.arrangement --liberty 'build/lib/swale_hv_{corner}.lib' \
+		--figures 'build/dptpl/{corner}/figures.txt' $(CORNERS:%=--corner %) \
+		--report build/lib/arrangement.txt
 
 verilog: lib
 	$(PY) -m swale.verilog build/verilog --liberty build/lib/swale_hv_$(TYPICAL).lib $(CHARACTERISED)

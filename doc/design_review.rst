@@ -43,8 +43,10 @@ the project's pending list under the key shown.
        the table value, so a path that meets setup by the table fails in the block.
      - The Liberty setup and hold are the offsets at which CLK->Q has grown by 10% over its
        settled value (*SWALE architecture*, Characterisation).
-     - Not built yet (``review:L2``). The characteriser's constraint search and its unit test on
-       a synthetic push-out curve come with ``make lib``.
+     - ``swale.char.latch.search_entry``, run by ``make lib``. ``tests/test_latch_char.py``
+       searches synthetic push-out curves with a negative setup, a positive setup, a hold, and no
+       10% point inside the window, which stops the search. signoff's arcs check runs the latch
+       at each setup and hold and 10% of CLK->Q short of it, at both corners.
    * - L3. A pulse chain cut to one inverter passes the D-Q rows
      - high
      - With one delay inverter the pulse is narrower, yet the least D-Q delay (about 212 ps) and
@@ -138,8 +140,9 @@ the project's pending list under the key shown.
        both corners on the schematic, and ``test_capture_against_clock_slew_after_extraction`` on
        the extracted netlist. Capture holds up to 1.28 ns at both corners on the schematic with
        the wiring estimate, and up to 0.32 ns at typical and 0.64 ns at slow after extraction
-       (*hvdptpl_x1 sizing and layout study*, Clock transition). Writing it into the Liberty is open (``review:O5``) and
-       comes with ``make lib``.
+       (*hvdptpl_x1 sizing and layout study*, Clock transition). ``make lib`` now bisects the
+       limit on the extracted netlist in the block's arrangement and writes it as CLK's
+       ``max_transition`` (C4).
    * - C1. Liberty setup leaves out the CLK->Q growth it allows
      - not rated
      - At the typical corner of the sketch (settled CLK->Q 330 ps, least D-Q 202 ps, last capture
@@ -152,8 +155,10 @@ the project's pending list under the key shown.
      - The Liberty setup must include the CLK->Q growth at the 10% point (here -161 + 33 =
        -128 ps), so that a path at zero slack does not arrive later on each cycle. The CLK->Q
        tables stay at their settled values, which the hold checks need.
-     - Not built yet (``review:C1``). Comes with the characteriser's constraint search in
-       ``make lib``.
+     - ``swale.char.latch.liberty_setup`` adds 10% of the settled CLK->Q (the larger output) to
+       minus the offset, and ``test_negative_setup_found_after_the_clock_edge`` checks the sum.
+       ``tests/crosscheck/test_latch_constraints.py`` derives the same figure from the bench's
+       own offset sweep with ideal drivers at the typical corner.
    * - C2. The block drives D from logic, the bench from hvinv_x1
      - not rated
      - The latch is benched and characterised with hvinv_x1 on D, but the block places hvinv_x1
@@ -196,8 +201,10 @@ the project's pending list under the key shown.
      - The sweep of capture against clock slew runs at both corners on the schematic and on the
        extracted netlist. After extraction the typical corner gives the smaller limit, as C4
        expects (0.32 ns against 0.64 ns at slow). On the schematic both corners reach 1.28 ns on
-       the Liberty's coarse grid. Writing it into the Liberty of every corner is open
-       (``review:C4``) and comes with ``make lib``.
+       the Liberty's coarse grid. ``make lib`` now bisects the limit at every corner in the
+       block's arrangement (605.5 ps at typical, 857.0 ps at slow, ``make lib`` of 2026-12-23)
+       and writes the least into both Liberty files; ``test_log_search_of_a_slew_limit`` covers
+       the search.
 
 Budgets
 -------
@@ -277,8 +284,12 @@ Budgets
        ``make test`` prints its time.
      - ``make test`` times each stage with ``swale.stages`` and fails when a stage or the total
        is over its budget (``tests/test_stages.py``). The 5 ps sweep covers the plateau only
-       (``swale.dptpl.study.fine_range``). The table sizes, warm starts and fault builds are not
-       built yet (``review:B5``) and come with the constraint search of ``make lib``.
+       (``swale.dptpl.study.fine_range``). The constraint tables are 3 x 3, and every entry but the
+       first of a table starts within +-100 ps of its neighbour and takes 8 steps
+       (``test_neighbour_start_takes_its_steps_inside_its_window``). ``make lib`` of 2026-12-23
+       took 2 min 22 s on 8 cores, with 920 latch runs and 634 runs of the other cells over both
+       corners and the block arrangement's bench. No fault rebuilds the Liberty:
+       the hold fault patches the committed file and the search fault runs a unit test.
 
 Data reference of the latch
 ---------------------------
@@ -325,9 +336,16 @@ Data reference of the latch
        stages on one edge.
      - ``make lib`` checks, at both corners and for each sense, that the per-pin checks with
        hvinv_x1's delay at DB's Liberty load enforce at least the block arrangement's window.
-     - The bench prints that window for each sense at both corners (``setup_d_rise_ps``,
-       ``last_capture_d_rise_ps``, ``hold_d_rise_ps`` and the same for fall). The check in
-       ``make lib`` comes with the latch's Liberty (``review:B8``).
+     - ``make lib`` runs the bench in the block's arrangement first, raises any constraint table
+       that falls short of its window (``swale.char.__main__.block_window``), and then checks the
+       written Liberty with ``swale.char.arrangement`` against the bench's ``setup_d_rise_ps``,
+       ``hold_d_rise_ps`` and the same for fall at both corners. ``tests/test_arrangement.py``
+       holds a case just past each limit and either pin dominating, and ``tests/test_latch_char.py``
+       the raise. The hold of falling D is raised by 34.2 ps at typical and 49.0 ps at slow;
+       signoff's arcs check accepts the raised tables (*hvdptpl_x1 sizing and layout study*,
+       Liberty). Building this check showed that the bench's hold missed a late falling D that
+       pulls back a rise before Q crosses; ``test_late_falling_data_that_cancels_the_rise_has_reached_the_latch``
+       covers the repair.
    * - B9. CLK->Q is longer in the block's arrangement than in the Liberty
      - medium
      - With data long settled, Q rises 416.2 ps after CLK with DB made from D, against 401.6 ps

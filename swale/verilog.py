@@ -16,7 +16,13 @@ MODELS = {
                    ["  wire and_a;", "  and (and_a, A1, A2);", "  nor (Y, and_a, B1);"]),
     "hvtap": ([], [], []),
     "hvfill": ([], [], []),
+    "hvdptpl_x1": (["CLK", "D", "DB"], ["Q", "QB"],
+                   ["  reg iq;", "  always @(posedge CLK) iq <= D;", "  assign Q = iq;",
+                    "  assign QB = ~iq;"]),
 }
+
+# sequential cells: the clock pin of their edge arcs and the data pins it constrains
+CLOCKED = {"hvdptpl_x1": ("CLK", ["D", "DB"])}
 
 
 class VerilogError(ValueError):
@@ -33,6 +39,8 @@ def specify(name, library):
     cells = library.find("cell", name)
     if len(cells) != 1:
         raise VerilogError(f"{name}: the Liberty holds {len(cells)} cells of that name")
+    if name in CLOCKED:
+        return clocked_specify(name, cells[0])
     i, j = grid.SPECIFY_POINT
     lines = ["  specify"]
     for output in outputs:
@@ -46,6 +54,47 @@ def specify(name, library):
             rise = liberty.table(arcs[0].one("cell_rise"))[i][j]
             fall = liberty.table(arcs[0].one("cell_fall"))[i][j]
             lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines.append("  endspecify")
+    return lines
+
+
+def _one_timing(pin, related, kind):
+    found = [t for t in pin.find("timing") if t.attributes.get("related_pin") == related
+             and t.attributes.get("timing_type") == kind]
+    if len(found) != 1:
+        raise VerilogError(f"{pin.args[0]}: {len(found)} {kind} arcs from {related}, expected one")
+    return found[0]
+
+
+def _middle(group):
+    rows = liberty.table(group)
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def clocked_specify(name, cell):
+    """Edge delays at the specify point, constraints at the middle of their tables, and the
+    clock's least high and low times."""
+    clock, data = CLOCKED[name]
+    _, outputs, _ = MODELS[name]
+    i, j = grid.SPECIFY_POINT
+    lines = ["  specify"]
+    for output in outputs:
+        arc = _one_timing(cell.one("pin", output), clock, "rising_edge")
+        rise = liberty.table(arc.one("cell_rise"))[i][j]
+        fall = liberty.table(arc.one("cell_fall"))[i][j]
+        lines.append(f"    (posedge {clock} => ({output} : {data[0]})) = ({rise:.3f}, {fall:.3f});")
+    for pin_name in data:
+        pin = cell.one("pin", pin_name)
+        setup = _one_timing(pin, clock, "setup_rising")
+        hold = _one_timing(pin, clock, "hold_rising")
+        for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            lines.append(f"    $setuphold (posedge {clock}, {edge} {pin_name}, "
+                         f"{_middle(setup.one(table)):.3f}, {_middle(hold.one(table)):.3f});")
+    pin = cell.one("pin", clock)
+    for edge, attribute in (("posedge", "min_pulse_width_high"), ("negedge", "min_pulse_width_low")):
+        if attribute not in pin.attributes:
+            raise VerilogError(f"{name}: {clock} has no {attribute}")
+        lines.append(f"    $width ({edge} {clock}, {float(pin.attributes[attribute]):.3f});")
     lines.append("  endspecify")
     return lines
 

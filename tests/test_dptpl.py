@@ -297,7 +297,11 @@ def test_latch_that_captures_nothing_fails():
         run.columns["qb"] = np.full_like(run.time, VDD)
     points = [figures.sweep_point(run, VDD) for run in runs]
 
-    assert not any(p.rise.reached or p.fall.reached for p in points)
+    # Q never leaves the value that falling data would leave, so no hold can be shown for it
+    assert not any(p.rise.reached for p in points)
+    assert all(p.fall.reached for p in points)
+    with pytest.raises(FigureError, match="at the sweep's last offset"):
+        figures.hold(points, "fall")
     with pytest.raises(FigureError, match="no offset"):
         figures.captured_run(points)
     with pytest.raises(FigureError, match="no offset"):
@@ -369,9 +373,27 @@ def test_glitch_before_the_falling_data_is_not_its_response(recovers):
         assert found.fall.captured
         assert found.fall.q_delay == approx(190 * PS)
     else:
-        # nothing moves after the falling data
-        assert not found.fall.reached
+        # nothing moves after the falling data, but Q is left at its value
+        assert found.fall.reached
         assert not found.fall.captured
+
+
+@pytest.mark.parametrize("cancelled", [True, False])
+def test_late_falling_data_that_cancels_the_rise_has_reached_the_latch(cancelled):
+    offset = 250 * PS
+    run = sweep_run(offset)
+    fall_edge = 5 * NS
+    if cancelled:
+        # the edge starts to store the 1 that D held, the late fall pulls it back before Q crosses
+        run.columns["q"] = wave(run.time, 0.0, [(fall_edge + 300 * PS, 0.4 * VDD),
+                                                 (fall_edge + 500 * PS, 0.0)], 60 * PS)
+        run.columns["qb"] = np.full_like(run.time, VDD)
+    else:
+        run.columns["q"] = wave(run.time, 0.0, [(fall_edge + 300 * PS, VDD)], 60 * PS)
+        run.columns["qb"] = wave(run.time, VDD, [(fall_edge + 280 * PS, 0.0)], 60 * PS)
+    found = figures.sweep_point(run, VDD)
+    assert found.fall.reached is cancelled
+    assert not found.rise.reached
 
 
 def test_captured_run_is_sorted_and_stops_at_the_first_miss():
@@ -491,6 +513,90 @@ def test_settled_clock_to_output_needs_two_captures():
     points = sense_points(SLOWER, [100] + [None] * 10)
     with pytest.raises(FigureError, match="fewer than two"):
         figures.settled_clock_to_output(points, "fall")
+
+
+# setup by 10% growth of CLK->Q
+
+def growth_points(q_clock, qb_clock, offsets=range(-40, 41, 10)):
+    """Points whose two senses share one CLK->Q and one CLK->QB curve, ps; None is a miss."""
+    points = []
+    for offset, q, qb in zip(offsets, q_clock, qb_clock):
+        edges = []
+        for sense in ("rise", "fall"):
+            if q is None:
+                edges.append(edge(sense, offset, None))
+                continue
+            found = edge(sense, offset, (q - offset, qb - offset))
+            found.q_clock, found.qb_clock = q * PS, qb * PS
+            edges.append(found)
+        points.append(Point(*edges))
+    return points
+
+
+# 330 ps is crossed between 0 ps (320) and 10 ps (340); QB stays below its 352 ps
+GROWING = (300, 300, 301, 305, 320, 340, 380, 450, None)
+LAGGING = (320, 320, 320, 321, 324, 330, 340, 350, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("swapped", [False, True], ids=["Q grows", "QB grows"])
+def test_growth_setup_between_points(order, swapped):
+    q, qb = (LAGGING, GROWING) if swapped else (GROWING, LAGGING)
+    points = growth_points(q, qb)[::order]
+    for sense in ("rise", "fall"):
+        found = figures.growth_setup(points, sense)
+        assert found.output == ("QB" if swapped else "Q")
+        assert found.offset == approx(5 * PS)
+        # the larger settled delay sets the added growth, whichever output crossed
+        assert found.setup == approx((-5 + 32) * PS)
+
+
+def test_growth_takes_the_earlier_crossing_of_the_two():
+    later = (320, 320, 320, 321, 324, 340, 360, 400, None)
+    found = figures.growth_setup(growth_points(GROWING, later), "rise")
+    # QB crosses 352 ps between 10 and 20 ps, Q at 5 ps
+    assert (found.output, found.offset) == ("Q", approx(5 * PS))
+
+
+def test_growth_exactly_at_the_threshold_is_not_grown():
+    offsets = np.array([0, 10, 20]) * PS
+    assert figures.growth_offset(offsets, np.array([300, 330, 360]) * PS,
+                                 300 * PS) == approx(10 * PS)
+
+
+@pytest.mark.parametrize("tail", [(None,), ()], ids=["then missed", "to the end"])
+def test_growth_that_never_reaches_ten_percent_fails(tail):
+    q = (300, 300, 301, 305, 310, 320, 325, 329) + tail
+    qb = tuple(value and value + 20 for value in q)
+    points = growth_points(q, qb)
+    with pytest.raises(FigureError, match="stays within 10%"):
+        figures.growth_setup(points, "rise")
+
+
+def test_growth_from_the_first_point_fails():
+    with pytest.raises(FigureError, match="start earlier"):
+        figures.growth_offset(np.array([0, 10, 20]) * PS, np.array([340, 350, 360]) * PS,
+                              300 * PS)
+
+
+@pytest.mark.parametrize("offsets, delays, settled", [
+    ([], [], 300 * PS),
+    ([0.0], [300 * PS], 300 * PS),
+    ([0.0, 10 * PS], [300 * PS], 300 * PS),
+    ([0.0, 10 * PS, 20 * PS], [300 * PS, 320 * PS, 340 * PS], None),
+    ([0.0, 10 * PS, 20 * PS], [300 * PS, float("nan"), 340 * PS], 300 * PS),
+    ([0.0, 20 * PS, 10 * PS], [300 * PS, 320 * PS, 340 * PS], 300 * PS),
+])
+def test_growth_refuses_missing_input(offsets, delays, settled):
+    with pytest.raises(FigureError):
+        figures.growth_offset(offsets, delays, settled)
+
+
+def test_growth_setup_of_a_sweep_that_captures_nothing_fails():
+    with pytest.raises(FigureError, match="no offset"):
+        figures.growth_setup(growth_points([None] * 9, [None] * 9), "rise")
+    with pytest.raises(FigureError):
+        figures.growth_setup([], "fall")
 
 
 # capture at +100 ps
@@ -711,6 +817,34 @@ def test_dut_line_refuses_an_unknown_port_or_cell(tmp_path):
         bench.dut_line("myflop", cdl)
     with pytest.raises(bench.BenchError, match="no .SUBCKT yourflop"):
         bench.dut_line("yourflop", cdl)
+
+
+def test_ideal_drivers_with_a_netlist(tmp_path, monkeypatch):
+    latch = tmp_path / "hvdptpl_x1.spice"
+    latch.write_text(".subckt hvdptpl_x1 CLK D DB Q QB VDD VSS\n.ends\n")
+    given = []
+
+    def run_sweep(corner, netlists, *args, **kwargs):
+        given.extend(netlists)
+        raise bench.BenchError("stopped before ngspice")
+
+    monkeypatch.setattr(bench, "run_sweep", run_sweep)
+    out = tmp_path / "out"
+    argv = ["sweep", "--corner", "typ_3p30V_25C", "--out", str(out), "--ideal-drivers"]
+    assert dptpl.main(argv + ["--netlist", str(latch)]) == 1
+    assert given == [latch, out / "hvinv_x1.spice"]
+    assert (out / "hvinv_x1.spice").read_text() == bench.IDEAL_INVERTER
+
+
+def test_ideal_drivers_refuse_a_netlist_with_its_own_inverter(tmp_path, capsys):
+    drivers = tmp_path / "hvinv_x1.spice"
+    drivers.write_text("* extracted\n.SUBCKT hvinv_x1 A Y VDD VSS\n.ENDS\n")
+    argv = ["sweep", "--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out"),
+            "--ideal-drivers"]
+    assert dptpl.main(argv + ["--netlist", str(drivers)]) == 1
+    assert "defines hvinv_x1" in capsys.readouterr().err
+    assert dptpl.main(argv) == 1
+    assert "no netlist" in capsys.readouterr().err
 
 
 PAIR_CDL = """* two inverters

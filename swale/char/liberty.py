@@ -3,11 +3,15 @@
 import re
 from dataclasses import dataclass, field
 
-from swale.char import grid, model
+from swale.char import grid, latch, model
 
 GENERATOR = "swale.char"
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "power_7x7"
+CLOCK_DELAY_TEMPLATE = "delay_clock_7x7"
+CLOCK_POWER_TEMPLATE = "power_clock_7x7"
+CLOCK_PIN_POWER_TEMPLATE = "power_clock_7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
 
 
 class LibertyError(ValueError):
@@ -22,11 +26,14 @@ def _index(values):
     return ", ".join(_number(v) for v in values)
 
 
-def _table(name, template, rows, indent):
+def _table(name, template, rows, indent, first=grid.SLEWS_NS, second=grid.LOADS_PF):
     pad = " " * indent
+    if second is None:
+        return [f"{pad}{name} ({template}) {{", f'{pad}  index_1 ("{_index(first)}");',
+                f'{pad}  values ("{_index(rows)}");', f"{pad}}}"]
     lines = [f"{pad}{name} ({template}) {{",
-             f'{pad}  index_1 ("{_index(grid.SLEWS_NS)}");',
-             f'{pad}  index_2 ("{_index(grid.LOADS_PF)}");',
+             f'{pad}  index_1 ("{_index(first)}");',
+             f'{pad}  index_2 ("{_index(second)}");',
              f"{pad}  values ( \\"]
     body = [f'{pad}    "{_index(row)}"' for row in rows]
     lines += [line + (", \\" if k < len(body) - 1 else " \\") for k, line in enumerate(body)]
@@ -86,6 +93,28 @@ def header(corner, library):
         f'    index_1 ("{slews}");',
         f'    index_2 ("{loads}");',
         "  }",
+        f"  lu_table_template ({CLOCK_DELAY_TEMPLATE}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+        f"  power_lut_template ({CLOCK_POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+        f"  power_lut_template ({CLOCK_PIN_POWER_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
+        "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1 ("{_index(latch.CONSTRAINT_CLOCK_NS)}");',
+        f'    index_2 ("{_index(latch.CONSTRAINT_DATA_NS)}");',
+        "  }",
     ]
 
 
@@ -132,6 +161,71 @@ def logic_cell(cell, area):
     return lines
 
 
+def _capacitance(rise, fall, pad):
+    return [f"{pad}capacitance : {_number(model.pin_capacitance(rise, fall))};",
+            f"{pad}rise_capacitance : {_number(rise)};",
+            f"{pad}fall_capacitance : {_number(fall)};"]
+
+
+# DB carries D's complement, so its rising edge is D's falling one
+DATA_SENSES = {"D": {"rise": "rise", "fall": "fall"}, "DB": {"rise": "fall", "fall": "rise"}}
+
+
+def latch_cell(cell, area, max_clock_slew):
+    """The pulsed latch: an ff with Q from IQ and QB from IQN, DB constrained like D."""
+    clocks, loads = latch.CLOCK_SLEWS_NS, grid.LOADS_PF
+    mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
+    lines = [f"  cell ({latch.CELL}) {{", f"    area : {_number(area)};",
+             f"    cell_leakage_power : {_number(mean)};",
+             "    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
+    for (kind, sense), amount in sorted(cell.raised.items()):
+        lines.append(f"    /* {kind} of {sense} data raised by {_number(amount * 1e3)} ps to the "
+                     "window of the block's arrangement */")
+    lines += ["    pin (CLK) {", "      direction : input;", "      clock : true;"]
+    lines += _capacitance(*cell.capacitance["CLK"], "      ")
+    lines += [f"      max_transition : {_number(max_clock_slew)};",
+              f"      min_pulse_width_high : {_number(cell.width['high'])};",
+              f"      min_pulse_width_low : {_number(cell.width['low'])};",
+              "      internal_power () {"]
+    for edge in ("rise", "fall"):
+        lines += _table(f"{edge}_power", CLOCK_PIN_POWER_TEMPLATE, cell.clock_power[edge], 8,
+                        clocks, None)
+    lines += ["      }", "    }"]
+    for pin, senses in DATA_SENSES.items():
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == "D":
+            lines.append("      nextstate_type : data;")
+        lines += _capacitance(*cell.capacitance[pin], "      ")
+        # no constraint is read off its table's data transition index
+        lines.append(f"      max_transition : {_number(latch.CONSTRAINT_DATA_NS[-1])};")
+        for kind in ("setup", "hold"):
+            lines += ["      timing () {", '        related_pin : "CLK";',
+                      f"        timing_type : {kind}_rising;"]
+            for edge in ("rise", "fall"):
+                lines += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE,
+                                cell.constraint[(kind, senses[edge])], 8,
+                                latch.CONSTRAINT_CLOCK_NS, latch.CONSTRAINT_DATA_NS)
+            lines.append("      }")
+        lines.append("    }")
+    for output, state in (("Q", "IQ"), ("QB", "IQN")):
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{state}";',
+                  f"      max_capacitance : {_number(loads[-1])};",
+                  "      timing () {", '        related_pin : "CLK";',
+                  "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
+        for name, source in (("cell_rise", cell.delay), ("rise_transition", cell.transition),
+                             ("cell_fall", cell.delay), ("fall_transition", cell.transition)):
+            edge = "rise" if "rise" in name else "fall"
+            lines += _table(name, CLOCK_DELAY_TEMPLATE, source[(output, edge)], 8, clocks, loads)
+        lines += ["      }", "      internal_power () {", '        related_pin : "CLK";']
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_power", CLOCK_POWER_TEMPLATE, cell.power[(output, edge)], 8,
+                            clocks, loads)
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
 def plain_cell(name, area, marker):
     lines = [f"  cell ({name}) {{", f"    area : {_number(area)};",
              "    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
@@ -142,11 +236,14 @@ def plain_cell(name, area, marker):
 
 
 def render(corner, library, cells):
-    """cells: (kind, object, area) in order; kind is 'logic' with a CellModel or a marker."""
+    """cells: (kind, object, area) in order; kind is 'logic' with a CellModel, 'latch' with a
+    (LatchModel, CLK max_transition) pair, or a marker."""
     lines = header(corner, library)
     for kind, item, area in cells:
         if kind == "logic":
             lines += logic_cell(item, area)
+        elif kind == "latch":
+            lines += latch_cell(*item[:1], area, item[1])
         else:
             lines += plain_cell(item, area, kind)
     lines.append("}")

@@ -97,7 +97,8 @@ def main(argv=None):
     sweep.add_argument("--schematic", action="store_true",
                        help="cells/*.cdl with the wiring estimate on the latch's own nets")
     sweep.add_argument("--netlist", action="append", default=[], type=Path)
-    sweep.add_argument("--ideal-drivers", action="store_true")
+    sweep.add_argument("--ideal-drivers", action="store_true",
+                       help="an ideal inverter in place of hvinv_x1, with --schematic or --netlist")
     sweep.add_argument("--balanced", action="store_true",
                        help="each pin from its own hvinv_x1, complementary sources")
     sweep.add_argument("--flop", default="hvdptpl_x1", help="the cell in place of the latch")
@@ -123,10 +124,10 @@ def main(argv=None):
             netlists = list(args.netlist)
             if args.schematic:
                 netlists += bench.schematic_netlists(args.out, args.ideal_drivers, args.flop)
-            elif args.ideal_drivers:
-                raise bench.BenchError("--ideal-drivers goes with --schematic")
             if not netlists:
                 raise bench.BenchError("no netlist: give --schematic or --netlist")
+            if args.ideal_drivers and not args.schematic:
+                netlists = bench.with_ideal_drivers(netlists, args.out)
             dut = None
             if args.flop != "hvdptpl_x1":
                 dut = bench.dut_line(args.flop, bench.ROOT / f"cells/{args.flop}.cdl")

@@ -105,9 +105,10 @@ def schematic_netlists(folder, ideal_drivers=False, flop="hvdptpl_x1", wiring=WI
     folder.mkdir(parents=True, exist_ok=True)
     latch = folder / f"{flop}.spice"
     latch.write_text(schematic_netlist(ROOT / f"cells/{flop}.cdl", wiring))
+    if ideal_drivers:
+        return [latch, ideal_netlist(folder)]
     drivers = folder / "hvinv_x1.spice"
-    drivers.write_text(IDEAL_INVERTER if ideal_drivers
-                       else schematic_netlist(ROOT / "cells/hvinv_x1.cdl"))
+    drivers.write_text(schematic_netlist(ROOT / "cells/hvinv_x1.cdl"))
     return [latch, drivers]
 
 
@@ -116,6 +117,28 @@ IDEAL_INVERTER = """.subckt hvinv_x1 A Y VDD VSS
 Bideal Y VSS V = v(VDD, VSS) - v(A, VSS)
 .ends
 """
+
+_DRIVER = re.compile(r"^\s*\.subckt\s+hvinv_x1\s", re.IGNORECASE | re.MULTILINE)
+
+
+def ideal_netlist(folder):
+    """The ideal inverter written into folder as hvinv_x1.spice; returns its path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "hvinv_x1.spice"
+    path.write_text(IDEAL_INVERTER)
+    return path
+
+
+def with_ideal_drivers(netlists, folder):
+    """The given netlists and the ideal inverter in place of hvinv_x1.
+
+    A given netlist that defines hvinv_x1 itself is refused, as ngspice would be left with two.
+    """
+    for path in netlists:
+        if _DRIVER.search(Path(path).read_text()):
+            raise BenchError(f"{path} defines hvinv_x1, which the ideal drivers replace")
+    return list(netlists) + [ideal_netlist(folder)]
 
 
 def offsets(start_ps, stop_ps, step_ps):

@@ -1,4 +1,5 @@
-"""Figures of the latch bench: offset sweep, setup by the 2% rule, hold, capture, energy."""
+"""Figures of the latch bench: offset sweep, setup by the 2% rule and by 10% CLK->Q growth,
+hold, capture, energy."""
 
 from dataclasses import dataclass
 
@@ -23,6 +24,8 @@ OFFSET_TOLERANCE_S = 2e-12
 SETTLED_FRACTION = 0.10
 # CLK->Q counts as settled when the first two captured offsets agree to this fraction
 SETTLED_CLK_Q = 0.01
+# the characteriser's setup: the offset at which CLK->Q has grown by this fraction
+GROWTH = 0.10
 
 
 class FigureError(ValueError):
@@ -93,7 +96,10 @@ def _edge(waves, sense, clock, period, vdd):
     q_sense, qb_sense = (sense, "fall" if sense == "rise" else "rise")
     t_q = first_crossing(waves, "q", half, q_sense, clock, end)
     t_qb = first_crossing(waves, "qb", half, qb_sense, clock, end)
-    reached = t_q is not None or t_qb is not None
+    # a late change that leaves Q at its own value has reached the latch even where the outputs
+    # never crossed: falling data can cancel the rise that the edge had started
+    late_value = waves.at("q", end - 1e-12) >= half
+    reached = t_q is not None or t_qb is not None or late_value == (sense == "rise")
     captured = False
     if t_q is not None and t_qb is not None:
         back_q = first_crossing(waves, "q", half, qb_sense, t_q, end)
@@ -248,6 +254,65 @@ def window(points, sense):
             f"hold_d_{sense}": hold(points, sense),
             f"clk_q_{sense}": q,
             f"clk_qb_{other}": qb}
+
+
+def growth_offset(offsets, delays, settled, growth=GROWTH):
+    """Earliest offset at which a CLK->Q curve has grown by growth over its settled value.
+
+    offsets rise and hold captured points only. The crossing is interpolated between the two
+    points that bracket it. A curve that starts above the threshold or never passes it gives no
+    number.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if len(offsets) != len(delays) or len(offsets) < 2:
+        raise FigureError("the growth point needs at least two captured points")
+    if settled is None or not np.isfinite(settled) or not settled > 0:
+        raise FigureError(f"no settled CLK->Q to grow from: {settled!r}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(delays))):
+        raise FigureError("the sweep holds an offset or a CLK->Q delay that is not a number")
+    if np.any(np.diff(offsets) <= 0):
+        raise FigureError("sweep offsets are not in rising order")
+    threshold = (1 + growth) * settled
+    above = np.nonzero(delays > threshold)[0]
+    if len(above) == 0:
+        raise FigureError(f"the delay stays within {growth:.0%} of {settled * 1e12:.1f} ps up to "
+                          f"the last captured offset ({offsets[-1] * 1e12:.1f} ps)")
+    first = int(above[0])
+    if first == 0:
+        raise FigureError(f"the delay has grown by {growth:.0%} at the first offset; start earlier")
+    o0, o1, d0, d1 = offsets[first - 1], offsets[first], delays[first - 1], delays[first]
+    return float(o0 + (threshold - d0) * (o1 - o0) / (d1 - d0))
+
+
+@dataclass
+class Growth:
+    offset: float
+    setup: float
+    output: str
+    settled: tuple
+
+
+def growth_setup(points, sense, growth=GROWTH):
+    """Setup of one data sense by the characteriser's rule, from the sweep.
+
+    The offset is where CLK->Q or CLK->QB first grows by growth over its settled value, and the
+    setup is minus that offset plus the same share of the larger settled delay.
+    """
+    settled = settled_clock_to_output(points, sense)
+    run = sense_run(points, sense)
+    offsets = [edge.offset for edge in run]
+    found, misses = [], []
+    for name, delays, value in (("Q", [edge.q_clock for edge in run], settled[0]),
+                                ("QB", [edge.qb_clock for edge in run], settled[1])):
+        try:
+            found.append((growth_offset(offsets, delays, value, growth), name))
+        except FigureError as err:
+            misses.append(f"CLK->{name}: {err}")
+    if not found:
+        raise FigureError(f"{sense} data: {'; '.join(misses)}")
+    offset, output = min(found)
+    return Growth(offset, -offset + growth * max(settled), output, settled)
 
 
 def hold(points, sense):

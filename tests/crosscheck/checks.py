@@ -2,6 +2,7 @@
 
 import ast
 import math
+import os
 import operator
 import re
 from dataclasses import dataclass, field
@@ -29,6 +30,12 @@ MODEL_CARDS = {"sg13_hv_nmos": "sg13g2_hv_nmos_psp", "sg13_hv_pmos": "sg13g2_hv_
 
 class CheckError(RuntimeError):
     pass
+
+
+def liberty_file(corner=CORNER):
+    """A corner's Liberty as make lib wrote it, or from $SWALE_LIBERTY_DIR while working."""
+    folder = Path(os.environ.get("SWALE_LIBERTY_DIR", ROOT / "build/lib"))
+    return folder.resolve() / f"swale_hv_{corner}.lib"
 
 
 def model_folder():

@@ -1,0 +1,184 @@
+"""Per-pin setup and hold of the pulsed latch held to the bench's window when DB is made
+from D by one hvinv_x1 beside the latch, as in a block."""
+
+import argparse
+import math
+import sys
+from bisect import bisect_right
+from collections import namedtuple
+from pathlib import Path
+
+from swale.char import liberty
+from swale.char.liberty import LibertyError
+
+LATCH = "hvdptpl_x1"
+INVERTER = "hvinv_x1"
+
+# the bench's 100 ps ramps (0 to 100%) taken 20% to 80%, ns
+T_CLOCK = 0.06
+T_DATA = 0.06
+
+# DB's edge for each edge of D
+DB_EDGE = {"rise": "fall", "fall": "rise"}
+
+FIGURES = [f"{kind}_d_{sense}_ps" for sense in ("rise", "fall") for kind in ("setup", "hold")]
+
+# an exact tie passes, whatever the rounding of ns to ps
+SLACK_PS = 1e-6
+
+
+class ArrangementError(ValueError):
+    pass
+
+
+Row = namedtuple("Row", "corner sense inverter setup_d setup_db setup bench_setup setup_margin "
+                       "hold_d hold_db hold bench_hold hold_margin")
+
+
+def _position(index, value, what):
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise ArrangementError(f"{what}: index {index} does not increase")
+    if not index[0] <= value <= index[-1]:
+        raise ArrangementError(f"{what}: {value:g} is outside the index, "
+                               f"{index[0]:g} to {index[-1]:g}")
+    k = min(bisect_right(index, value), len(index) - 1) - 1
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def lookup(group, first, second, what):
+    """Bilinear reading of a 2-D table, never past the ends of its index."""
+    indices = []
+    for name in ("index_1", "index_2"):
+        if name not in group.attributes:
+            raise ArrangementError(f"{what}: no {name}")
+        indices.append(liberty.numbers(", ".join(group.attributes[name])))
+    rows = liberty.table(group)
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        raise ArrangementError(f"{what}: values are not {len(indices[0])} x {len(indices[1])}")
+    i, u = _position(indices[0], first, f"{what} index_1")
+    j, v = _position(indices[1], second, f"{what} index_2")
+    return ((1 - u) * ((1 - v) * rows[i][j] + v * rows[i][j + 1])
+            + u * ((1 - v) * rows[i + 1][j] + v * rows[i + 1][j + 1]))
+
+
+def _arc(pin, related, kind=None):
+    found = [g for g in pin.find("timing") if g.attributes.get("related_pin") == related
+             and (kind is None or g.attributes.get("timing_type") == kind)]
+    if len(found) != 1:
+        raise ArrangementError(f"pin {pin.args[0]}: expected one {kind or 'timing'} arc from "
+                               f"{related}, found {len(found)}")
+    return found[0]
+
+
+def _capacitance(pin, edge):
+    name = f"{edge}_capacitance"
+    if name not in pin.attributes:
+        raise ArrangementError(f"pin {pin.args[0]}: no {name}")
+    try:
+        return float(pin.attributes[name])
+    except (TypeError, ValueError):
+        raise ArrangementError(f"pin {pin.args[0]}: {name} is {pin.attributes[name]!r}") from None
+
+
+def read_figures(path):
+    """The bench's window figures from its stdout, in ps."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or len(name.split()) != 1 or name in values:
+            raise ArrangementError(f"{path}:{number}: not one 'name = value' line: {line!r}")
+        values[name] = value
+    figures = {}
+    for name in FIGURES:
+        if name not in values:
+            raise ArrangementError(f"{path}: no {name}")
+        try:
+            figures[name] = float(values[name])
+        except ValueError:
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise ArrangementError(f"{path}: {name} = {values[name]!r} is not a number")
+    return figures
+
+
+def check(library, figures, corner):
+    attributes = library.attributes
+    if attributes.get("default_operating_conditions") != corner:
+        raise ArrangementError("the Liberty's default_operating_conditions are "
+                               f"{attributes.get('default_operating_conditions')}, not {corner}")
+    units = attributes.get("time_unit"), attributes.get("capacitive_load_unit")
+    if units != ("1ns", ["1", "pf"]):
+        raise ArrangementError("the Liberty's units are not 1ns and 1pf")
+    latch = library.one("cell", LATCH)
+    output = _arc(library.one("cell", INVERTER).one("pin", "Y"), "A")
+    arcs = {(pin, kind): _arc(latch.one("pin", pin), "CLK", f"{kind}_rising")
+            for pin in ("D", "DB") for kind in ("setup", "hold")}
+
+    def constraint(pin, kind, edge):
+        name = f"{edge}_constraint"
+        return 1e3 * lookup(arcs[(pin, kind)].one(name), T_CLOCK, T_DATA,
+                            f"{LATCH} {pin} {kind} {name}")
+
+    rows, failures = [], []
+    for sense, edge in DB_EDGE.items():
+        load = _capacitance(latch.one("pin", "DB"), edge)
+        delay = 1e3 * lookup(output.one(f"cell_{edge}"), T_DATA, load, f"{INVERTER} cell_{edge}")
+        values = [corner, sense, delay]
+        for kind, shift in (("setup", delay), ("hold", -delay)):
+            own, other = constraint("D", kind, sense), constraint("DB", kind, edge) + shift
+            enforced, bench = max(own, other), figures[f"{kind}_d_{sense}_ps"]
+            values += [own, other, enforced, bench, enforced - bench]
+            if enforced < bench - SLACK_PS:
+                failures.append(f"{corner} D {sense}: enforced {kind} {enforced:.2f} ps is less "
+                                f"than the bench's {bench:.2f} ps")
+        rows.append(Row(*values))
+    return rows, failures
+
+
+def report(rows, problems):
+    titles = ("corner", "D", "t_inv", "setup_D", "setup_DB+t_inv", "setup", "bench", "margin",
+              "hold_D", "hold_DB-t_inv", "hold", "bench", "margin")
+    table = [titles] + [row[:2] + tuple(f"{value:.2f}" for value in row[2:]) for row in rows]
+    widths = [max(len(line[k]) for line in table) for k in range(len(titles))]
+    lines = ["Per-pin checks of hvdptpl_x1 with DB from D through hvinv_x1, ps", ""]
+    lines += ["  ".join(cell.rjust(width) for cell, width in zip(line, widths)).rstrip()
+              for line in table]
+    lines += [""] + ([f"FAIL {problem}" for problem in problems] or ["PASS"])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m swale.char.arrangement")
+    parser.add_argument("--liberty", required=True, help="path, {corner} stands for the corner")
+    parser.add_argument("--figures", required=True, help="path, {corner} stands for the corner")
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--report", type=Path)
+    args = parser.parse_args(argv)
+    if len(set(args.corner)) > 1 and not all("{corner}" in path
+                                             for path in (args.liberty, args.figures)):
+        parser.error("with several corners, --liberty and --figures need {corner}")
+
+    rows, problems = [], []
+    for corner in args.corner:
+        try:
+            text = Path(args.liberty.replace("{corner}", corner)).read_text()
+            figures = read_figures(args.figures.replace("{corner}", corner))
+            found, failures = check(liberty.parse(text), figures, corner)
+        except (OSError, UnicodeDecodeError, LibertyError, ArrangementError) as err:
+            problems.append(f"{corner}: {err}")
+            continue
+        rows += found
+        problems += failures
+
+    text = report(rows, problems)
+    print(text, end="")
+    if args.report:
+        args.report.parent.mkdir(parents=True, exist_ok=True)
+        args.report.write_text(text)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,7 +20,7 @@ sign-off) against the stage budgets, and fails when a stage or the whole run is 
 ## Tools
 
 The following must be on PATH: `python3` (3.11 or later, with `venv`), `make`, `patch`, `git`,
-`klayout`, `magic`, `netgen`, `ngspice` and `signoff`. The kit is read from
+`klayout`, `magic`, `netgen`, `ngspice`, `sta` (OpenSTA) and `signoff`. The kit is read from
 `$PDK_ROOT/ihp-sg13g2`. On Debian, `apt-get install make patch git python3-venv` gives the first
 four; `.ci/run` installs them when it runs as root.
 
@@ -80,7 +80,6 @@ estimate of 1.5 fF on every net inside the cell, or on given netlists with `--ne
 the arrangement of the paper, whose figures are reported and not judged.
 `make crosscheck` runs the study's cases on the schematic and on the extracted netlists
 (`tests/crosscheck/test_dptpl_bench.py`) and writes their figures into `build/study/dptpl/`.
-The latch has no Liberty or Verilog view yet, so `make lib` and `make verilog` leave it out.
 `cells/hvtgff_x1.cdl`, a master-slave D flop for the comparison, is run by the same bench.
 
 ## Characterisation
@@ -106,8 +105,46 @@ charge does not slow it. On hvinv_x1 at typical the whole window gave 3.07 fF an
 2.66 fF rising and 2.61 fF falling. `make crosscheck` holds the hvinv_x1 figures to an AC run
 with the overlap term by hand.
 
+### The latch in Liberty
+
+`swale/char/latch.py` characterises hvdptpl_x1 in the same `make lib` run, both corners side by
+side, because its CLK `max_transition` is the least over the corners. D and DB are straight
+complementary ramps that cross 50% together, which is how signoff drives the pair it is told of
+in `signoff/swale.toml` (`legal = "D ^ DB"`). The cell is an `ff (IQ, IQN)` clocked on CLK with
+`next_state : "D"`; Q is IQ, QB is IQN, and DB carries D's constraints with the senses exchanged.
+
+| figure | how it is taken |
+|--------|-----------------|
+| CLK->Q, CLK->QB | data long settled, 7 CLK transitions (0.03 to 0.64 ns) by the 7 loads |
+| setup, hold | bisection on the data-to-clock offset, 3 x 3 tables of CLK transition (0.03, 0.2, 0.6 ns) by data transition (0.03, 0.16, 0.32 ns) at 25 fF; the first entry of a table searches -1.2 to +1.2 ns (hold -0.6 to +1.2 ns) in 12 steps, every other entry +-100 ps around its neighbour's result in 8 steps, and both ends of every window are run first, so a window with no boundary stops `make lib` |
+| pass | Q and QB reach their new rails within 10% of the swing and stay there until the run ends 2 ns after the edge, and neither CLK->Q nor CLK->QB has grown by more than 10% over its settled value |
+| Liberty setup | minus the last passing offset, plus 10% of the settled CLK->Q (the larger output), so a path timed to zero slack gains no lateness from one latch to the next; the CLK->Q tables keep the settled values |
+| Liberty hold | the first passing offset |
+| `min_pulse_width_high`, `_low` | least CLK high or low time (50% to 50%) that still passes, at 0.03 ns CLK transition; where the narrowest pulse the ramps can form passes, that width is written |
+| CLK `max_transition` | largest CLK transition at which data 100 ps after the edge is still captured in the block's arrangement (the latch bench at that one offset, D from an hvinv_x1 and DB from D), by bisection on a log scale over 0.03 to 2.56 ns in 8 steps; the least over the corners goes into every corner's Liberty |
+| D, DB capacitance | charge from the pin's source over its own 0.06 ns ramp, with the ramp centred in the pulse on the internal net dck, so the pass device is on |
+| CLK capacitance, energy | CLK's charge over its ramps; the energy of a clock edge that stores nothing goes to CLK's `internal_power`, and the rest of a storing edge is shared by the Q and QB arcs, less leakage and the charged load's C V^2 |
+| leakage | the mean over CLK, D and the stored value, each from an operating point with every inner node guessed |
+
+D and DB have a `max_transition` of 0.32 ns, the end of the constraint tables' data index, so
+OpenSTA never extrapolates a constraint along that axis.
+
+A block makes DB from D through one hvinv_x1, and OpenSTA checks each pin on its own. `make lib`
+first runs the latch bench in that arrangement at both corners
+(`build/dptpl/<corner>/figures.txt`). Where the per-pin setup or hold, with hvinv_x1's delay at
+DB's Liberty load, enforces less than the bench's window from D, the characteriser raises that
+table by the shortfall and says so in a comment in the Liberty. `python -m swale.char.arrangement`
+then checks the written Liberty for each corner and data sense, writes
+`build/lib/arrangement.txt`, and stops `make lib` when any sense falls short.
+
+signoff measures D's capacitance with CLK low, so the pass device is off, and reads about a
+ninth of the Liberty's figure. That item is open in `signoff/pending` with a reason that starts
+with `tool:`, and `tests/crosscheck/test_data_capacitance.py` holds the Liberty's figure to a
+second simulation in which dck is held at VDD.
+
 The Verilog `specify` delays are the typical Liberty's values at 0.16 ns input transition and
-25 fF. `make crosscheck` compares the hvinv_x1 input capacitance, leakage and one internal-power
+25 fF, for the latch at 0.1 ns CLK transition and 25 fF, with `$setuphold` at the middle of the
+constraint tables and `$width` from the pulse widths. `make crosscheck` compares the hvinv_x1 input capacitance, leakage and one internal-power
 entry with hand calculations and separate ngspice decks.
 
 The extracted netlists run the kit's models with `pre_layout=0`, which shortens the modelled

@@ -60,8 +60,8 @@ reached Q or QB and whether both outputs settled within 10% of the rail before t
 D-Q delay of an offset is the worst of Q and QB over rising and falling data. `dq_min_ps` is the
 least D-Q over the captured offsets, and `setup_ps` is minus the earliest offset at which D-Q is
 within 2% of it, interpolated; `plateau_ps` is the width of that range. `hold_ps` is the least
-offset from which on a data change reaches neither output, the later of the two senses, to the
-sweep's 10 ps step. `capture_late` is 1 when the point at +100 ps captures both senses. For each
+offset from which on a data change reaches neither output and leaves Q at the value D had at the
+edge, the later of the two senses, to the sweep's 10 ps step. `capture_late` is 1 when the point at +100 ps captures both senses. For each
 sense apart the bench also prints the window from D (setup by the 2% rule on that sense, the last
 captured offset and the hold) and the settled CLK->Q and CLK->QB, read at the earliest captured
 offset and refused unless the next offset agrees within 1%. These are for the latch's Liberty and
@@ -96,7 +96,7 @@ signoff/swale.toml dptpl --schematic` of the same day, with no wiring inside the
 | dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 326.8 | 518.2 | 313.4 | 497.6 |
 | setup (ps) | <= -100 | -108.8 | -150.8 | -76.3 | -100.3 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 200 | 280 | 150 | 200 |
+| hold (ps) | <= 600 | 370 | 540 | 310 | 440 |
 | energy_cycle (fJ) | printed | 571.2 | 459.3 | 457.2 | 366.5 |
 | peak_idd (mA) | printed | 0.698 | 0.402 | 0.682 | 0.387 |
 | charge_rise (fC) | printed | 111.5 | 76.0 | 90.0 | 69.1 |
@@ -117,11 +117,11 @@ moves the pulse end and with it setup and hold. The D-Q delay moves less.
 
 | wiring inside the cell | dq_min typical | dq_min slow | setup typical | setup slow | hold typical | hold slow |
 |---|---|---|---|---|---|---|
-| none | 313.4 ps | 497.6 ps | -76.3 ps | -100.3 ps | 150 ps | 200 ps |
-| 1.0 fF a net | 321.1 ps | 509.9 ps | -98.9 ps | -134.8 ps | 180 ps | 260 ps |
-| 1.5 fF a net | 326.8 ps | 518.2 ps | -108.8 ps | -150.8 ps | 200 ps | 280 ps |
+| none | 313.4 ps | 497.6 ps | -76.3 ps | -100.3 ps | 310 ps | 440 ps |
+| 1.0 fF a net | 321.1 ps | 509.9 ps | -98.9 ps | -134.8 ps | 350 ps | 510 ps |
+| 1.5 fF a net | 326.8 ps | 518.2 ps | -108.8 ps | -150.8 ps | 370 ps | 540 ps |
 
-Hold at slow grows by 80 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
+Hold at slow grows by 100 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
 4.1 fF on the pulse nets but almost none on the stack nodes, has its setup and hold between the
 first two rows and its D-Q just above the last (Results after extraction).
 
@@ -145,8 +145,9 @@ These were read from a transient of the latch alone with D held low (exploration
 kept).
 
 The window between writability and hold was found by exploration runs of the bench on variant
-netlists, whose scripts are not kept. They ran the DB-first bench, so their hold figures read
-about 100 to 200 ps later than the present bench would give:
+netlists, whose scripts are not kept. They ran the DB-first bench with the earlier hold rule,
+which missed a late falling D that pulls back the rise the edge had started, so their hold
+figures cannot be compared with the present bench's:
 
 - The plan's sketch sizes (25 nMOS fingers) met every row at typical but held data to +660 ps at
   slow, over the 600 ps hold bound.
@@ -169,9 +170,10 @@ slow corner (`test_drivers_against_ideal_sources_at_the_slow_corner`, `make cros
 |---|---|---|
 | dq_min | 518.2 ps | 408.3 ps |
 | setup | -150.8 ps | -209.6 ps |
-| hold | 280 ps | 410 ps |
+| hold | 540 ps | 460 ps |
 
-The drivers add 110 ps of D-Q and close the window 130 ps earlier. Part of the D-Q is the pass
+The drivers add 110 ps of D-Q, move the setup 59 ps later and hold a late falling D 80 ps
+longer. Part of the D-Q is the pass
 device pulling on a driven D net when the pulse opens (*Design review of the plan*, O4), and part
 is DB, which follows D one inverter later. With the DB-first bench the drivers had read 100 ps shorter than ideal
 sources, since the reference lagged the pin that moved first.
@@ -203,9 +205,58 @@ different points of the edge. Data 100 ps after the edge is captured at these CL
 | extracted | typical | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
 | extracted | slow | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
 
-The extracted netlist sets the limit: 0.32 ns at typical and 0.64 ns at slow, so CLK's
-`max_transition` will be 0.32 ns in the Liberty of both corners. The grid is coarse, and the
-true limit lies between 0.32 and 0.64 ns at typical.
+The extracted netlist sets the limit. `make lib` bisects it between the grid points in the same
+arrangement and finds 605.5 ps at typical and 857.0 ps at slow (`make lib` of 2026-12-23), so
+CLK's `max_transition` is 605.5 ps in the Liberty of both corners.
+
+## Liberty
+
+`make lib` characterises the latch on the extracted netlist with D and DB as complementary
+ramps that cross together. Setup and hold are where CLK->Q has grown by 10% over its settled
+value, and the Liberty setup adds that 10% back. The figures below are from `make lib` of
+2026-12-23 at 0.2 ns CLK transition, 0.16 ns data transition and 25 fF, in ps.
+
+| figure | typical | slow |
+|---|---|---|
+| setup, rising D / falling D | -86.6 / -87.3 | -161.3 / -161.5 |
+| hold, rising D / falling D | 365.7 / 400.3 | 506.2 / 556.1 |
+| hold of falling D before the block's correction | 366.1 | 507.1 |
+| CLK->Q rise / fall at 0.1 ns CLK | 354.9 / 372.1 | 530.4 / 573.6 |
+| CLK->QB rise / fall at 0.1 ns CLK | 355.1 / 373.0 | 530.6 / 575.1 |
+| CLK max_transition (least of both corners written) | 605.5 | 857.0 |
+| `min_pulse_width_high` / `_low` | 124.4 / 198.2 | 188.3 / 309.4 |
+| D capacitance rise / fall, pass device on (fF) | 4.56 / 3.78 | 3.68 / 2.66 |
+| CLK capacitance rise / fall (fF) | 8.64 / 6.95 | 7.91 / 6.68 |
+
+With a hold near 366 ps against a CLK->Q near 355 ps at typical, a latch that drives another
+latch directly fails hold in STA, as L1 of the design review expects, and the block pads such
+paths. `tests/crosscheck/test_latch_constraints.py` compares the typical setup and hold with the
+bench's own sweep on ideal complementary drivers, and `tests/crosscheck/test_latch_pulse_width.py`
+runs the pulse widths at 1.1 and 0.7 times their values.
+
+### The block's arrangement
+
+In the block DB comes from D through an hvinv_x1, and OpenSTA checks D and DB on their own.
+`make lib` runs the bench in that arrangement first and raises any constraint whose per-pin
+checks, with hvinv_x1's delay at DB's Liberty load, enforce less than the bench's window from
+D. The raise is the shortfall at the bench's 0.06 ns CLK and data transitions plus 0.1 ps for
+the Liberty's rounding, added to every entry of the table, and the Liberty says so in a
+comment. The check then runs again on the written Liberty (`build/lib/arrangement.txt`):
+
+| corner | D | hvinv_x1 delay | enforced setup | bench setup | enforced hold | bench hold |
+|---|---|---|---|---|---|---|
+| typical | rise | 47.4 | -58.8 | -91.7 | 295.4 | 160.0 |
+| typical | fall | 79.2 | -27.4 | -116.3 | 330.1 | 330.0 |
+| slow | rise | 55.5 | -115.7 | -120.6 | 440.2 | 220.0 |
+| slow | fall | 100.6 | -70.8 | -158.3 | 490.1 | 490.0 |
+
+DB's own setup check, later by the inverter's delay, sets the enforced setup, and D's own hold
+check sets the enforced hold. Falling D needs the raise. When the edge has started to store a 1
+and D falls late, the pass device pulls A back before Q crosses, so the latch keeps the late 0
+although neither output moves. The bench counted that as a change that did not reach the
+latch, until its hold was made to read the value Q is left at as well; since then falling D
+holds 330 ps at typical and 490 ps at slow, against 160 and 220 ps for rising D. signoff's arcs
+check accepts the raised tables at both corners (run of 2026-12-23).
 
 ## Cross-checks
 
@@ -305,7 +356,7 @@ both arrangements, and its block column equals signoff's to the printed digit.
 | dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 327.4 | 527.0 | 242.5 | 396.5 |
 | setup (ps) | <= -100 | -91.7 | -120.6 | -163.3 | -228.5 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 160 | 220 | 240 | 350 |
+| hold (ps) | <= 600 | 330 | 490 | 340 | 490 |
 | energy_cycle (fJ) | printed | 496.3 | 400.2 | 495.9 | 399.9 |
 | peak_idd (mA) | printed | 0.660 | 0.375 | 0.671 | 0.380 |
 | charge_rise (fC) | printed | 99.7 | 73.7 | 100.0 | 74.1 |
@@ -324,14 +375,15 @@ figures, `make crosscheck` of 2026-12-23):
 |---|---|---|---|---|
 | setup by the 2% rule (ps) | -91.7 | -116.3 | -120.5 | -158.3 |
 | last captured offset (ps) | 150 | 150 | 210 | 210 |
-| hold (ps) | 160 | 160 | 220 | 220 |
+| hold (ps) | 160 | 330 | 220 | 490 |
 | settled CLK->Q (ps) | 416.2 (Q rise) | 394.1 (Q fall) | 642.6 (Q rise) | 619.8 (Q fall) |
 | settled CLK->QB (ps) | 401.3 (QB fall) | 401.1 (QB rise) | 636.8 (QB fall) | 612.4 (QB rise) |
 
 Rising data sets the setup. With balanced drive Q rises 401.6 ps after CLK at typical and
 613.6 ps at slow, so the block's arrangement adds 14.6 ps and 29.0 ps to a rising Q (*Design
-review of the plan*, B9). The window closes at +160 ps at typical in the block's
-arrangement and at +240 ps with balanced drive.
+review of the plan*, B9). A late rising D stops reaching the latch at +160 ps at typical in the
+block's arrangement and at +240 ps with balanced drive, a late falling D only at +330 and
++340 ps, because it can pull back the rise that the edge has started before Q crosses.
 
 The figures of the study that are not rows, from `make crosscheck` of 2026-12-23:
 
@@ -343,7 +395,8 @@ The figures of the study that are not rows, from `make crosscheck` of 2026-12-23
 
 The schematic column is the study's run with the wiring estimate of 1.5 fF. After extraction
 the latch captures data 100 ps after the edge up to a CLK transition of 0.32 ns at typical and
-0.64 ns at slow. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
+0.64 ns at slow among the Liberty's slew indices, and `make lib`'s bisection places the limits
+at 605.5 and 857.0 ps. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
 wiring than the estimate (below), so CLK's `max_transition` in the Liberty must come from the
 extracted netlist.
 
