@@ -356,8 +356,10 @@ Data reference of the latch
        ``clk_qb_rise_ps`` at both corners; ``swale.dptpl.figures.settled_clock_to_output``
        refuses a sweep whose first two captures differ by more than 1%. On the extracted
        netlists Q rises 416.2 ps after CLK in the block's arrangement and 401.6 ps with balanced
-       drive (typical). The comparison with the Liberty and the derate come with the latch's
-       Liberty and ``make block-sta`` (``review:B9``).
+       drive (typical). The Liberty, taken with ideal data ramps, gives 352.3 ps at the bench's
+       slews, so the excess is 63.9 ps at typical and 112.2 ps at slow (*hvdptpl_x1 sizing and
+       layout study*, Liberty; read from the bench's figures and the tables by bilinear
+       interpolation, which no test holds yet). The derate comes with ``make block-sta`` (``review:B9``).
 
 Tap rows from side edge to side edge
 ------------------------------------

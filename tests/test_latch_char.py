@@ -145,6 +145,11 @@ def test_least_and_worst_in_either_order(values, least, worst):
     assert latch.least(values) == least and latch.worst(values) == worst
 
 
+@pytest.mark.parametrize("settled", [(0.366, 0.385), (0.385, 0.366)])
+def test_setup_adds_the_growth_of_the_slower_output(settled):
+    assert latch.liberty_setup(0.2, settled) == approx(-0.2 + 0.0385)
+
+
 def _waves(q, qb, time=None):
     time = np.linspace(0, 4, 401) if time is None else time
     clock = np.where(time < 1.0, 0.0, 3.3)
@@ -367,3 +372,16 @@ def test_block_window_without_its_figures_fails(tmp_path):
 def test_constraint_is_never_lowered():
     with pytest.raises(latch.LatchError, match="only be raised"):
         latch.raise_constraint(_model(), "hold", "fall", -0.001)
+
+
+def test_latch_without_the_block_window_stops_before_any_run(tmp_path, capsys):
+    status = char.main(["--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
+                        "--work", str(tmp_path / "char"), "hvdptpl_x1"])
+    assert status == 1 and not (tmp_path / "char").exists()
+    assert "--window" in capsys.readouterr().err
+
+
+def test_several_corners_need_a_file_each(tmp_path, capsys):
+    status = char.main(["--corner", "typ_3p30V_25C", "--corner", "slow_3p00V_125C",
+                        "--out", str(tmp_path / "out.lib"), "hvinv_x1"])
+    assert status == 1 and "{corner}" in capsys.readouterr().err

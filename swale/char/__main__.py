@@ -129,6 +129,9 @@ def block_window(models, corners, texts, windows):
 def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
     """{corner name: Liberty text} and the count of ngspice runs. windows names the bench's
     figures of the block's arrangement, {corner} standing for the corner."""
+    if latch.CELL in cells and windows is None:
+        raise CharError(f"{latch.CELL} needs the bench's window of the block's arrangement "
+                        "(--window)")
     slots = pool.workers()
     found, count = {}, 0
     for corner in corners:
@@ -149,8 +152,6 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
 
     texts = render()
     if latch.CELL in cells:
-        if windows is None:
-            raise CharError(f"{latch.CELL} needs the bench's window of the block's arrangement")
         block_window(models, corners, texts, windows)
         texts = render()
         for model_ in models:

@@ -205,10 +205,20 @@ def bisect(passes, low, high, steps, early_passes, scale="linear"):
     return low if low_passes else high
 
 
+def worst(values):
+    """The larger of several figures: the slower output's delay."""
+    return max(values)
+
+
+def least(values):
+    """The smaller of several figures: the tighter corner's CLK slew limit."""
+    return min(values)
+
+
 def liberty_setup(offset, settled):
     """Liberty setup from the offset where CLK->Q has grown by GROWTH: that growth is added, so a
     path timed to zero slack gains no lateness from one latch to the next."""
-    return -offset + GROWTH * max(settled)
+    return -offset + GROWTH * worst(settled)
 
 
 # timelines, ns
@@ -620,15 +630,6 @@ def raise_constraint(model, kind, sense, amount):
     table = model.constraint[(kind, sense)]
     model.constraint[(kind, sense)] = [[value + amount for value in row] for row in table]
     model.raised[(kind, sense)] = model.raised.get((kind, sense), 0.0) + amount
-
-
-def worst(values):
-    """The largest of several figures: a width, a constraint or a slew limit's least."""
-    return max(values)
-
-
-def least(values):
-    return min(values)
 
 
 def _grid(rows, cols):

@@ -234,6 +234,21 @@ paths. `tests/crosscheck/test_latch_constraints.py` compares the typical setup a
 bench's own sweep on ideal complementary drivers, and `tests/crosscheck/test_latch_pulse_width.py`
 runs the pulse widths at 1.1 and 0.7 times their values.
 
+The Liberty's CLK->Q comes from ideal data ramps, and the latch in the block's arrangement is
+slower, because the hvinv_x1 on D sags when the pass device opens (*Design review of the plan*,
+B9). At the bench's 0.06 ns CLK transition and 26.5 fF, with the bench's settled figures
+(Results after extraction):
+
+| output | typical, Liberty | typical, block | slow, Liberty | slow, block |
+|---|---|---|---|---|
+| Q rise | 352.3 | 416.2 | 530.4 | 642.6 |
+| QB fall | 368.0 | 401.3 | 571.6 | 636.8 |
+| Q fall | 367.2 | 394.1 | 570.1 | 619.8 |
+| QB rise | 352.5 | 401.1 | 530.7 | 612.4 |
+
+The excess, up to 63.9 ps at typical and 112.2 ps at slow, is the late derate that the block's
+STA must apply to the latch's CLK->Q arcs.
+
 ### The block's arrangement
 
 In the block DB comes from D through an hvinv_x1, and OpenSTA checks D and DB on their own.
