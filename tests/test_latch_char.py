@@ -374,11 +374,13 @@ def test_constraint_is_never_lowered():
         latch.raise_constraint(_model(), "hold", "fall", -0.001)
 
 
-def test_latch_without_the_block_window_stops_before_any_run(tmp_path, capsys):
+@pytest.mark.parametrize("extra, message", [([], "--window"),
+                                            (["--window", "figures.txt"], "hvinv_x1 must be")])
+def test_latch_without_its_block_window_stops_before_any_run(tmp_path, capsys, extra, message):
     status = char.main(["--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
-                        "--work", str(tmp_path / "char"), "hvdptpl_x1"])
+                        "--work", str(tmp_path / "char"), *extra, "hvdptpl_x1"])
     assert status == 1 and not (tmp_path / "char").exists()
-    assert "--window" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_several_corners_need_a_file_each(tmp_path, capsys):

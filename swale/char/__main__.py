@@ -132,6 +132,10 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
     if latch.CELL in cells and windows is None:
         raise CharError(f"{latch.CELL} needs the bench's window of the block's arrangement "
                         "(--window)")
+    if latch.CELL in cells and arrangement.INVERTER not in cells:
+        raise CharError(f"{latch.CELL} is held to the block's window with "
+                        f"{arrangement.INVERTER}'s delay, so {arrangement.INVERTER} must be "
+                        "characterised with it")
     slots = pool.workers()
     found, count = {}, 0
     for corner in corners:
