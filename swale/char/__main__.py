@@ -109,8 +109,9 @@ RAISE_MARGIN_PS = 0.1
 
 
 def block_window(models, corners, texts, windows):
-    """Raise the latch's constraints where the per-pin checks, with DB made from D by an
-    hvinv_x1, enforce less than the bench's window in that arrangement; returns new texts."""
+    """Raise the latch models' constraints, in place, where the per-pin checks of the texts,
+    with DB made from D by an hvinv_x1, enforce less than the bench's window in that
+    arrangement."""
     for corner, model_ in zip(corners, models):
         path = windows.replace("{corner}", corner.name)
         try:
@@ -123,7 +124,6 @@ def block_window(models, corners, texts, windows):
                 if margin < 0:
                     latch.raise_constraint(model_, kind, row.sense,
                                            (RAISE_MARGIN_PS - margin) * 1e-3)
-    return models
 
 
 def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):

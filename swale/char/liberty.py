@@ -243,7 +243,8 @@ def render(corner, library, cells):
         if kind == "logic":
             lines += logic_cell(item, area)
         elif kind == "latch":
-            lines += latch_cell(*item[:1], area, item[1])
+            cell, max_clock_slew = item
+            lines += latch_cell(cell, area, max_clock_slew)
         else:
             lines += plain_cell(item, area, kind)
     lines.append("}")
