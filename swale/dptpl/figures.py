@@ -316,7 +316,8 @@ def growth_setup(points, sense, growth=GROWTH):
 
 
 def hold(points, sense):
-    """Least offset from which on a data change of this sense reaches neither Q nor QB."""
+    """Least offset from which on a data change of this sense reaches neither Q nor QB and
+    leaves Q at the value D had at the edge."""
     ordered = sorted(points, key=lambda point: point.offset)
     edges = [getattr(point, sense) for point in ordered]
     if edges[-1].reached:
