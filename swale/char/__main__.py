@@ -1,7 +1,9 @@
-"""make lib: python -m swale.char --corner NAME [--corner NAME ...] --out FILE CELL ...
+"""make lib: python -m swale.char --corner NAME [--corner NAME ...] --out FILE [--min-out FILE]
+CELL ...
 
 With several corners FILE holds {corner}. The latch's CLK max_transition is the least over the
-corners given, so all of them are characterised in one run.
+corners given, so all of them are characterised in one run. --min-out also writes each corner's
+Liberty of least delays over the side-input states, for minimum paths.
 """
 
 import argparse
@@ -14,7 +16,7 @@ from pathlib import Path
 
 from swale.char import arrangement, latch, liberty, model, pool
 from swale.char.corner import CornerError, read_corner
-from swale.char.jobs import job_list, ports
+from swale.char.jobs import JobError, job_list, joined_job_list, ports
 from swale.char.spice import SimulationError
 from swale.functions import FUNCTIONS, NO_LOGIC
 
@@ -35,8 +37,9 @@ def read_area(lef):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None):
-    """Liberty entries of the cells at one corner; the latch's entry is left as None."""
+def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_delays=False):
+    """Liberty entries of the cells at one corner, with the latch's entry left as None. With
+    least_delays the entries of least delays follow, else None."""
     netlists = {}
     all_jobs = []
     for cell in cells:
@@ -51,21 +54,29 @@ def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None):
             raise CharError(str(err)) from None
         netlists[cell] = netlist
         all_jobs += job_list(cell, corner)
+        if least_delays:
+            all_jobs += joined_job_list(cell, corner)
 
     folder = Path(work) / corner.name
     results = pool.run_all(all_jobs, netlists, folder, jobs)
 
-    entries = []
+    entries, fastest = [], []
     for cell in cells:
         area = read_area(Path(lef_dir) / f"{cell}.lef")
         if cell in NO_LOGIC:
             entries.append((NO_LOGIC[cell], cell, area))
+            fastest.append(entries[-1])
         elif cell == latch.CELL:
             entries.append(("latch", None, area))
+            fastest.append(entries[-1])
         else:
             cell_jobs = [job for job in all_jobs if job.key.split("/", 1)[0] == cell]
-            entries.append(("logic", model.build(cell, cell_jobs, results, folder), area))
-    return entries, len(all_jobs)
+            slowest = model.build(cell, cell_jobs, results, folder)
+            entries.append(("logic", slowest, area))
+            if least_delays:
+                fastest.append(("logic", model.build_least(cell, cell_jobs, results, folder,
+                                                           slowest), area))
+    return entries, fastest if least_delays else None, len(all_jobs)
 
 
 def characterise_latch(corners, netlist_dir, work, slots):
@@ -126,9 +137,10 @@ def block_window(models, corners, texts, windows):
                                            (RAISE_MARGIN_PS - margin) * 1e-3)
 
 
-def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
-    """{corner name: Liberty text} and the count of ngspice runs. windows names the bench's
-    figures of the block's arrangement, {corner} standing for the corner."""
+def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None, least_delays=False):
+    """{corner name: Liberty text}, the same for the Liberty of least delays with least_delays
+    (else None), and the count of ngspice runs. windows names the bench's figures of the
+    block's arrangement, {corner} standing for the corner."""
     if latch.CELL in cells and windows is None:
         raise CharError(f"{latch.CELL} needs the bench's window of the block's arrangement "
                         "(--window)")
@@ -137,18 +149,23 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
                         f"{arrangement.INVERTER}'s delay, so {arrangement.INVERTER} must be "
                         "characterised with it")
     slots = pool.workers()
-    found, count = {}, 0
+    found, fastest, count = {}, {}, 0
     for corner in corners:
-        found[corner.name], jobs = characterise(cells, corner, netlist_dir, lef_dir, work, slots)
+        found[corner.name], fastest[corner.name], jobs = characterise(
+            cells, corner, netlist_dir, lef_dir, work, slots, least_delays)
         count += jobs
     if latch.CELL in cells:
         models = characterise_latch(corners, netlist_dir, work, slots)
         least = latch.least([model_.max_clock_slew for model_ in models])
+        # the latch has no side inputs, so both Liberties take the same entry
         for corner, model_ in zip(corners, models):
             count += model_.runs
-            found[corner.name] = [("latch", (model_, least), area) if kind == "latch"
-                                  else (kind, item, area)
-                                  for kind, item, area in found[corner.name]]
+            for entries in (found, fastest):
+                if entries[corner.name] is None:
+                    continue
+                entries[corner.name] = [("latch", (model_, least), area) if kind == "latch"
+                                        else (kind, item, area)
+                                        for kind, item, area in entries[corner.name]]
 
     def render():
         return {corner.name: liberty.render(corner, f"swale_hv_{corner.name}", found[corner.name])
@@ -160,13 +177,20 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None):
         texts = render()
         for model_ in models:
             print(summary(model_))
-    return texts, count
+    least_texts = None
+    if least_delays:
+        least_texts = {corner.name: liberty.render(corner, f"swale_hv_{corner.name}_min",
+                                                   fastest[corner.name], least=True)
+                       for corner in corners}
+    return texts, least_texts, count
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swale.char")
     parser.add_argument("--corner", required=True, action="append")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--min-out", help="the Liberty of least delays, {corner} standing for "
+                        "the corner")
     parser.add_argument("--limits", default="signoff/swale.limits.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef-dir", default="build/lef")
@@ -176,30 +200,44 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
-    if len(args.corner) > 1 and "{corner}" not in args.out:
-        print("error: make lib stopped: --out must hold {corner} with several corners",
-              file=sys.stderr)
-        return 1
+    patterns = {"--out": args.out}
+    if args.min_out is not None:
+        patterns["--min-out"] = args.min_out
+    for option, pattern in patterns.items():
+        if len(args.corner) > 1 and "{corner}" not in pattern:
+            print(f"error: make lib stopped: {option} must hold {{corner}} with several corners",
+                  file=sys.stderr)
+            return 1
     outs = {name: Path(args.out.replace("{corner}", name)) for name in args.corner}
+    least_outs = {}
+    if args.min_out is not None:
+        least_outs = {name: Path(args.min_out.replace("{corner}", name)) for name in args.corner}
+        main_files = {out.resolve() for out in outs.values()}
+        if any(out.resolve() in main_files for out in least_outs.values()):
+            print("error: make lib stopped: --min-out names the same file as --out",
+                  file=sys.stderr)
+            return 1
 
     # a failed run must leave no Liberty that a later step could take for a good one
-    for out in outs.values():
+    for out in [*outs.values(), *least_outs.values()]:
         out.unlink(missing_ok=True)
     start = time.monotonic()
     try:
         corners = [read_corner(args.limits, name) for name in args.corner]
-        texts, count = libraries(args.cells, corners, args.netlists, args.lef_dir, args.work,
-                                 args.window)
+        texts, least_texts, count = libraries(args.cells, corners, args.netlists, args.lef_dir,
+                                              args.work, args.window, bool(least_outs))
     except (CharError, CornerError, SimulationError, model.MeasureError, latch.LatchError,
-            ValueError) as err:
+            JobError, ValueError) as err:
         print(f"error: make lib stopped: {err}", file=sys.stderr)
         return 1
-    for name, out in outs.items():
+    written = [(out, texts[name]) for name, out in outs.items()]
+    written += [(out, least_texts[name]) for name, out in least_outs.items()]
+    for out, text in written:
         out.parent.mkdir(parents=True, exist_ok=True)
         partial = out.with_suffix(".partial")
-        partial.write_text(texts[name])
+        partial.write_text(text)
         partial.replace(out)
-    print(f"{', '.join(str(out) for out in outs.values())}: {len(args.cells)} cells, "
+    print(f"{', '.join(str(out) for out, _ in written)}: {len(args.cells)} cells, "
           f"{count} ngspice runs, {time.monotonic() - start:.1f} s")
     return 0
 

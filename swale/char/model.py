@@ -1,10 +1,11 @@
 """Liberty figures of a cell from the characteriser's job results."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from swale.char import grid
-from swale.char.jobs import ArcJob, CapacitanceJob, LeakageJob, ramp_ns, window_ns
-from swale.functions import FUNCTIONS, evaluate
+from swale.char.jobs import (ArcJob, CapacitanceJob, JoinedArc, JoinedArcJob, LeakageJob,
+                             joined_arcs, ramp_ns, window_ns)
+from swale.functions import FUNCTIONS, arcs, evaluate
 
 
 class MeasureError(ValueError):
@@ -21,11 +22,31 @@ def pin_capacitance(rise, fall):
     return worst([rise, fall])
 
 
-def worst_table(tables):
-    """Entry by entry, the slowest of several side states' tables."""
+def least(values):
+    """The smaller of two or more delays or slews."""
+    return min(values)
+
+
+def _entrywise(pick, tables):
     rows = len(tables[0])
     cols = len(tables[0][0])
-    return [[worst([table[i][j] for table in tables]) for j in range(cols)] for i in range(rows)]
+    if any(len(table) != rows or any(len(row) != cols for row in table) for table in tables):
+        raise MeasureError(f"tables of unequal size cannot be merged ({rows} by {cols} first)")
+    return [[pick([table[i][j] for table in tables]) for j in range(cols)] for i in range(rows)]
+
+
+def worst_table(tables):
+    """Entry by entry, the slowest of several side states' tables."""
+    return _entrywise(worst, tables)
+
+
+def least_table(tables):
+    """Entry by entry, the fastest of several side states' tables."""
+    return _entrywise(least, tables)
+
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 @dataclass
@@ -72,27 +93,38 @@ def _sense(positive):
     return "positive_unate" if positive else "negative_unate"
 
 
-def build(cell, jobs, results, folder):
-    """CellModel of one cell at one corner from its jobs' figures."""
-    inputs, outputs = FUNCTIONS[cell]
+def _leakage(jobs, results, folder):
     leak = {}
     for job in jobs:
         if isinstance(job, LeakageJob):
-            leak[job.state] = results[job.key]["power"]
+            leak[job.state] = _figures(results, job, folder)["power"]
+    return leak
 
+
+def _figures(results, job, folder):
+    figures = results.get(job.key)
+    if figures is None:
+        raise MeasureError(f"{folder}/{job.key}: no figures from this run")
+    return figures
+
+
+def _measure(cell, jobs, results, folder, kinds, leak):
+    """{arc: Timing} of every job of the given kinds, every table entry filled."""
+    inputs, _ = FUNCTIONS[cell]
     per_arc = {}
     for job in jobs:
-        if not isinstance(job, ArcJob):
+        if not isinstance(job, kinds):
             continue
         arc, corner = job.arc, job.corner
         vdd = corner.vdd
         where = f"{folder}/{job.key}/deck.sp"
-        figures = results[job.key]
+        figures = _figures(results, job, folder)
+        pins = arc.pins if isinstance(arc, JoinedArc) else (arc.pin,)
         timing = per_arc.get(arc)
         if timing is None:
-            timing = Timing(arc.pin, arc.output, _sense(arc.positive), arc.when)
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                         "rise_power", "fall_power"):
+            timing = Timing(pins[0], arc.output, _sense(arc.positive),
+                            "" if isinstance(arc, JoinedArc) else arc.when)
+            for name in DELAY_TABLES + POWER_TABLES:
                 setattr(timing, name, _empty())
             per_arc[arc] = timing
 
@@ -101,8 +133,8 @@ def build(cell, jobs, results, folder):
         window = window_ns(grid.SLEWS_NS[i], load) * 1e-9
         first = "rise" if arc.positive else "fall"
         second = "fall" if arc.positive else "rise"
-        high = {**arc.side_values, arc.pin: True}
-        low = {**arc.side_values, arc.pin: False}
+        high = {**arc.side_values, **dict.fromkeys(pins, True)}
+        low = {**arc.side_values, **dict.fromkeys(pins, False)}
         after = (tuple(high.get(name) for name in inputs), tuple(low.get(name) for name in inputs))
 
         for edge, n, state in ((first, 1, after[0]), (second, 2, after[1])):
@@ -114,12 +146,43 @@ def build(cell, jobs, results, folder):
                 raise MeasureError(f"{where}: {edge} delay {delay:g} ns precedes the input ramp")
             slew = _positive(figures[f"s{n}"], f"{edge} transition", where) * 1e9
             energy = -figures[f"q{n}"] * vdd
-            energy -= leak[tuple(zip(inputs, state))] * window
+            vector = tuple(zip(inputs, state))
+            if vector not in leak:
+                state_name = "&".join(f"{name}={int(value)}" for name, value in vector)
+                raise MeasureError(f"{where}: no leakage run at {state_name}")
+            energy -= leak[vector] * window
             if edge == "rise":
                 energy -= load * 1e-12 * vdd * vdd
             getattr(timing, f"cell_{edge}")[i][j] = delay
             getattr(timing, f"{edge}_transition")[i][j] = slew
             getattr(timing, f"{edge}_power")[i][j] = energy * 1e12
+
+    for arc, timing in per_arc.items():
+        for name in DELAY_TABLES:
+            if any(value is None for row in getattr(timing, name) for value in row):
+                raise MeasureError(f"{folder}/{cell}: {_arc_name(arc)} {name} has an entry no "
+                                   "job measured")
+    return per_arc
+
+
+def _arc_name(arc):
+    pins = "+".join(arc.pins) if isinstance(arc, JoinedArc) else arc.pin
+    side = "&".join(f"{name}={int(value)}" for name, value in arc.side)
+    return f"{pins}->{arc.output}" + (f" at {side}" if side else "")
+
+
+def _missing(cell, want, have, folder):
+    absent = [_arc_name(arc) for arc in want if arc not in have]
+    if absent:
+        raise MeasureError(f"{folder}/{cell}: no runs of {', '.join(absent)}")
+
+
+def build(cell, jobs, results, folder):
+    """CellModel of one cell at one corner from its jobs' figures."""
+    inputs, outputs = FUNCTIONS[cell]
+    leak = _leakage(jobs, results, folder)
+    per_arc = _measure(cell, jobs, results, folder, ArcJob, leak)
+    _missing(cell, arcs(cell), per_arc, folder)
 
     timings = []
     for output in outputs:
@@ -127,11 +190,6 @@ def build(cell, jobs, results, folder):
             group = [t for arc, t in per_arc.items() if arc.pin == pin and arc.output == output]
             if not group:
                 continue
-            for timing in group:
-                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    if any(value is None for row in getattr(timing, name) for value in row):
-                        raise MeasureError(f"{folder}/{cell}: {pin}->{output} {name} "
-                                           "has an entry no job measured")
             if len(group) == 1:
                 only = group[0]
                 only.when = ""
@@ -140,8 +198,7 @@ def build(cell, jobs, results, folder):
             timings.extend(group)
             senses = {t.sense for t in group}
             slowest = Timing(pin, output, senses.pop() if len(senses) == 1 else "non_unate")
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                         "rise_power", "fall_power"):
+            for name in DELAY_TABLES + POWER_TABLES:
                 setattr(slowest, name, worst_table([getattr(t, name) for t in group]))
             timings.append(slowest)
 
@@ -152,7 +209,7 @@ def build(cell, jobs, results, folder):
             if isinstance(job, CapacitanceJob) and job.pin == pin:
                 where = f"{folder}/{job.key}/deck.sp"
                 vdd = job.corner.vdd
-                figures = results[job.key]
+                figures = _figures(results, job, folder)
                 rises.append(_positive(-figures["q1"] / vdd, "rise charge", where) * 1e12)
                 falls.append(_positive(figures["q2"] / vdd, "fall charge", where) * 1e12)
         if not rises:
@@ -169,3 +226,38 @@ def build(cell, jobs, results, folder):
         when = "&".join(name if value else f"!{name}" for name, value in values.items())
         leakage.append((when, power * 1e12))
     return CellModel(cell, inputs, outputs, timings, capacitance, leakage)
+
+
+def build_least(cell, jobs, results, folder, slowest):
+    """The cell's model for minimum paths, made from slowest, the model that build gave.
+
+    Every arc without a when condition takes the least delay and transition over its side
+    states and the joined pins' runs, entry by entry. Power, leakage, capacitance and the
+    conditional arcs stay as they are in slowest.
+    """
+    leak = _leakage(jobs, results, folder)
+    per_arc = _measure(cell, jobs, results, folder, ArcJob, leak)
+    _missing(cell, arcs(cell), per_arc, folder)
+    joined = _measure(cell, jobs, results, folder, JoinedArcJob, leak)
+    _missing(cell, joined_arcs(cell), joined, folder)
+
+    measured = {}
+    for arc, timing in per_arc.items():
+        measured.setdefault((arc.pin, arc.output), []).append(timing)
+    for arc, timing in joined.items():
+        for pin in arc.pins:
+            measured.setdefault((pin, arc.output), []).append(timing)
+
+    timings = []
+    for timing in slowest.timings:
+        if timing.when:
+            timings.append(replace(timing))
+            continue
+        tables = measured.get((timing.pin, timing.output))
+        if not tables:
+            raise MeasureError(f"{folder}/{cell}: no runs of {timing.pin}->{timing.output}")
+        fastest = replace(timing)
+        for name in DELAY_TABLES:
+            setattr(fastest, name, least_table([getattr(t, name) for t in tables]))
+        timings.append(fastest)
+    return replace(slowest, timings=timings)
