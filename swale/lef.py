@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,9 @@ METAL1 = "Metal1"
 METAL2 = "Metal2"
 VIA1 = "Via1"
 SITES_FILE = "swale_sites.lef"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
+DEVICE_KEYS = {"w", "l", "m", "ng", "nf", "as", "ad", "ps", "pd"}
 HEADER = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
 
@@ -76,6 +80,66 @@ def read_ports(cdl_path, cell):
         if port not in kinds:
             raise LefError(cell, f"{cdl_path}: port {port} has no PININFO direction")
     return [(port, kinds[port]) for port in ports]
+
+
+def read_devices(cdl_path, cell):
+    """Transistors of the cell's .SUBCKT as (name, drain, gate, source, gate area in nm2).
+
+    W is the total width over all fingers, as the kit's models take it, so ng and nf do not
+    scale the area and m does.
+    """
+    text = Path(cdl_path).read_text()
+
+    devices = []
+    inside = False
+    closed = False
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].upper()
+        if not inside:
+            inside = head == ".SUBCKT" and len(words) > 1 and words[1] == cell
+            continue
+        if head == ".ENDS":
+            closed = True
+            break
+        if head[0] != "M":
+            raise LefError(cell, f"{cdl_path}: {words[0]} in .SUBCKT {cell} is not a transistor, "
+                                 f"so its gate area cannot be counted")
+        devices.append(transistor(cdl_path, cell, words))
+    if not closed:
+        raise LefError(cell, f"{cdl_path}: .SUBCKT {cell} has no .ENDS")
+    return devices
+
+
+def transistor(cdl_path, cell, words):
+    name = words[0]
+
+    def garbled(cause):
+        return LefError(cell, f"{cdl_path}: transistor {name} {cause}")
+
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise garbled("needs drain, gate, source, bulk and a model")
+    drain, gate, source = words[1:4]
+    values = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in DEVICE_KEYS:
+            raise garbled(f"has {word!r}, which is not a known parameter")
+        match = VALUE.fullmatch(value)
+        if not match:
+            raise garbled(f"has {word!r}, which is not a number")
+        values[key] = float(match.group(1)) * SCALE[match.group(2).lower()]
+    for key in ("w", "l"):
+        if values.get(key, 0) <= 0:
+            raise garbled(f"has no positive {key.upper()}")
+    multiplier = values.get("m", 1)
+    if multiplier < 1 or multiplier != int(multiplier):
+        raise garbled(f"has m={multiplier:g}, not a whole number of devices")
+    area = round(values["w"] * 1e9 * values["l"] * 1e9 * multiplier)
+    return name, drain, gate, source, area
 
 
 def read_layout(gds_path, cell):
@@ -147,6 +211,77 @@ def upper_layers(gds_path, cell):
         found.append(sorted(shape for piece in region.transformed(scale).merged().each()
                             for shape in statements(piece)))
     return found
+
+
+def diffusion_areas(gds_path, cell, points):
+    """Activ area outside GatPoly in nm2 reached from each net's Metal1 points, given in nm."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+
+    def layer(spec, name):
+        return l2n.make_layer(layout.layer(*spec), name)
+
+    activ = layer(layers.ACTIV, "activ")
+    poly = layer(layers.GATPOLY, "poly")
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+    cont = layer(layers.CONT, "cont")
+    metal1 = layer(layers.METAL1, "metal1")
+    via1 = layer(layers.VIA1, "via1")
+    metal2 = layer(layers.METAL2, "metal2")
+    for region in (diffusion, poly, cont, metal1, via1, metal2):
+        l2n.connect(region)
+    for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal1), (metal1, via1),
+                         (via1, metal2)):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    scale = (layout.dbu / 0.001) ** 2
+    areas = {}
+    for name, found in points.items():
+        nets = {}
+        for x, y in found:
+            net = l2n.probe_net(metal1, kdb.DPoint(x / 1000, y / 1000))
+            if net is None:
+                raise LefError(cell, f"no Metal1 of {name} at ({number(x)}, {number(y)}) in "
+                                     f"{gds_path}")
+            nets[net.cluster_id] = net
+        total = sum(l2n.shapes_of_net(net, diffusion, True).merged().area()
+                    for net in nets.values())
+        areas[name] = round(total * scale)
+    return areas
+
+
+def antenna(cell, gds_path, cdl_path, ports, labels):
+    """Diffusion and gate area in nm2 of each signal pin, None for an area it lacks."""
+    devices = read_devices(cdl_path, cell)
+    signals = [name for name, _ in ports if name not in SUPPLIES]
+    points = {name: [(x, y) for net, x, y in labels if net == name] for name in signals}
+    diffusion = diffusion_areas(gds_path, cell, points)
+
+    found = {}
+    for name in signals:
+        gates = [area for _, _, gate, _, area in devices if gate == name]
+        drains = [device[0] for device in devices if name in (device[1], device[3])]
+        if not gates and not drains:
+            raise LefError(cell, f"{cdl_path}: port {name} is on no gate, source or drain of "
+                                 f".SUBCKT {cell}")
+        if drains and not diffusion[name]:
+            raise LefError(cell, f"port {name} is on the source or drain of {drains[0]} in "
+                                 f"{cdl_path} but reaches no diffusion in {gds_path}")
+        if diffusion[name] and not drains:
+            raise LefError(cell, f"port {name} reaches {area_number(diffusion[name])} um2 of "
+                                 f"diffusion in {gds_path} but no source or drain in {cdl_path}")
+        found[name] = (diffusion[name] or None, sum(gates) or None)
+    return found
+
+
+def area_number(value):
+    """Square nanometres as um2, with no trailing zeros."""
+    whole, part = divmod(value, 10**6)
+    return f"{whole}.{part:06d}".rstrip("0").rstrip(".")
 
 
 def site_of(cell, height, template):
@@ -279,6 +414,7 @@ def macro(cell, gds_path, cdl_path, template):
     shapes, obstructions = assign(cell, ports, pieces, labels)
     check_rails(cell, shapes, width, height, template)
     vias, upper = upper_layers(gds_path, cell)
+    areas = antenna(cell, gds_path, cdl_path, ports, labels)
 
     lines = [
         f"# {cell}: generated by swale.lef from {Path(gds_path).as_posix()} "
@@ -300,6 +436,11 @@ def macro(cell, gds_path, cdl_path, template):
             lines += [f"    USE {SUPPLIES[name]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            diffusion, gate = areas[name]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {area_number(diffusion)} ;")
+            if gate:
+                lines.append(f"    ANTENNAGATEAREA {area_number(gate)} ;")
         lines += ["    PORT", f"      LAYER {METAL1} ;"]
         lines += [f"        {shape_line(shape)}" for shape in shapes[name]]
         lines += ["    END", f"  END {name}"]

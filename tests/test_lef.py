@@ -6,6 +6,7 @@ import pytest
 from swale import layers, lef
 from swale import template as tpl
 from swale.canvas import Canvas
+from swale.cells import DRAWN
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,6 +25,15 @@ INVERTER_METAL = [(0, -0.22, 1.44, 0.22), (0, 3.56, 1.44, 4.0),
                   (0.2, 2.6, 0.4, 3.0)]
 INVERTER_LABELS = [("VSS", 0.72, 0), ("VDD", 0.72, 3.78), ("A", 0.72, 1.89), ("Y", 1.2, 1.89)]
 
+# the inverter's Activ, GatPoly and Cont, with Y contacted on both drains and A on the poly
+INVERTER_DEVICES = [(layers.ACTIV, (0.155, 0.58, 1.285, 1.18)),
+                    (layers.ACTIV, (0.155, 2.42, 1.285, 3.2)),
+                    (layers.GATPOLY, (0.495, 0.4, 0.945, 1.8)),
+                    (layers.GATPOLY, (0.52, 1.8, 0.92, 3.38)),
+                    (layers.CONT, (1.055, 0.8, 1.215, 0.96)),
+                    (layers.CONT, (1.055, 2.56, 1.215, 2.72)),
+                    (layers.CONT, (0.64, 1.81, 0.8, 1.97))]
+
 # the inverter's metal with the upper VSS rail of a double-height cell
 DOUBLE_METAL = INVERTER_METAL + [(0, 7.34, 1.44, 7.78)]
 DOUBLE_LABELS = INVERTER_LABELS + [("VSS", 0.72, 7.56)]
@@ -39,7 +49,7 @@ def nm(value):
 
 
 def draw(folder, name="inv", size=(1.44, 3.78), metal=INVERTER_METAL, labels=INVERTER_LABELS,
-         cdl=INVERTER_CDL):
+         cdl=INVERTER_CDL, devices=INVERTER_DEVICES):
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -47,6 +57,8 @@ def draw(folder, name="inv", size=(1.44, 3.78), metal=INVERTER_METAL, labels=INV
     cell.shapes(layout.layer(*layers.PRBOUNDARY)).insert(kdb.Box(0, 0, nm(width), nm(height)))
     for x1, y1, x2, y2 in metal:
         cell.shapes(layout.layer(*layers.METAL1)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    for spec, (x1, y1, x2, y2) in devices:
+        cell.shapes(layout.layer(*spec)).insert(kdb.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
     for net, x, y in labels:
         text = kdb.Text(net, kdb.Trans(nm(x), nm(y)))
         cell.shapes(layout.layer(*layers.METAL1_TEXT)).insert(text)
@@ -178,7 +190,8 @@ def test_double_height_read_back(tmp_path, template):
     canvas.box(layers.METAL1, 0.615, 1.39, 0.825, 2.39)
     canvas.label("A", 0.72, 1.89, 0.615, 1.39, 0.825, 2.39)
     canvas.write(tmp_path / "dbl.gds")
-    (tmp_path / "dbl.cdl").write_text(".SUBCKT dbl A VDD VSS\n*.PININFO A:I VDD:B VSS:B\n.ENDS\n")
+    (tmp_path / "dbl.cdl").write_text(".SUBCKT dbl A VDD VSS\n*.PININFO A:I VDD:B VSS:B\n"
+                                      "MN0 VSS A VSS VSS sg13_hv_nmos W=0.60u L=0.45u\n.ENDS\n")
     assert run(tmp_path, "dbl") == 0
 
     text = (tmp_path / "lef" / "dbl.lef").read_text()
@@ -265,7 +278,8 @@ def test_stale_lef_removed(tmp_path, capsys):
 def test_repeatable(tmp_path):
     draw(tmp_path)
     draw(tmp_path, name="tap", metal=INVERTER_METAL[:2], labels=INVERTER_LABELS[:2],
-         size=(0.96, 3.78), cdl=".SUBCKT {name} VDD VSS\n*.PININFO VDD:B VSS:B\n.ENDS\n")
+         size=(0.96, 3.78), cdl=".SUBCKT {name} VDD VSS\n*.PININFO VDD:B VSS:B\n.ENDS\n",
+         devices=[])
     assert run(tmp_path, "inv", "tap") == 0
     first = {path.name: path.read_bytes() for path in (tmp_path / "lef").iterdir()}
     assert run(tmp_path, "inv", "tap") == 0
@@ -347,3 +361,118 @@ def test_latch_lef_read_back():
 
     assert rail("VSS", 0) and rail("VSS", 7.56) and not rail("VSS", 3.78)
     assert rail("VDD", 3.78) and not rail("VDD", 0) and not rail("VDD", 7.56)
+
+
+def pin_block(text, pin):
+    return text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+
+
+def antenna_lines(text, pin):
+    return [line.strip() for line in pin_block(text, pin).splitlines()
+            if line.strip().startswith("ANTENNA")]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, template):
+    """LEF text of the drawn cells, from their own layout and the committed schematics."""
+    folder = tmp_path_factory.mktemp("drawn")
+    texts = {}
+    for cell in ("hvinv_x1", "hvaoi21_x1", "hvdptpl_x1", "hvtap"):
+        DRAWN[cell](template).write(folder / f"{cell}.gds")
+        texts[cell] = lef.macro(cell, folder / f"{cell}.gds", ROOT / "cells" / f"{cell}.cdl",
+                                template)
+    return texts
+
+
+def test_gate_area_counted_from_the_schematic(drawn):
+    # MN0 0.60 x 0.45 + MP0 0.78 x 0.40 = 0.27 + 0.312
+    assert antenna_lines(drawn["hvinv_x1"], "A") == ["ANTENNAGATEAREA 0.582 ;"]
+    # A1 drives MN0 and MP0, the same sizes as the inverter's
+    assert antenna_lines(drawn["hvaoi21_x1"], "A1") == ["ANTENNAGATEAREA 0.582 ;"]
+    # MN1, MN4_0 and MN4_1 at 0.60 x 0.45, MP1 at 0.78 x 0.45, MP4_0 and MP4_1 at 0.78 x 0.40
+    assert antenna_lines(drawn["hvdptpl_x1"], "CLK") == ["ANTENNAGATEAREA 1.785 ;"]
+
+
+def test_diffusion_area_measured_on_the_layout(drawn):
+    # drain Activ right of the gate: nMOS 1.285 - 0.945 by 0.60, pMOS 1.285 - 0.92 by 0.78
+    assert antenna_lines(drawn["hvinv_x1"], "Y") == ["ANTENNADIFFAREA 0.4887 ;"]
+    # the pass transistors' outer diffusion, 0.34 by 0.60
+    for pin in ("D", "DB"):
+        assert antenna_lines(drawn["hvdptpl_x1"], pin) == ["ANTENNADIFFAREA 0.204 ;"]
+
+
+def test_pins_without_a_gate_or_a_drain(drawn):
+    for cell, pin in (("hvinv_x1", "Y"), ("hvaoi21_x1", "Y"), ("hvdptpl_x1", "Q"),
+                      ("hvdptpl_x1", "QB")):
+        assert not any(line.startswith("ANTENNAGATEAREA") for line in
+                       antenna_lines(drawn[cell], pin)), (cell, pin)
+    assert antenna_lines(drawn["hvaoi21_x1"], "B1") == ["ANTENNAGATEAREA 0.582 ;"]
+    for cell, text in drawn.items():
+        for pin in ("VDD", "VSS"):
+            assert antenna_lines(text, pin) == [], (cell, pin)
+
+
+def test_synthetic_inverter_antenna(tmp_path, template):
+    draw(tmp_path)
+    text = lef.macro("inv", tmp_path / "inv.gds", tmp_path / "inv.cdl", template)
+    assert "    USE SIGNAL ;\n    ANTENNAGATEAREA 0.582 ;\n    PORT\n" in pin_block(text, "A")
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.4887 ;\n    PORT\n" in pin_block(text, "Y")
+
+
+@pytest.mark.parametrize("devices, area", [
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=1.20u L=0.45u ng=2", "0.54"),
+    ("MN0_0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u\n"
+     "MN0_1 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u", "0.54"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u m=2", "0.54"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=600n L=450n M=1", "0.27"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos\n+ W=0.60u L=0.45u", "0.27"),
+], ids=["fingers", "repeated", "multiplier", "nanometres", "continued"])
+def test_gate_area_of_fingers_and_repeats(tmp_path, template, devices, area):
+    cdl = (".SUBCKT {name} A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+           + devices + "\n.ENDS\n")
+    draw(tmp_path, cdl=cdl)
+    text = lef.macro("inv", tmp_path / "inv.gds", tmp_path / "inv.cdl", template)
+    assert antenna_lines(text, "A") == [f"ANTENNAGATEAREA {area} ;"]
+
+
+@pytest.mark.parametrize("line, cause", [
+    ("MN0 Y A VSS sg13_hv_nmos W=0.60u L=0.45u", "transistor MN0 needs drain, gate, source"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos L=0.45u", "transistor MN0 has no positive W"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0u L=0.45u", "transistor MN0 has no positive W"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45x", "'L=0.45x', which is not a number"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u mult=2", "'mult=2', which is not a known"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L = 0.45u", "'L', which is not a known"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u m=0", "m=0, not a whole number"),
+    ("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u m=1.5", "m=1.5, not a whole number"),
+    ("XN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u", "XN0 in .SUBCKT inv is not a transistor"),
+], ids=["terminals", "no_width", "zero_width", "unit", "unknown", "spaced", "m_zero", "m_half",
+        "instance"])
+def test_garbled_transistor(tmp_path, capsys, line, cause):
+    cdl = INVERTER_CDL.replace("MN0 Y A VSS VSS sg13_hv_nmos W=0.60u L=0.45u", line)
+    draw(tmp_path, cdl=cdl)
+    assert cause in fails(tmp_path, capsys, "inv")
+
+
+def test_schematic_without_its_end(tmp_path, capsys):
+    draw(tmp_path, cdl=INVERTER_CDL.replace(".ENDS\n", ""))
+    assert ".SUBCKT inv has no .ENDS" in fails(tmp_path, capsys, "inv")
+
+
+def test_port_on_no_transistor(tmp_path, capsys):
+    cdl = INVERTER_CDL.replace("MN0 Y A", "MN0 n1 A").replace("MP0 Y A", "MP0 n1 A")
+    draw(tmp_path, cdl=cdl)
+    assert "port Y is on no gate, source or drain of .SUBCKT inv" in fails(tmp_path, capsys, "inv")
+
+
+def test_drain_in_the_schematic_without_diffusion(tmp_path, capsys):
+    contacts = [(1.055, 0.8, 1.215, 0.96), (1.055, 2.56, 1.215, 2.72)]
+    devices = [item for item in INVERTER_DEVICES if item[1] not in contacts]
+    draw(tmp_path, devices=devices)
+    assert "port Y is on the source or drain of MN0" in fails(tmp_path, capsys, "inv")
+
+
+def test_diffusion_without_a_drain_in_the_schematic(tmp_path, capsys):
+    cdl = (INVERTER_CDL.replace("MN0 Y A", "MN0 n1 A").replace("MP0 Y A", "MP0 n1 A")
+           .replace(".ENDS", "MN1 n2 Y VSS VSS sg13_hv_nmos W=0.60u L=0.45u\n.ENDS"))
+    draw(tmp_path, cdl=cdl)
+    assert "port Y reaches 0.4887 um2 of diffusion" in fails(tmp_path, capsys, "inv")
