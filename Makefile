@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial
+	flexcell-trial block block-sta
 
 all: views
 
@@ -45,6 +45,7 @@ lib: $(if $(SKIP_BUILD),venv,lef extract)
 			--out build/dptpl/$$corner > build/dptpl/$$corner/figures.txt || exit 1; \
 	done
 	$(PY) -m swale.char $(CORNERS:%=--corner %) --out 'build/lib/swale_hv_{corner}.lib' \
+		--min-out 'build/lib/swale_hv_{corner}_min.lib' \
 		--window 'build/dptpl/{corner}/figures.txt' $(CHARACTERISED)
 	$(PY) -m swale.char.arrangement --liberty 'build/lib/swale_hv_{corner}.lib' \
 		--figures 'build/dptpl/{corner}/figures.txt' $(CORNERS:%=--corner %) \
@@ -66,6 +67,32 @@ unit: venv
 crosscheck: venv
 	$(PY) -m pytest -q tests/crosscheck
 
+# the routed block on the committed LEF and Liberty and the GDS of make gds
+BLOCK := spi_regs
+BLOCK_SOURCE := flow/designs/$(BLOCK)
+BLOCK_DIR := build/block/$(BLOCK)
+BLOCK_ASYNC := 'r_*_meta/D' 'r_*_meta/DB'
+BLOCK_CORNERS := $(foreach c,$(CORNERS),--corner $(c):lib/swale_hv_$(c).lib:lib/swale_hv_$(c)_min.lib)
+NUM_CORES ?= $(shell nproc)
+
+block: $(if $(SKIP_BUILD),venv,gds)
+	@mkdir -p $(BLOCK_DIR)
+	$(PY) -m swale.block synth --rtl $(BLOCK_SOURCE)/$(BLOCK).v --top $(BLOCK) --clock clk \
+		--sdc $(BLOCK_SOURCE)/constraint.sdc --asynchronous $(BLOCK_ASYNC) \
+		--cell-model verilog/hvinv_x1.v verilog/hvaoi21_x1.v verilog/hvdptpl_x1.v \
+		--tree-liberty lib/swale_hv_slow_3p00V_125C.lib $(BLOCK_CORNERS) \
+		--work $(BLOCK_DIR)/synth --out $(BLOCK_DIR)/netlist.v --report $(BLOCK_DIR)/synth.txt
+	$(PY) -m swale.block flow --config $(BLOCK_SOURCE)/config.mk --netlist $(BLOCK_DIR)/netlist.v \
+		--work $(BLOCK_DIR)/orfs --cores $(NUM_CORES) --final build/block \
+		--report $(BLOCK_DIR)/flow.txt
+	$(PY) -m swale.block placement --odb build/block/6_final.odb --report $(BLOCK_DIR)/placement.txt
+
+block-sta: venv
+	$(PY) -m swale.block sta --netlist build/block/6_final.v --spef build/block/6_final.spef \
+		--top $(BLOCK) --sdc $(BLOCK_SOURCE)/constraint.sdc --asynchronous $(BLOCK_ASYNC) \
+		$(BLOCK_CORNERS) --figures 'build/dptpl/{corner}/figures.txt' --deck benches/dptpl.sp \
+		--work $(BLOCK_DIR)/sta --report $(BLOCK_DIR)/sta.txt
+
 signoff: lib verilog
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -79,6 +106,7 @@ test: venv
 	@$(STAGE) run unit $(MAKE) --no-print-directory unit
 	@$(STAGE) run build $(MAKE) --no-print-directory lef extract
 	@$(STAGE) run lib $(MAKE) --no-print-directory verilog crosscheck SKIP_BUILD=1
+	@$(STAGE) run block $(MAKE) --no-print-directory block block-sta SKIP_BUILD=1
 	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
 		$(MAKE) --no-print-directory pending; \
 		$(STAGE) report || status=1; exit $$status

@@ -35,8 +35,18 @@ the project's pending list under the key shown.
      - Hold is repaired at both corners with hvinv_x1 pairs until hvbuf_x2 exists. The min-path
        report on the routed block fails on any negative hold slack (*SWALE architecture*, The
        block).
-     - Not built yet (``review:L1``). The two-latch testbench and ``make block-sta`` come with
-       the block.
+     - ``tests/crosscheck/test_two_latch.py`` runs two extracted hvdptpl_x1 as a shift register,
+       driven as the block drives them, over ten clock edges at both corners. With an hvinv_x1
+       pair between Q1 and D2 the chain moves one stage per edge with latch 2's clock 0 and
+       50 ps late, and a helper's sweep found the first double capture at 145 ps (typical) and
+       220 ps (slow). With Q1 wired straight to D2 it captures twice from 15 ps (typical) and
+       40 ps (slow) of skew, which the test asserts at 80 ps. At zero skew the direct chain does
+       not capture twice, because the Liberty hold is taken at a 10% growth of CLK->Q and is
+       longer than the time after which data stops reaching the latch; the test keeps that case
+       as a strict expected failure. ``make block-sta`` fails on any negative hold slack at
+       either corner, and ``tests/test_block_hold.py`` runs it on a register fed directly by
+       another (``tests/cases/block/shift2.v``): it fails without padding and passes once the
+       synthesis step has padded it.
    * - L2. Liberty setup taken at the capture cliff
      - high
      - Data placed at the offset where capture just fails gives a CLK->Q about 90% longer than
@@ -90,8 +100,14 @@ the project's pending list under the key shown.
      - While the library is this small, logic is mapped with ``abc -g AOI3`` onto ``$_AOI3_`` and
        ``$_NOT_``, and a techmap turns them into hvaoi21_x1 and hvinv_x1. An AOI3 with A1 and A2
        joined is a NOR2, so no tie cell is needed.
-     - Not built yet (``review:O1``). Synthesis of the block with exactly the first block's
-       cells, failing on any ABC error or unmapped cell, comes with the block.
+     - ``abc -g AOI3`` alone stops in the installed Yosys with the assertion
+       ``Nf_ManCutMatch: pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY`` on any two-input
+       function, because its gate list then has no two-input gate. The block maps with
+       ``abc -g AOI3,NOR``, and ``flow/scripts/map_cells.v`` turns ``$_NOR_`` into hvaoi21_x1
+       with A1 and A2 joined, so the netlist still holds hvaoi21_x1 and hvinv_x1 alone.
+       ``swale.block.synth`` fails on any Yosys error, unmapped cell, missing pin or constant
+       (``tests/test_block_netlist.py``), and ``make block`` synthesises spi_regs onto the three
+       cells.
    * - O2. Hold repair, port buffering and clock-tree synthesis need a buffer
      - high
      - ``repair_timing -hold`` stops with RSZ-0022 ("no buffers found") when the library has no
@@ -101,9 +117,11 @@ the project's pending list under the key shown.
        hvinv_x1 pairs, both inserted by the project's synthesis step and sized from the slow
        corner. No flow step that needs a buffer is run, and the block's flow notes give the steps
        left out and the reason.
-     - Not built yet (``review:O2``). The inverter-tree clock and the hold padding come with the
-       block, together with a log free of RSZ-0022 and a min-path report that passes at both
-       corners.
+     - ``swale.block synth`` builds the inverter clock tree (fanouts from the slow corner) and pads
+       hold with hvinv_x1 pairs. Hold is tighter at typical than at slow (typical hold 366 to
+       400 ps against CLK->Q 355 to 373 ps), so the padding is sized at both corners.
+       ``swale.block flow`` fails when any flow log holds RSZ-0022, and ``flow/README.md`` lists
+       the steps left out. ``make block-sta`` passes at both corners on spi_regs.
    * - O3. SYMMETRY Y wastes half the double-height rows
      - high
      - Mirrored about X the latch still has VSS, VDD and VSS on its rails, and OpenROAD alternates
@@ -113,8 +131,11 @@ the project's pending list under the key shown.
      - The latch's LEF declares SYMMETRY X Y, and the MX latch is part of the abutment set.
      - The LEF writer ``swale.lef`` writes SYMMETRY X Y on every macro. signoff's abutment check
        passes on the latch beside itself and the other drawn cells in every flip
-       (``swale:abutment:rows_7.56um``). The placement case that fills every double-height row is
-       not built yet (``review:O3``) and comes with the block.
+       (``swale:abutment:rows_7.56um``). The routed block places its 96 latches in R0, MX, MY and
+       R180 on 21 double-height rows, clean in signoff's routed DRC and LVS.
+       ``tests/test_block_fill.py``: ``test_latches_fill_every_double_height_row`` stacks eight
+       latches at the corner of a core of exactly four double-height rows, and detailed placement
+       puts two in each row, R0 and MX rows alike, with no gap left.
    * - O4. D and DB are driven by ideal sources
      - medium
      - When the pulse opens, node B (about 11 fF) shares charge with the DB net (about 3 fF) and
@@ -171,10 +192,13 @@ the project's pending list under the key shown.
      - The latch must be characterised and benched with the D driver the block uses. The plan
        was changed after B6 and B7: the block makes DB from D with one hvinv_x1 kept from
        optimisation, and D comes from logic.
-     - The bench drives D from an hvinv_x1 and DB from D, as the block does, but an hvinv_x1 on
-       D is a stand-in for the logic gate that drives D in the block. A bench case with
-       hvaoi21_x1 on D is open (``review:C2``) and comes with the block's synthesis and the
-       latch's Liberty.
+     - The block now drives every latch's D from an hvinv_x1, so the bench's arrangement is the
+       block's. D's ``max_transition`` of 0.32 ns makes the synthesis step's fanout trees put an
+       hvinv_x1 pair after any gate that would drive D, and ``swale.block.synth.check_data_drivers``
+       refuses a netlist in which a latch's D comes from anything but hvinv_x1 or an input port,
+       which the SDC drives with hvinv_x1 (``tests/test_block_drivers.py``). In spi_regs 92
+       latches take D from hvinv_x1 and 4 from input ports. No bench case with hvaoi21_x1 on D
+       was run.
    * - C3. Min-path timing uses the slowest gate delays
      - not rated
      - Every Liberty delay is the slowest over the side-input states, and ``make block-sta`` uses
@@ -187,7 +211,15 @@ the project's pending list under the key shown.
      - Min-path timing must use the least delay over the side-input states, including A1 and A2
        switching together. A separate Liberty per corner holds these delays, and OpenSTA reads
        it for minimum paths.
-     - Not built yet (``review:C3``). Comes with ``make lib`` and ``make block-sta``.
+     - ``make lib`` writes ``swale_hv_<corner>_min.lib``, in which every delay and output
+       transition is the least over the side-input states and, for A1 and A2 of hvaoi21_x1, also
+       over both inputs switching together; constraints, capacitances, power and the latch are
+       the main Liberty's. ``tests/test_min_liberty.py`` checks the picking, and
+       ``tests/crosscheck/test_min_liberty.py`` simulates the three B1 states and the joined
+       inputs at typical on the extracted cell with a deck of its own. OpenSTA already takes the
+       least B1 state from the main Liberty's conditional arcs, so the open case was the joined
+       inputs (A2 alone 502 ps, joined 385 ps, at 0.08 ns and 25 fF, from the helper's run).
+       ``make block-sta`` reads the file with ``read_liberty -min``.
    * - C4. CLK max_transition is set at the slow corner only
      - not rated
      - The limit is the largest clock slew at which data at +100 ps is still captured at the slow
@@ -359,7 +391,113 @@ Data reference of the latch
        drive (typical). The Liberty, taken with ideal data ramps, gives 352.3 ps at the bench's
        slews, so the excess is 63.9 ps at typical and 112.2 ps at slow (*hvdptpl_x1 sizing and
        layout study*, Liberty; read from the bench's figures and the tables by bilinear
-       interpolation, which no test holds yet). The derate comes with ``make block-sta`` (``review:B9``).
+       interpolation). ``make block-sta`` derates every hvdptpl_x1 cell delay late by
+       1 + (greatest excess) / (least CLK->Q of the table at the bench's clock slew), so that at
+       least the excess is added at every load: 1.2782 at typical and 1.3332 at slow. It writes
+       the factor and the one OpenSTA reports back into ``build/block/spi_regs/sta.txt`` and fails
+       when they differ. ``tests/test_block_timing.py`` checks the typical factor against a hand
+       calculation (63.9 ps over 229.7 ps) and the picking in both orders.
+
+Block flow
+----------
+
+The block flow's departures from the plan were given, with the plan's requirements, to a review
+helper that had no part in them: ``abc -g AOI3,NOR``, the fanout trees of hvinv_x1 and the rule
+that a latch's D comes from an hvinv_x1, hold padding at both corners, the clock tree's sizing,
+the form of the B9 derate, the flow steps carried over by copies, the untimed synchronisers, and
+the tap spacing with one SPEF for both corners. The helper reran synthesis, the flow on two cores
+and OpenSTA into folders of its own, and simulated hvaoi21_x1 and the latch on the extracted
+netlists with decks of its own. The flow on two cores gave the same placement as on eight. It did
+not run signoff's routed DRC and LVS or a transistor-level run of the block's worst hold path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1. A NOR built from hvaoi21_x1 falls later than either arc
+     - medium
+     - With A1 and A2 joined and B1 low, Y falls 211.6 ps after the input at slow (0.24 ns,
+       5 fF), against 178.7 ps for A2 alone in the Liberty, and 155.1 against 122.8 ps at
+       typical. 185 of the 385 hvaoi21_x1 in spi_regs are NORs, so maximum paths through them
+       read up to about 33 ps short.
+     - The main Liberty's A1 and A2 fall arcs take the greater of one input and both inputs
+       switching, as the minimum Liberty takes the least; signoff's arcs check simulates one
+       input, so the greater figure needs a place of its own, such as a derate in
+       ``make block-sta``.
+     - Open (``review:G1``). The minimum Liberty covers the joined rise (202.3 against 203.0 ps
+       in the helper's run). spi_regs meets setup with 10.5 ns to spare at slow.
+   * - G2. The fanout trees close with 0.15 fF to spare
+     - medium
+     - One latch unit (D, its DB inverter and 2 x 2 fF of wire, 10.185 fF) takes hvinv_x1 to
+       237.3 ps against the 240 ps target at slow. With D's rise capacitance at 3.83 fF instead
+       of 3.68 fF synthesis stops. The bench's charge measurement gives D 5.19 fF rising and
+       9.61 fF falling at slow, where the Liberty gives 3.68 and 2.66 fF.
+     - One D capacitance for the bench and the Liberty, or a stated reason for two, and a wire
+       estimate for the D unit that leaves a stated margin.
+     - Open (``review:G2``). ``make block-sta`` checks the routed D slews against D's
+       ``max_transition``, and spi_regs meets them.
+   * - G3. The fanout step assumes each driver's input slew
+     - medium
+     - An hvaoi21_x1 driving eight hvinv_x1, one of which drives a latch's D, gets no tree, and
+       the D then has a 0.36 ns slew at slow against its 0.32 ns ``max_transition``, which only
+       ``make block-sta`` found, after the flow.
+     - Synthesis stops on any limit that OpenSTA still reports before placement.
+     - ``tests/test_block_slew.py`` builds the case, shows that the fanout step leaves it and that
+       OpenSTA reports r_q/D, and that ``swale.block.synth.check_limits`` stops on it. Trees are
+       still sized from each driver's assumed input slew, not from OpenSTA's.
+   * - G4. The clock tree's wire estimate misses its upper levels
+     - low
+     - Latches are grouped by name and upper levels by index, not by place. The routed leaf nets
+       carry up to 6.11 fF against 4 fF estimated, and clk_2_0 19.4 fF against 8 fF; its
+       inverter's slew is 0.603 ns at slow against the tree's 454 ps. Skew is 202 ps at typical
+       and 322 ps at slow.
+     - The tree is grouped by placement, and every tree net's slew is checked after routing.
+     - Open (``review:G4``). ``make block-sta`` checks the clock slew at every latch against
+       CLK ``max_transition`` and the ``max_transition`` of every inverter input.
+   * - G5. The derate's stated reason was wrong
+     - low
+     - The excess of the block's CLK->Q over the Liberty is not independent of the clock slew:
+       at slow it is 112 ps at 0.06 ns and 144 ps at 0.475 ns (26.5 fF). The derated table still
+       covered the block's CLK->Q at all 16 points the helper simulated, by 12 ps at least. The
+       "read back" line only echoed the factor that the script had set, and the flow's notes
+       still said "greatest ratio".
+     - The docstring and ``flow/README.md`` say what the factor is. The factor is read back from
+       a timed path.
+     - ``make block-sta`` times one latch's CLK->Q in a JSON path report and fails when it shows
+       a factor more than 0.5% from the one asked (``tests/test_block_repair.py``). No test holds
+       the derate against the block's CLK->Q at the block's largest clock slew
+       (``review:G5``).
+   * - G6. The DB inverter is not held beside its latch
+     - low
+     - ``db_inverter_gap_um`` is reported and never judged. 86 of the 96 DB inverters abut their
+       latch, five stand more than 2 um away, the farthest 7.56 um, and the DB wire reaches
+       2.52 fF against the bench's 1.5 fF. More D and DB wire lowered the CLK->Q excess in the
+       helper's runs, so nothing fails today.
+     - A limit on the gap or on the DB wire, with a case just past it.
+     - Open (``review:G6``).
+   * - G7. The tap check counted taps across a VSS rail
+     - low
+     - An NWell is shared only with the row across the VDD rail, but the check took hvtap in
+       both neighbouring rows. Measured with the shared NWell alone the reach of spi_regs is
+       still 18.9 um.
+     - Only the row sharing the NWell counts.
+     - ``tests/test_block_placement.py``: ``test_tap_across_a_vss_rail_does_not_count``.
+   * - G8. A failed flow left the earlier block in place
+     - low
+     - ``make block-sta`` and signoff's routed check would then judge the earlier
+       ``build/block/6_final.*``.
+     - ``swale.block flow`` deletes them, and its report, before the flow starts.
+     - ``tests/test_block_flow_cli.py``.
+   * - G9. Minimum pulse width was not checked in the block
+     - low
+     - ``report_check_types`` ran without ``-min_pulse_width``. It is met with 9.65 ns to spare.
+     - The check joins the others in ``flow/scripts/sta.tcl``.
+     - ``make block-sta`` fails on any line of the report.
 
 Tap rows from side edge to side edge
 ------------------------------------
@@ -398,8 +536,11 @@ follow, and T2 was fixed after the review.
      - The block flow must place hvfill in every gap (``FILL_CELLS = hvfill``) after detailed
        placement and after every later placement change, and ``flow/README.md`` must say that an
        unfilled gap of one to three sites is illegal.
-     - Not built yet (``review:T1``). Comes with the block flow, whose DRC of the routed GDS
-       covers it.
+     - ``FILL_CELLS = hvfill`` in ``flow/platform/config.mk``, and ``flow/README.md`` says that a
+       gap of one to three sites is illegal. ``tests/test_block_fill.py`` places gaps of one, two
+       and three sites in a row and runs the flow's fill command on it, and
+       ``swale.block placement`` fails on any gap left in the final block. signoff's routed DRC
+       passes on spi_regs.
    * - T2. The template reader still assumed the old clearance
      - low
      - The NWell side extension was checked against 0.62 um less the 0.105 um clearance, but the
@@ -417,8 +558,10 @@ follow, and T2 was fixed after the review.
      - Every row and every macro boundary row that shares a rail with SWALE rows must sit on the
        core's 0.48 um grid, or be kept apart by a halo with no shared rail. ``flow/README.md``
        must say so.
-     - Not built yet (``review:T3``). The block flow must check that each row origin is a
-       multiple of 0.48 um from the core's lower-left corner.
+     - ``swale.block placement`` checks that every row starts a multiple of 0.48 um from the
+       core's lower-left corner, on the 3.78 um row grid, alternating R0 and MX, and that the
+       pin tracks of every row lie on the block's tracks (``tests/test_block_placement.py``,
+       ``tests/test_block_tracks.py``). ``flow/README.md`` states the rule.
    * - T4. The plan's abutment sentence no longer holds
      - low
      - The plan lists rails, wells, implants and ThickGateOx as the only layers that reach the
@@ -463,8 +606,9 @@ follow, and T2 was fixed after the review.
        cell. The kit's only cell with Metal2 blocks 11 of 35.
      - Long horizontal runs inside the cell move to Metal3, the router's horizontal layer, and
        the library states a floor of free vertical tracks a cell.
-     - Not built yet (``review:D2``). A unit test that counts free tracks from the LEF against
-       that floor, and the global-route overflow of the block.
+     - ``python -m swale.pinaccess`` counts the vertical Metal2 tracks clear of OBS across each
+       cell, and hvdptpl_x1 keeps 5 of 20. No floor is set yet (``review:D2``). The block routes
+       with no detailed-route violation, and its global-route overflow was not read.
    * - D3. Pin access is thin
      - medium
      - In the probe with CLK's own Metal2 in OBS, detailed routing stopped on DRT-0073 (no access
@@ -475,8 +619,11 @@ follow, and T2 was fixed after the review.
      - In the second reviewer's probe on the twenty-site latch, detailed routing reached every
        latch pin with no violation left, and OpenROAD found 3 access points each for CLK, D and
        DB, 10 for Q and 4 for QB, in every orientation. DB and CLK can leave on Metal2 only
-       northwards. The LEF test that counts clear crossings per pin is not built yet
-       (``review:D3``); the block's detailed routing stops on DRT-0073.
+       northwards. ``python -m swale.pinaccess`` counts each signal pin's clear crossings and
+       escapes from the LEF, and ``tests/test_pinaccess.py`` holds it. A1, A2 and B1 of
+       hvaoi21_x1 and D, DB and Q of hvdptpl_x1 have one crossing each, against the two of the fix
+       (``review:D3``). In spi_regs the detailed router reaches every pin of all 96 latches and
+       ends with no violation.
    * - D4. Poly links against Metal2, in numbers
      - medium
      - A poly link needs 0.13 um of poly and 0.07 um to Activ each side, so it costs one or two
@@ -518,7 +665,10 @@ follow, and T2 was fixed after the review.
        far under the ratio of 200.
      - The writer gives each input its gate area from the CDL and each pin that reaches
        diffusion its diffusion area. The block flow runs ``check_antennas``.
-     - Not built yet (``review:D8``). A LEF-writer unit test and the block flow's antenna step.
+     - ``tests/test_lef.py``: ``test_gate_area_counted_from_the_schematic``,
+       ``test_diffusion_area_measured_on_the_layout``, ``test_pins_without_a_gate_or_a_drain`` and
+       ``test_port_on_no_transistor``. The block flow runs ``check_antennas`` after detailed
+       routing and fails on any violation; spi_regs has none.
    * - D9. The pulse nets carry more wiring than the estimate
      - no failure
      - dclkb extracts at 3.9 fF against the 1.5 fF the sizing assumed, and the study had warned

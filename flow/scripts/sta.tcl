@@ -1,0 +1,66 @@
+# one corner of the block in OpenSTA; swale.block.sta reads the lines tagged below
+
+foreach name {SWALE_STA_LIB SWALE_STA_MIN_LIB SWALE_STA_NETLIST SWALE_STA_TOP SWALE_STA_SDC
+              SWALE_STA_DERATE SWALE_STA_REPORTS} {
+  if { ![info exists ::env($name)] || $::env($name) == "" } {
+    puts "error: $name is not set"
+    exit 1
+  }
+}
+
+read_liberty -max $::env(SWALE_STA_LIB)
+read_liberty -min $::env(SWALE_STA_MIN_LIB)
+read_verilog $::env(SWALE_STA_NETLIST)
+link_design $::env(SWALE_STA_TOP)
+read_sdc $::env(SWALE_STA_SDC)
+if { [info exists ::env(SWALE_STA_SPEF)] && $::env(SWALE_STA_SPEF) != "" } {
+  read_spef $::env(SWALE_STA_SPEF)
+  puts "swale parasitics $::env(SWALE_STA_SPEF)"
+} else {
+  puts "swale parasitics none"
+}
+set_propagated_clock [all_clocks]
+
+# the block's settled CLK->Q exceeds the Liberty's (design review B9), so setup paths take
+# the latch's arcs late by that factor; hold paths keep the Liberty's least delays
+set derate $::env(SWALE_STA_DERATE)
+set_timing_derate -late -cell_delay $derate [get_lib_cells */hvdptpl_x1]
+puts "swale derate hvdptpl_x1 late cell_delay $derate"
+
+puts "swale check_setup begin"
+# unconstrained endpoints are judged by swale.block.sta, which knows the design's synchronisers
+check_setup -verbose -multiple_clock -no_clock -loops -generated_clocks
+puts "swale check_setup end"
+
+set latches [get_cells -hierarchical -filter "ref_name == hvdptpl_x1"]
+foreach latch $latches {
+  set name [get_full_name $latch]
+  foreach pin {D DB} {
+    set object [get_pins $name/$pin]
+    puts "swale endpoint $name/$pin [get_property $object slack_max] [get_property $object slack_min]"
+  }
+  puts "swale clock_slew $name/CLK [get_property [get_pins $name/CLK] slew_max]"
+}
+foreach port [get_ports -filter "direction == output"] {
+  puts "swale endpoint [get_full_name $port] [get_property $port slack_max] [get_property $port slack_min]"
+}
+
+puts "swale limits begin"
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
+puts "swale limits end"
+
+set reports $::env(SWALE_STA_REPORTS)
+
+# one latch's CLK->Q as OpenSTA times it, against the arc's own delays, so that the derate
+# can be read back from a real path
+set probe [get_full_name [lindex $latches 0]]
+set arc [get_timing_edges -from [get_pins $probe/CLK] -to [get_pins $probe/Q]]
+puts "swale arc $probe/Q [get_property $arc delay_max_rise] [get_property $arc delay_max_fall]"
+report_checks -from [get_pins $probe/CLK] -path_delay max -digits 6 -format json \
+  > $reports/derate_probe.json
+
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap} \
+  -digits 4 > $reports/setup.rpt
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap} \
+  -digits 4 > $reports/hold.rpt
+puts "swale end"

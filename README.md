@@ -9,19 +9,20 @@ library's flop is a differential pass-transistor pulsed latch.
 
 ```
 make        # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog views
-make test   # unit tests, a rebuild of every drawn cell, and signoff run signoff/swale.toml
+make test   # unit tests, a rebuild of every drawn cell, the routed block, and signoff run
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
 items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR. It also
-prints the wall time of each stage (unit tests, build and extraction, characterisation,
-sign-off) against the stage budgets, and fails when a stage or the whole run is over its budget.
+prints the wall time of each stage (unit tests, build and extraction, characterisation, the
+block, sign-off) against the stage budgets, and fails when a stage or the whole run is over its budget.
 
 ## Tools
 
 The following must be on PATH: `python3` (3.11 or later, with `venv`), `make`, `patch`, `git`,
-`klayout`, `magic`, `netgen`, `ngspice`, `sta` (OpenSTA) and `signoff`. The kit is read from
-`$PDK_ROOT/ihp-sg13g2`. On Debian, `apt-get install make patch git python3-venv` gives the first
+`klayout`, `magic`, `netgen`, `ngspice`, `sta` (OpenSTA), `yosys`, `openroad`, `iverilog`, `vvp`
+and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts from
+`$FLOW_HOME`, which also needs GNU `time`. On Debian, `apt-get install make patch git python3-venv` gives the first
 four; `.ci/run` installs them when it runs as root.
 
 `signoff` is the project's sign-off tool. It judges the built views with the kit's KLayout
@@ -146,6 +147,24 @@ The Verilog `specify` delays are the typical Liberty's values at 0.16 ns input t
 25 fF, for the latch at 0.1 ns CLK transition and 25 fF, with `$setuphold` at the middle of the
 constraint tables and `$width` from the pulse widths. `make crosscheck` compares the hvinv_x1 input capacitance, leakage and one internal-power
 entry with hand calculations and separate ngspice decks.
+
+Each corner also gets `swale_hv_<corner>_min.lib`, in which every delay and output transition
+is the least over the side-input states and, for hvaoi21_x1, also over A1 and A2 switching
+together, as they do where the block uses it as a NOR2. Its constraints, capacitances, power and
+latch are the main Liberty's. `make block-sta` reads it for minimum paths.
+
+The LEF gives each input pin its gate area from the schematic and each pin that reaches
+diffusion its diffusion area, traced on the layout. `python -m swale.pinaccess LEF...` counts
+each signal pin's clear track crossings and free Metal2 escapes, and each cell's free vertical
+Metal2 tracks.
+
+## The block
+
+`make block` places and routes `spi_regs`, an SPI-programmed bank of eight 8-bit registers
+(`flow/designs/spi_regs/`), with the central cells alone, and `make block-sta` times it at both
+corners with its parasitics. `flow/README.md` describes the platform, the project's own
+synthesis, clock tree and hold padding, and the flow steps left out for want of a buffer.
+signoff's `routed` check runs DRC and LVS of the final GDS in `build/block/`.
 
 The extracted netlists run the kit's models with `pre_layout=0`, which shortens the modelled
 gate overlap on the understanding that extraction adds it back, but Magic's netlist holds only

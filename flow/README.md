@@ -1,0 +1,111 @@
+# Block flow
+
+The routed block `spi_regs` (`designs/spi_regs/`) is built from the central cells alone
+(hvinv_x1, hvaoi21_x1, hvdptpl_x1, hvtap and hvfill) with OpenROAD-flow-scripts from
+`$FLOW_HOME` and the platform in `platform/`. `make block` synthesises it, runs the flow and
+checks the placement; `make block-sta` times the routed block at both corners.
+
+## Platform
+
+`platform/config.mk` names the kit's technology LEF and KLayout technology under `$PDK_ROOT`, the
+RC tables and OpenRCX rules of the kit's installed flow platform (`platform/setRC.tcl` sources
+them), and the library's own LEF (`lef/`), Liberty (`lib/`) and GDS (`build/gds/`). Nothing of
+the installed platform is copied. A missing file stops make at once with its name, and
+`swale.block.flow` also refuses a LEF, Liberty or GDS that it cannot read or that is not of its
+kind before the flow starts. `PLATFORM` stays `ihp-sg13g2`, so that the flow takes the kit's
+KLayout layer map for the GDS.
+
+| item | value |
+|---|---|
+| sites | `swale_hv` (0.48 x 3.78 um), with `swale_hv_dbl` (0.48 x 7.56 um) as an additional site |
+| tracks | Metal1, Metal3, Metal5 horizontal, pitch 0.42 um, offset 0.21 um; Metal2, Metal4 vertical, pitch 0.48 um, offset 0.24 um |
+| rows | alternate R0 and MX from the core's lower edge, which has a VSS rail |
+| power | Metal1 follow-pins (0.44 um) on every rail, Metal4 and Metal5 straps, VDD and VSS only |
+| taps | hvtap in a checkerboard (`tapcell -distance 15`) |
+| fill | hvfill in every gap |
+| routing | Metal2 to Metal5 |
+
+Rows that share a rail must sit on the core's 0.48 um grid, or the tap contacts of the two rows
+miss each other (rules Cnt.b, CntB.a1 and CntB.b). A gap of one to three sites between cells is
+illegal, because it breaks pSD.b, TGO.e or NW.b, so the one-site hvfill fills every gap. The
+latch stands on a row pair whose outer rails are VSS, which the double-height rows give.
+`swale.block placement` checks all of these on the final database, and also that every site lies
+within 20 um of an hvtap in its own row or the row sharing its NWell (rules LU.a and LU.b),
+along x plus along y.
+
+## Synthesis
+
+`swale.block synth` runs Yosys (`scripts/synth.tcl`). Every flop is legalised to a plain
+positive-edge flop, since the latch has no set, reset or enable. ABC maps the logic with
+`abc -g AOI3,NOR`, and `scripts/map_cells.v` turns `$_AOI3_` into hvaoi21_x1, `$_NOR_` into
+hvaoi21_x1 with A1 and A2 joined, and `$_NOT_` into hvinv_x1. `abc -g AOI3` alone stops on an
+assertion in ABC's mapper (`Nf_ManCutMatch`), because its gate list then has no two-input gate.
+Each flop becomes hvdptpl_x1 with one hvinv_x1 making DB from D, kept from optimisation. The
+netlist may hold no other cell and no constant.
+
+The library has no buffer yet, so the project's own step then inserts, in this order:
+
+1. the clock tree, a balanced tree of hvinv_x1 of even depth, with the fanout at each level
+   chosen from the slow corner's Liberty so that the inverter's slower transition stays within
+   0.75 of the latch's CLK `max_transition`;
+2. a tree of hvinv_x1 on every net whose driver misses 0.75 of its loads' `max_transition` at
+   the slow corner (a latch's D and its DB inverter stay on one leaf, as do A1 and A2 of a NOR);
+3. hold padding, pairs of hvinv_x1 ahead of a latch's D and its DB inverter, until OpenSTA gives
+   every latch 150 ps of hold slack at both corners before placement. Hold is tighter at the
+   typical corner than at the slow one, so both are used.
+
+Synthesis stops when OpenSTA, before placement, still reports a `max_transition`,
+`max_capacitance` or fanout violation, and when a latch's D is driven by anything but hvinv_x1
+or an input port.
+
+The inputs `rst_n`, `sclk`, `cs_n` and `mosi` are asynchronous and enter through two flops. Their
+first flops are the only endpoints allowed to go untimed.
+
+## Steps left out
+
+Each of these needs a buffer or a tie cell, which the central cells lack.
+
+| step | what stands in |
+|---|---|
+| synthesis in the flow (`abc` with the Liberty, `hilomap`) | the project's synthesis, given as `SYNTH_NETLIST_FILES`; the design drives no constant |
+| tie fan-out repair in the floorplan | none needed (`SKIP_REPAIR_TIE_FANOUT`) |
+| setup repair in the floorplan | `remove_buffers`, which finds none (`REMOVE_ABC_BUFFERS`) |
+| port buffering and timing-driven global placement | left out (`DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN = 0`) |
+| `repair_design` after global placement (`3_4_place_resized`) | the fanout trees above; the placed database is carried over unchanged |
+| clock-tree synthesis and its hold repair (`4_1_cts`) | the inverter clock tree and hold padding above; the placement is carried over |
+| repair after global routing and antenna repair | left out (`SKIP_INCREMENTAL_REPAIR`, `SKIP_ANTENNA_REPAIR*`); the library has no diode, and `check_antennas` still runs after detailed routing |
+| the flow's `make lvs` | not used, since it fails as installed; signoff's `routed` check runs DRC and LVS of the final GDS |
+
+`swale.block flow` fails when any flow log holds RSZ-0022 ("no buffers found") or an error, when
+detailed routing ends with a violation, or when `check_antennas` reports one.
+
+## Timing
+
+`make block-sta` runs OpenSTA (`scripts/sta.tcl`) on the routed netlist with the parasitics that
+OpenRCX extracted, at each corner with that corner's Liberty for maximum paths and its Liberty of
+least delays (`lib/swale_hv_<corner>_min.lib`) for minimum paths. The latch's cell delays are
+derated late by one factor a corner: 1 plus the greatest excess of the bench's settled CLK->Q in
+the block's arrangement over the Liberty's at the bench's clock slew and load, divided by the
+least CLK->Q of the table at that clock slew. The report gives the factor that one timed path
+from a latch's CLK shows, and fails when it differs from the one asked by more than 0.5%. It fails on any negative setup or hold slack,
+on a clock slew at a latch over the latch's CLK `max_transition`, on any `max_transition`,
+`max_capacitance`, fanout or minimum pulse width violation, and on an untimed endpoint other than the synchronisers'
+first flops. One SPEF serves both corners, because the kit gives one set of OpenRCX rules.
+
+## Results
+
+From `make block` and `make block-sta` of 2026-12-23 on 8 cores.
+
+| figure | value |
+|---|---|
+| cells (no fill) | 1279: 96 hvdptpl_x1, 385 hvaoi21_x1 (185 as NOR2), 576 hvinv_x1, 222 hvtap |
+| hvinv_x1 by use | 96 DB, 64 clock tree, 209 fanout trees, 44 hold padding, 163 logic |
+| hvfill | 5706 |
+| core | 160.32 x 158.76 um, 25452.4 um2, 42 rows |
+| utilisation | 59.3% (cells and taps over the core) |
+| flow time | 30.9 s (synthesis in the flow to GDS), with 2 to 3 s of the project's synthesis |
+| detailed route, antennas | 0 violations, 0 antenna violations |
+| worst setup slack | 13.842 ns typical, 10.536 ns slow (20 ns clock) |
+| worst hold slack | 0.208 ns typical, 0.367 ns slow |
+| clock slew at a latch | 303.9 ps typical, 455.2 ps slow, against 605.5 ps |
+| late derate of the latch | 1.2782 typical, 1.3332 slow |
