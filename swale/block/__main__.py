@@ -119,36 +119,25 @@ def command_sta(args):
             problems.append(f"{corner.name}: check_setup: {line}")
         for line in timing.limit_lines:
             problems.append(f"{corner.name}: limit: {line}")
-    lines.extend(f"FAIL {p}" for p in problems)
-    lines.append("FAIL" if problems else "PASS")
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if problems else 0
+    return _verdict(lines, problems, args.report)
 
 
 def command_flow(args):
     final = Path(args.final)
-    for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+    for name in flow.FINAL:
         (final / name).unlink(missing_ok=True)
     run = flow.Flow(args.config, args.work, args.netlist, args.cores)
     start = time.monotonic()
-    try:
-        results = run.run()
-    finally:
-        lines = [f"{stage} {seconds:.1f} s" for stage, seconds in run.times]
+    results = run.run()
+    lines = [f"{stage} {seconds:.1f} s" for stage, seconds in run.times]
     problems, route, antennas = flow.check_logs(args.work, results)
     final.mkdir(parents=True, exist_ok=True)
-    for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+    for name in flow.FINAL:
         if (results / name).is_file():
             shutil.copy2(results / name, final / name)
     lines.append(f"flow on {args.cores} cores {time.monotonic() - start:.1f} s")
     lines.append(f"detailed route violations {route}, antenna pin and net violations {antennas}")
-    lines.extend(f"FAIL {p}" for p in problems)
-    lines.append("FAIL" if problems else "PASS")
-    Path(args.report).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if problems else 0
+    return _verdict(lines, problems, args.report)
 
 
 def command_placement(args):
@@ -156,10 +145,14 @@ def command_placement(args):
     problems, figures = placement.check(layout)
     problems += placement.check_tracks(layout, template.load(args.template))
     lines = [f"{name} {value}" for name, value in figures.items()]
-    lines.extend(f"FAIL {p}" for p in problems)
-    lines.append("FAIL" if problems else "PASS")
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text("\n".join(lines) + "\n")
+    return _verdict(lines, problems, args.report)
+
+
+def _verdict(lines, problems, report):
+    """The report ends in PASS or FAIL, after one FAIL line a problem."""
+    lines = lines + [f"FAIL {p}" for p in problems] + ["FAIL" if problems else "PASS"]
+    Path(report).parent.mkdir(parents=True, exist_ok=True)
+    Path(report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if problems else 0
 

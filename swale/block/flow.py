@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PLATFORM_DIR = ROOT / "flow" / "platform"
 CELLS = ("hvinv_x1", "hvaoi21_x1", "hvdptpl_x1", "hvtap", "hvfill")
 STEP_TIMEOUT_S = 1800
+FINAL = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
 
 # ORFS steps in order; None marks a step left out, whose result is the one before it
 STEPS = [
@@ -181,7 +182,7 @@ def check_logs(work, results):
         problems.append("check_antennas reported no pin and net counts")
     elif any(antennas):
         problems.append(f"check_antennas found violations: {antennas}")
-    for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+    for name in FINAL:
         if not (Path(results) / name).is_file():
             problems.append(f"the flow wrote no {name}")
     return problems, route, antennas
