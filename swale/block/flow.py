@@ -103,9 +103,8 @@ class Flow:
                     SWALE_CORNER=self.corner, SYNTH_NETLIST_FILES=str(self.netlist),
                     NUM_CORES=str(self.cores), OR_SEED="7")
 
-    def results(self, env):
-        name = self.design_name()
-        return self.work / "results" / "ihp-sg13g2" / name / "base"
+    def results(self):
+        return self.work / "results" / "ihp-sg13g2" / self.design_name() / "base"
 
     def design_name(self):
         for line in self.design_config.read_text().splitlines():
@@ -135,7 +134,7 @@ class Flow:
         if self.work.exists():
             shutil.rmtree(self.work)
         self.work.mkdir(parents=True)
-        results = self.results(env)
+        results = self.results()
         log = self.work / "flow.log"
         for stage, targets in STEPS:
             start = time.monotonic()
