@@ -46,6 +46,7 @@ lib: $(if $(SKIP_BUILD),venv,lef extract)
 	done
 	$(PY) -m swale.char $(CORNERS:%=--corner %) --out 'build/lib/swale_hv_{corner}.lib' \
 		--min-out 'build/lib/swale_hv_{corner}_min.lib' \
+		--joined-out 'build/lib/swale_hv_{corner}_joined.txt' \
 		--window 'build/dptpl/{corner}/figures.txt' $(CHARACTERISED)
 	$(PY) -m swale.char.arrangement --liberty 'build/lib/swale_hv_{corner}.lib' \
 		--figures 'build/dptpl/{corner}/figures.txt' $(CORNERS:%=--corner %) \
@@ -91,6 +92,7 @@ block-sta: venv
 	$(PY) -m swale.block sta --netlist build/block/6_final.v --spef build/block/6_final.spef \
 		--top $(BLOCK) --sdc $(BLOCK_SOURCE)/constraint.sdc --asynchronous $(BLOCK_ASYNC) \
 		$(BLOCK_CORNERS) --figures 'build/dptpl/{corner}/figures.txt' --deck benches/dptpl.sp \
+		--joined 'build/lib/swale_hv_{corner}_joined.txt' \
 		--work $(BLOCK_DIR)/sta --report $(BLOCK_DIR)/sta.txt
 
 signoff: lib verilog

@@ -426,11 +426,20 @@ not run signoff's routed DRC and LVS or a transistor-level run of the block's wo
        typical. 185 of the 385 hvaoi21_x1 in spi_regs are NORs, so maximum paths through them
        read up to about 33 ps short.
      - The main Liberty's A1 and A2 fall arcs take the greater of one input and both inputs
-       switching, as the minimum Liberty takes the least; signoff's arcs check simulates one
-       input, so the greater figure needs a place of its own, such as a derate in
-       ``make block-sta``.
-     - Open (``review:G1``). The minimum Liberty covers the joined rise (202.3 against 203.0 ps
-       in the helper's run). spi_regs meets setup with 10.5 ns to spare at slow.
+       switching, as the minimum Liberty takes the least. signoff's arcs check simulates one
+       input, so the joined delay has a place of its own: ``make lib`` writes the joined runs'
+       cell_rise and cell_fall tables (``build/lib/swale_hv_<corner>_joined.txt``), and
+       ``make block-sta`` brings each A1 and A2 arc of every hvaoi21_x1 used as a NOR2 up to the
+       joined delay at that instance's own input slew and load, on maximum paths alone, by an SDF
+       of increments. A multiplying derate could not serve: at a slow input and a light load the
+       arc is 50 ps where the joined delay is 246 ps (typical), a factor of 4.9.
+     - ``tests/test_block_joined.py``: the increments with the pins and edges in both orders, an
+       operating point outside the table, and an OpenSTA run on ``tests/cases/block/nor.v`` in
+       which the increments lengthen the NOR2's maximum path by exactly 0.2 ns and leave its
+       minimum path and a plain hvaoi21_x1 alone. OpenSTA takes an INCREMENT read before the
+       delays are calculated as the arc's whole delay, so ``flow/scripts/sta.tcl`` calculates
+       them first, and the test would catch the other order. In spi_regs 740 arcs gain at most
+       209.1 ps at typical and 324.2 ps at slow. The minimum Liberty covers the joined rise.
    * - G2. The fanout trees close with 0.15 fF to spare
      - medium
      - One latch unit (D, its DB inverter and 2 x 2 fF of wire, 10.185 fF) takes hvinv_x1 to

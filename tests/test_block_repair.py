@@ -595,7 +595,7 @@ def sta_args(tmp_path, corners=("typ_3p30V_25C",)):
         sdc=str(tmp_path / "blk.sdc"), asynchronous=[],
         corner=[sta.Corner(name, liberty, liberty) for name in corners],
         figures=str(tmp_path / "{corner}_figures.txt"), deck=str(tmp_path / "dptpl.sp"),
-        work=str(tmp_path / "sta"), report=str(tmp_path / "report" / "sta.txt"))
+        work=str(tmp_path / "sta"), report=str(tmp_path / "report" / "sta.txt"), joined=None)
 
 
 def fake_sta(monkeypatch, changes=None, factor=1.1814, readback=None, path_factor=None):

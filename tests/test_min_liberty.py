@@ -286,9 +286,9 @@ def _groups(text):
 
 
 def test_min_liberty_has_the_header_and_cells_of_the_main_one(fake_runs):
-    texts, least_texts, count = fake_runs(True)
-    plain, none, fewer = fake_runs(False)
-    assert none is None and plain == texts
+    texts, least_texts, count, joined = fake_runs(True)
+    plain, none, fewer, no_ratios = fake_runs(False)
+    assert none is None and no_ratios is None and plain == texts
     assert count == fewer + len(joined_job_list(CELL, TYP))
 
     main, main_header, main_cells = _groups(texts[TYP.name])
@@ -306,7 +306,7 @@ def _pin_figures(cell):
 
 
 def test_min_liberty_keeps_constraints_capacitance_power_and_leakage(fake_runs):
-    texts, least_texts, _ = fake_runs(True)
+    texts, least_texts, _, _ = fake_runs(True)
     main = liberty.parse(texts[TYP.name])
     least = liberty.parse(least_texts[TYP.name])
 
@@ -364,3 +364,44 @@ def test_a_failed_run_leaves_no_min_liberty(tmp_path, capsys):
                         "hvinv_x1"])
     assert status == 1 and not stale.exists()
     assert "expected A Y VDD VSS" in capsys.readouterr().err
+
+
+# delays of the joined pins, for a block that joins them
+
+def test_joined_tables_hold_the_joined_runs():
+    def delay(job):
+        if isinstance(job, JoinedArcJob):
+            return (120 + job.slew_index) * 1e-12
+        return 100e-12
+
+    cell_jobs, results, _ = _aoi21(delay)
+    rows = model.joined_tables(CELL, cell_jobs, results, "build/char/test")
+    assert [(pins, output, name) for pins, output, name, _ in rows] == [
+        (("A1", "A2"), "Y", "cell_rise"), (("A1", "A2"), "Y", "cell_fall")]
+    fall = rows[1][3]
+    assert fall[3][2] == approx(0.123)
+    assert rows[0][3][3][2] == approx(2 * 0.123)
+
+
+def test_joined_tables_without_joined_runs_fail():
+    cell_jobs, results, _ = _aoi21(lambda job: 100e-12, joined=False)
+    with pytest.raises(model.MeasureError, match="no runs of"):
+        model.joined_tables(CELL, cell_jobs, results, "build/char/test")
+
+
+def test_joined_text_reads_back_as_liberty_tables():
+    table = [[0.1 + 0.01 * i + 0.001 * j for j in range(7)] for i in range(7)]
+    text = liberty.joined("typ_3p30V_25C", [(CELL, ("A1", "A2"), "Y", "cell_rise", table),
+                                            (CELL, ("A1", "A2"), "Y", "cell_fall", table)])
+    group = liberty.parse(text)
+    assert (group.kind, group.args) == ("joined_delays", ["typ_3p30V_25C"])
+    cell = group.one("cell", CELL)
+    assert cell.attributes["pins"] == "A1 A2" and cell.attributes["output"] == "Y"
+    assert liberty.table(cell.one("cell_fall")) == [[approx(v) for v in row] for row in table]
+    assert len(cell.find("cell_rise")) == 1
+
+
+def test_joined_out_needs_min_out(capsys):
+    assert char.main(["--corner", TYP.name, "--out", "/tmp/nothing/x.lib",
+                      "--joined-out", "/tmp/nothing/x.txt", "hvinv_x1"]) == 1
+    assert "--joined-out needs --min-out" in capsys.readouterr().err

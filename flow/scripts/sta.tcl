@@ -27,6 +27,40 @@ set derate $::env(SWALE_STA_DERATE)
 set_timing_derate -late -cell_delay $derate [get_lib_cells */hvdptpl_x1]
 puts "swale derate hvdptpl_x1 late cell_delay $derate"
 
+# hvaoi21_x1 with A1 and A2 joined is slower than either pin's arc (design review G1):
+# swale.block adds the difference to each such arc on maximum paths, by an SDF of increments
+# made from the delay calculation that a first run prints
+if { [info exists ::env(SWALE_STA_JOINED_SDF)] && $::env(SWALE_STA_JOINED_SDF) != "" } {
+  # the delays must be calculated first: read before them, OpenSTA takes an INCREMENT as the
+  # arc's whole delay
+  sta::worst_slack_cmd max
+  read_sdf -path "" $::env(SWALE_STA_JOINED_SDF)
+  set joined_count 0
+  set joined_most 0.0
+  set file [open $::env(SWALE_STA_JOINED_SDF)]
+  foreach {all value} [regexp -all -inline {::([0-9.]+)\)} [read $file]] {
+    incr joined_count
+    if { $value > $joined_most } {
+      set joined_most $value
+    }
+  }
+  close $file
+  puts "swale joined $joined_count $joined_most"
+} else {
+  puts "swale joined 0 0.0"
+}
+if { [info exists ::env(SWALE_STA_JOINED)] && $::env(SWALE_STA_JOINED) != "" } {
+  set file [open $::env(SWALE_STA_JOINED)]
+  foreach name [split [string trim [read $file]] "\n"] {
+    foreach pin {A1 A2} {
+      puts "swale dcalc_begin $name $pin"
+      report_dcalc -from [get_pins $name/$pin] -to [get_pins $name/Y] -max -digits 6
+      puts "swale dcalc_end"
+    }
+  }
+  close $file
+}
+
 puts "swale check_setup begin"
 # unconstrained endpoints are judged by swale.block.sta, which knows the design's synchronisers
 check_setup -verbose -multiple_clock -no_clock -loops -generated_clocks

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from swale import template
-from swale.block import clocktree, derate, fanout, flow, hold, netlist as netlists, placement, sta, synth
+from swale.block import clocktree, derate, fanout, flow, hold, joined, netlist as netlists, placement, sta, synth
 
 
 def _corner(text):
@@ -85,6 +85,15 @@ def command_sta(args):
         factor, rows, least_ps = derate.from_files(
             corner.liberty, args.figures.format(corner=corner.name), args.deck)
         corner.derate = factor
+        if args.joined:
+            tables, corner.joined = joined.from_files(args.joined.format(corner=corner.name),
+                                                      args.netlist)
+            first = sta.run(corner, args.netlist, args.top, args.sdc,
+                            work / corner.name / "dcalc", args.spef)
+            added = joined.increments(corner.joined, joined.parse_dcalc(first.dcalc), tables)
+            corner.joined_sdf = work / corner.name / "joined.sdf"
+            corner.joined_sdf.parent.mkdir(parents=True, exist_ok=True)
+            corner.joined_sdf.write_text(joined.sdf(args.top, added))
         timing = sta.run(corner, args.netlist, args.top, args.sdc, work / corner.name, args.spef)
         sta.check_unconstrained(timing, args.asynchronous)
         limit = clocktree.Sizing(Path(corner.liberty).read_text()).max_transition_ns
@@ -99,6 +108,15 @@ def command_sta(args):
         if abs(timing.derate - factor) > 1e-9 or abs(shown - factor) > DERATE_TOLERANCE * factor:
             problems.append(f"{corner.name}: OpenSTA timed the latch with a derate of "
                             f"{shown:.4f}, not {factor:.4f}")
+        if args.joined:
+            most = round(max(added.values(), default=0.0), 6)
+            lines.append(f"  {len(corner.joined)} hvaoi21_x1 used as NOR2: {len(added)} arcs "
+                         f"brought up to the joined delay on maximum paths, by {most * 1e3:.1f} ps "
+                         f"at most; OpenSTA read {timing.joined[0]}, at most "
+                         f"{timing.joined[1] * 1e3:.1f} ps")
+            if timing.joined[0] != len(added) or abs(timing.joined[1] - most) > 1e-9:
+                problems.append(f"{corner.name}: OpenSTA read {timing.joined[0]} NOR2 increments "
+                                f"of at most {timing.joined[1]} ns, not {len(added)} of {most}")
         setup = timing.worst("setup")
         least = timing.worst("hold")
         slew_pin = max(timing.clock_slew, key=lambda p: (timing.clock_slew[p], p))
@@ -185,6 +203,8 @@ def main(argv=None):
     timing.add_argument("--figures", required=True,
                         help="the bench's figures in the block's arrangement, with {corner}")
     timing.add_argument("--deck", required=True, help="the latch bench's deck")
+    timing.add_argument("--joined", help="the characteriser's ratios of joined pins, with "
+                        "{corner}; derates hvaoi21_x1 used as NOR2")
     timing.add_argument("--work", required=True)
     timing.add_argument("--report", required=True)
 
@@ -214,7 +234,7 @@ def main(argv=None):
         return command_placement(args)
     except (synth.SynthError, netlists.NetlistError, clocktree.ClockTreeError, hold.HoldError,
             sta.StaError, derate.DerateError, placement.PlacementError, flow.FlowError,
-            OSError) as err:
+            joined.JoinedError, template.TemplateError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
 

@@ -22,6 +22,8 @@ class Corner:
     liberty: Path
     min_liberty: Path
     derate: float = 1.0
+    joined: list = field(default_factory=list)    # hvaoi21_x1 used as NOR2, for the delay calculation
+    joined_sdf: Path = None                       # increments of those arcs on maximum paths
 
 
 @dataclass
@@ -36,6 +38,8 @@ class Timing:
     limit_lines: list = field(default_factory=list)
     arc: tuple = None           # (pin, rise ns, fall ns) of one latch's CLK->Q, underated
     arc_path_ns: float = None   # that CLK->Q as a timed path gives it
+    joined: tuple = None        # (increments read, greatest ns) from the NOR2 SDF
+    dcalc: dict = field(default_factory=dict)   # (instance, pin) -> report_dcalc text
 
     def worst(self, kind):
         slacks = {e: s for e, s in getattr(self, kind).items() if math.isfinite(s)}
@@ -84,6 +88,8 @@ def parse(text, corner):
     ended = False
     setup, hold, slews, problems, limits = {}, {}, {}, [], []
     arc = None
+    joined = None
+    dcalc = {}
     for line in text.splitlines():
         words = line.split()
         if section == "check_setup":
@@ -91,6 +97,13 @@ def parse(text, corner):
                 section = None
             elif line.strip():
                 problems.append(line.strip())
+            continue
+        if isinstance(section, tuple):
+            if line == "swale dcalc_end":
+                dcalc[section[1:]] = "\n".join(collected)
+                section = None
+            else:
+                collected.append(line)
             continue
         if section == "limits":
             if line == "swale limits end":
@@ -116,6 +129,14 @@ def parse(text, corner):
                 raise StaError(f"endpoint {words[2]} reported twice")
             setup[words[2]] = _slack(words[3], line)
             hold[words[2]] = _slack(words[4], line)
+        elif tag == "joined" and len(words) == 4:
+            try:
+                joined = (int(words[2]), _slack(words[3], line))
+            except ValueError:
+                raise StaError(f"unparsed line: {line}") from None
+        elif tag == "dcalc_begin" and len(words) == 4:
+            section = ("dcalc", words[2], words[3])
+            collected = []
         elif tag == "arc" and len(words) == 5:
             arc = (words[2], _slack(words[3], line), _slack(words[4], line))
         elif tag == "clock_slew" and len(words) == 4:
@@ -136,7 +157,10 @@ def parse(text, corner):
         raise StaError("no latch clock pin was reported")
     if arc is None:
         raise StaError("no latch arc was reported")
-    return Timing(corner, derate, parasitics, setup, hold, slews, problems, limits, arc)
+    if joined is None:
+        raise StaError("no joined line was reported")
+    return Timing(corner, derate, parasitics, setup, hold, slews, problems, limits, arc,
+                  joined=joined, dcalc=dcalc)
 
 
 def path_delay(report, pin):
@@ -171,7 +195,13 @@ def run(corner, netlist, top, sdc, folder, spef=None):
                        ("netlist", netlist), ("SDC", sdc)) + ((("SPEF", spef),) if spef else ()):
         if not Path(path).is_file():
             raise StaError(f"missing {what} {path}")
-    env = dict(os.environ, SWALE_STA_LIB=str(corner.liberty),
+    names = ""
+    if corner.joined and corner.joined_sdf is None:
+        names = folder / "joined_instances.txt"
+        names.write_text("\n".join(corner.joined) + "\n")
+    env = dict(os.environ, SWALE_STA_JOINED=str(names),
+               SWALE_STA_JOINED_SDF=str(corner.joined_sdf or ""),
+               SWALE_STA_LIB=str(corner.liberty),
                SWALE_STA_MIN_LIB=str(corner.min_liberty), SWALE_STA_NETLIST=str(netlist),
                SWALE_STA_TOP=top, SWALE_STA_SDC=str(sdc), SWALE_STA_SPEF=str(spef or ""),
                SWALE_STA_DERATE=repr(corner.derate), SWALE_STA_REPORTS=str(folder))

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from swale.char import arrangement, latch, liberty, model, pool
 from swale.char.corner import CornerError, read_corner
-from swale.char.jobs import JobError, job_list, joined_job_list, ports
+from swale.char.jobs import JOINED, JobError, job_list, joined_job_list, ports
 from swale.char.spice import SimulationError
 from swale.functions import FUNCTIONS, NO_LOGIC
 
@@ -60,7 +60,7 @@ def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_del
     folder = Path(work) / corner.name
     results = pool.run_all(all_jobs, netlists, folder, jobs)
 
-    entries, fastest = [], []
+    entries, fastest, joined = [], [], []
     for cell in cells:
         area = read_area(Path(lef_dir) / f"{cell}.lef")
         if cell in NO_LOGIC:
@@ -76,7 +76,12 @@ def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_del
             if least_delays:
                 fastest.append(("logic", model.build_least(cell, cell_jobs, results, folder,
                                                            slowest), area))
-    return entries, fastest if least_delays else None, len(all_jobs)
+                if cell in JOINED:
+                    joined += [(cell, *row) for row in model.joined_tables(
+                        cell, cell_jobs, results, folder)]
+    if not least_delays:
+        return entries, None, len(all_jobs), None
+    return entries, fastest, len(all_jobs), joined
 
 
 def characterise_latch(corners, netlist_dir, work, slots):
@@ -149,9 +154,9 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None, least_de
                         f"{arrangement.INVERTER}'s delay, so {arrangement.INVERTER} must be "
                         "characterised with it")
     slots = pool.workers()
-    found, fastest, count = {}, {}, 0
+    found, fastest, joined, count = {}, {}, {}, 0
     for corner in corners:
-        found[corner.name], fastest[corner.name], jobs = characterise(
+        found[corner.name], fastest[corner.name], jobs, joined[corner.name] = characterise(
             cells, corner, netlist_dir, lef_dir, work, slots, least_delays)
         count += jobs
     if latch.CELL in cells:
@@ -177,12 +182,14 @@ def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None, least_de
         texts = render()
         for model_ in models:
             print(summary(model_))
-    least_texts = None
+    least_texts = joined_texts = None
     if least_delays:
         least_texts = {corner.name: liberty.render(corner, f"swale_hv_{corner.name}_min",
                                                    fastest[corner.name], least=True)
                        for corner in corners}
-    return texts, least_texts, count
+        joined_texts = {corner.name: liberty.joined(corner.name, joined[corner.name])
+                        for corner in corners}
+    return texts, least_texts, count, joined_texts
 
 
 def main(argv=None):
@@ -191,6 +198,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--min-out", help="the Liberty of least delays, {corner} standing for "
                         "the corner")
+    parser.add_argument("--joined-out", help="the delays of joined pins switching together, "
+                        "{corner} standing for the corner; needs --min-out")
     parser.add_argument("--limits", default="signoff/swale.limits.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef-dir", default="build/lef")
@@ -203,6 +212,11 @@ def main(argv=None):
     patterns = {"--out": args.out}
     if args.min_out is not None:
         patterns["--min-out"] = args.min_out
+    if args.joined_out is not None:
+        if args.min_out is None:
+            print("error: make lib stopped: --joined-out needs --min-out", file=sys.stderr)
+            return 1
+        patterns["--joined-out"] = args.joined_out
     for option, pattern in patterns.items():
         if len(args.corner) > 1 and "{corner}" not in pattern:
             print(f"error: make lib stopped: {option} must hold {{corner}} with several corners",
@@ -218,20 +232,27 @@ def main(argv=None):
                   file=sys.stderr)
             return 1
 
+    joined_outs = {}
+    if args.joined_out is not None:
+        joined_outs = {name: Path(args.joined_out.replace("{corner}", name))
+                       for name in args.corner}
+
     # a failed run must leave no Liberty that a later step could take for a good one
-    for out in [*outs.values(), *least_outs.values()]:
+    for out in [*outs.values(), *least_outs.values(), *joined_outs.values()]:
         out.unlink(missing_ok=True)
     start = time.monotonic()
     try:
         corners = [read_corner(args.limits, name) for name in args.corner]
-        texts, least_texts, count = libraries(args.cells, corners, args.netlists, args.lef_dir,
-                                              args.work, args.window, bool(least_outs))
+        texts, least_texts, count, joined_texts = libraries(
+            args.cells, corners, args.netlists, args.lef_dir, args.work, args.window,
+            bool(least_outs))
     except (CharError, CornerError, SimulationError, model.MeasureError, latch.LatchError,
             JobError, ValueError) as err:
         print(f"error: make lib stopped: {err}", file=sys.stderr)
         return 1
     written = [(out, texts[name]) for name, out in outs.items()]
     written += [(out, least_texts[name]) for name, out in least_outs.items()]
+    written += [(out, joined_texts[name]) for name, out in joined_outs.items()]
     for out, text in written:
         out.parent.mkdir(parents=True, exist_ok=True)
         partial = out.with_suffix(".partial")

@@ -261,3 +261,19 @@ def build_least(cell, jobs, results, folder, slowest):
             setattr(fastest, name, least_table([getattr(t, name) for t in tables]))
         timings.append(fastest)
     return replace(slowest, timings=timings)
+
+
+def joined_tables(cell, jobs, results, folder):
+    """Delays of the joined pins switching together: [(pins, output, table name, rows)], for
+    cell_rise and cell_fall. The main Liberty times one pin alone, so a block that joins the
+    pins derates such instances by these (design review G1)."""
+    leak = _leakage(jobs, results, folder)
+    joined = _measure(cell, jobs, results, folder, JoinedArcJob, leak)
+    _missing(cell, joined_arcs(cell), joined, folder)
+    rows = []
+    for arc, timing in sorted(joined.items(), key=lambda item: (item[0].pins, item[0].output,
+                                                                item[0].side)):
+        for name in ("cell_rise", "cell_fall"):
+            rows.append((arc.pins, arc.output, name, getattr(timing, name)))
+    return rows
+

@@ -151,7 +151,9 @@ entry with hand calculations and separate ngspice decks.
 Each corner also gets `swale_hv_<corner>_min.lib`, in which every delay and output transition
 is the least over the side-input states and, for hvaoi21_x1, also over A1 and A2 switching
 together, as they do where the block uses it as a NOR2. Its constraints, capacitances, power and
-latch are the main Liberty's. `make block-sta` reads it for minimum paths.
+latch are the main Liberty's. `make block-sta` reads it for minimum paths. `make lib` also writes
+`build/lib/swale_hv_<corner>_joined.txt`, the delay tables of A1 and A2 switching together,
+with which `make block-sta` lengthens the maximum paths through an hvaoi21_x1 used as a NOR2.
 
 The LEF gives each input pin its gate area from the schematic and each pin that reaches
 diffusion its diffusion area, traced on the layout. `python -m swale.pinaccess LEF...` counts

@@ -87,7 +87,11 @@ least delays (`lib/swale_hv_<corner>_min.lib`) for minimum paths. The latch's ce
 derated late by one factor a corner: 1 plus the greatest excess of the bench's settled CLK->Q in
 the block's arrangement over the Liberty's at the bench's clock slew and load, divided by the
 least CLK->Q of the table at that clock slew. The report gives the factor that one timed path
-from a latch's CLK shows, and fails when it differs from the one asked by more than 0.5%. It fails on any negative setup or hold slack,
+from a latch's CLK shows, and fails when it differs from the one asked by more than 0.5%. Each hvaoi21_x1 used as a NOR2 is slower with A1 and A2 switching together than
+either pin's arc, so its A1 and A2 arcs are brought up to the characteriser's joined delay
+(`build/lib/swale_hv_<corner>_joined.txt`) at the instance's own input slew and load, by an SDF
+of increments on maximum paths alone, made from the delay calculation of a first OpenSTA run.
+It fails on any negative setup or hold slack,
 on a clock slew at a latch over the latch's CLK `max_transition`, on any `max_transition`,
 `max_capacitance`, fanout or minimum pulse width violation, and on an untimed endpoint other than the synchronisers'
 first flops. One SPEF serves both corners, because the kit gives one set of OpenRCX rules.
