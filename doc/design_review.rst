@@ -422,24 +422,29 @@ not run signoff's routed DRC and LVS or a transistor-level run of the block's wo
    * - G1. A NOR built from hvaoi21_x1 falls later than either arc
      - medium
      - With A1 and A2 joined and B1 low, Y falls 211.6 ps after the input at slow (0.24 ns,
-       5 fF), against 178.7 ps for A2 alone in the Liberty, and 155.1 against 122.8 ps at
-       typical. 185 of the 385 hvaoi21_x1 in spi_regs are NORs, so maximum paths through them
-       read up to about 33 ps short.
-     - The main Liberty's A1 and A2 fall arcs take the greater of one input and both inputs
-       switching, as the minimum Liberty takes the least. signoff's arcs check simulates one
-       input, so the joined delay has a place of its own: ``make lib`` writes the joined runs'
-       cell_rise and cell_fall tables (``build/lib/swale_hv_<corner>_joined.txt``), and
-       ``make block-sta`` brings each A1 and A2 arc of every hvaoi21_x1 used as a NOR2 up to the
-       joined delay at that instance's own input slew and load, on maximum paths alone, by an SDF
-       of increments. A multiplying derate could not serve: at a slow input and a light load the
-       arc is 50 ps where the joined delay is 246 ps (typical), a factor of 4.9.
-     - ``tests/test_block_joined.py``: the increments with the pins and edges in both orders, an
-       operating point outside the table, and an OpenSTA run on ``tests/cases/block/nor.v`` in
-       which the increments lengthen the NOR2's maximum path by exactly 0.2 ns and leave its
-       minimum path and a plain hvaoi21_x1 alone. OpenSTA takes an INCREMENT read before the
-       delays are calculated as the arc's whole delay, so ``flow/scripts/sta.tcl`` calculates
-       them first, and the test would catch the other order. In spi_regs 740 arcs gain at most
-       209.1 ps at typical and 324.2 ps at slow. The minimum Liberty covers the joined rise.
+       5 fF), against 168.4 ps for A1 and 178.7 ps for A2 alone in the Liberty, and 155.1 ps
+       against 109.6 and 122.8 ps at typical. The gap grows with the input slew. 185 of the 385
+       hvaoi21_x1 in spi_regs are NORs, and their A1 and A2 fall arcs read up to 324.2 ps short
+       at slow and 209.1 ps at typical.
+     - The main Liberty keeps the single-pin arcs, which signoff's arcs check simulates.
+       ``make lib`` writes the joined runs' cell_rise and cell_fall tables
+       (``build/lib/swale_hv_<corner>_joined.txt``), and ``make block-sta`` brings each A1 and
+       A2 arc of every hvaoi21_x1 used as a NOR2 up to the joined delay at that instance's own
+       input slew and load, on maximum paths alone, by an SDF of increments. It then reads every
+       such arc back from OpenSTA and fails unless the maximum delays equal the first run's plus
+       the increment and the minimum delays are unchanged. A multiplying derate could not serve,
+       because at a slow input and a light load the arc is 50 ps where the joined delay is
+       246 ps (typical). The joined rise is faster than either arc over the whole table, so the
+       maximum rise is left as it is and the minimum Liberty covers it.
+     - ``tests/test_block_joined.py`` and ``tests/test_block_joined_readback.py``: increments at
+       each arc's own slew and load on sloped tables, pins and edges in both orders, an
+       operating point outside the table, and OpenSTA runs on ``tests/cases/block/nor.v`` in
+       which the increments lengthen the NOR2's maximum path by exactly 0.2 ns, leave its minimum
+       path and a plain hvaoi21_x1 alone, and are caught when the SDF's edges are swapped. OpenSTA
+       takes an INCREMENT read before the delays are calculated as the arc's whole delay, so
+       ``flow/scripts/sta.tcl`` calculates them first, and the read-back would catch the other
+       order. The second review (N3 below) found the corrected arc still 1.5 to 6.1% short of
+       simulation.
    * - G2. The fanout trees close with 0.15 fF to spare
      - medium
      - One latch unit (D, its DB inverter and 2 x 2 fF of wire, 10.185 fF) takes hvinv_x1 to
@@ -507,6 +512,72 @@ not run signoff's routed DRC and LVS or a transistor-level run of the block's wo
      - ``report_check_types`` ran without ``-min_pulse_width``. It is met with 9.65 ns to spare.
      - The check joins the others in ``flow/scripts/sta.tcl``.
      - ``make block-sta`` fails on any line of the report.
+
+The NOR2 fix of G1 was given to a second review helper that had no part in it. The helper ran
+OpenSTA on spi_regs and on small cases, ngspice on the extracted hvaoi21_x1 and hvinv_x1 at the
+operating points of four NOR2 instances (with a straight ramp, and with the net's own driver,
+wire and NOR2 loads), and 17 runs of changed copies of the code. It found the edge mapping, the
+minimum paths, the slews of the two runs and the loads correct.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 34 24 18
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1. The count of increments proved nothing
+     - medium
+     - With ``read_sdf`` moved before the delay calculation the maximum NOR2 delays become the
+       increments alone, worst setup slack reads 12.16 ns instead of 10.54 ns at slow, and the
+       report still said "OpenSTA read 740" and passed.
+     - Every NOR2 arc is read back from OpenSTA in both runs and compared.
+     - ``tests/test_block_joined_readback.py``, with cases just past the 2e-6 ns limit on each
+       column, swapped edges on each pin, a missing arc and garbled lines.
+   * - N2. The tests could not tell which table or point was read
+     - low
+     - Every test used flat tables, so a lookup at a fixed load, or cell_fall for both edges,
+       passed them all.
+     - Sloped tables at two operating points, in both orders.
+     - ``test_increment_follows_each_arc_own_slew_and_load``.
+   * - N3. The corrected arc still reads short of simulation
+     - low
+     - With a straight ramp the joined fall is 1.5 to 2.1% above the corrected arc (table
+       interpolation). With the net's own hvinv_x1 driver and real NOR2 loads it is up to 6.1%
+       above (66.5 ps at u201, slow), against 4.4% for the A1 arc alone, because the joined stack
+       switches high in the input swing, where a real edge is slower than a ramp.
+     - A stated margin, or the real edge in the characteriser (the same family as G2).
+     - Open (``review:N3``). spi_regs meets setup by 10.5 ns at slow.
+   * - N4. The G1 text was wrong in two places
+     - low
+     - The failing case counted one pin at one point, and the fix named a Liberty change that was
+       not built.
+     - G1 above is rewritten.
+     - This table.
+   * - N5. Stale wording
+     - low
+     - The ``--joined`` help spoke of ratios, and the report said "OpenSTA read" without
+       measuring.
+     - Both say what is done.
+     - The report line of ``make block-sta``.
+   * - N6. Stale files in a corner's folder
+     - low
+     - ``joined_factors.txt`` of an earlier version stayed in the typical folder.
+     - ``make block-sta`` empties each corner's folder first.
+     - ``test_block_timing_clears_its_corner_folder``.
+   * - N7. The joined file was not checked against its corner
+     - low
+     - The typical file given for slow was taken silently.
+     - The corner and the output pin are checked.
+     - ``test_tables_of_another_corner_fail``, ``test_tables_to_another_output_fail``.
+   * - N8. Two netlist cases were misread
+     - low
+     - An instance with A1 and A2 both unconnected counted as a NOR2, and one with A1, A2 and B1
+       on one net (an inverter) would take delays measured with B1 low.
+     - Both are refused.
+     - ``test_instances_that_the_tables_do_not_describe_fail``.
 
 Tap rows from side edge to side edge
 ------------------------------------

@@ -156,7 +156,9 @@ def test_block_timing_checks_the_nor_increments(tmp_path, monkeypatch, reported,
                           {"r_q/CLK": 0.1}, arc=("r_q/Q", 0.5, 0.6),
                           arc_path_ns=corner.derate * 0.6, joined=shown,
                           dcalc={("u_nor", pin): section.replace("A1 ", f"{pin} ")
-                                 for pin in ("A1", "A2")})
+                                 for pin in ("A1", "A2")},
+                          joined_arcs={("u_nor", pin): (0.3, 0.3, 0.2, 0.2) if corner.joined_sdf
+                                       else (0.2, 0.2, 0.2, 0.2) for pin in ("A1", "A2")})
 
     monkeypatch.setattr(sta, "run", run)
     args = argparse.Namespace(netlist=str(CASES / "nor.v"), spef=None, top="nor",
@@ -168,3 +170,42 @@ def test_block_timing_checks_the_nor_increments(tmp_path, monkeypatch, reported,
     report = (tmp_path / "sta.txt").read_text()
     assert "1 hvaoi21_x1 used as NOR2: 4 arcs brought up to the joined delay on maximum paths, " \
            "by 100.0 ps at most" in report
+
+
+# the file and the netlist, checked against what they claim
+
+def test_tables_of_another_corner_fail():
+    with pytest.raises(joined.JoinedError, match="not the joined delays of slow_3p00V_125C"):
+        joined.read(tables_text(), "joined.txt", "slow_3p00V_125C")
+    assert sorted(joined.read(tables_text(), "joined.txt", "typ_3p30V_25C")) == [
+        "cell_fall", "cell_rise"]
+
+
+def test_tables_to_another_output_fail():
+    with pytest.raises(joined.JoinedError, match="not to Y"):
+        joined.read(tables_text().replace("output : Y;", "output : X;"), "joined.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("hvaoi21_x1 u1 (.A1(), .A2(), .B1(b), .Y(y));\n", "u1 has no net on A1 or A2"),
+    ("hvaoi21_x1 u1 (.A1(a), .A2(a), .B1(a), .Y(y));\n", "A1, A2 and B1 on one net"),
+])
+def test_instances_that_the_tables_do_not_describe_fail(text, message):
+    with pytest.raises(joined.JoinedError, match=message):
+        joined.instances(text)
+
+
+def test_block_timing_clears_its_corner_folder(tmp_path, monkeypatch):
+    stale = tmp_path / "sta" / "typ_3p30V_25C" / "joined_factors.txt"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("u_nor 2.9\n")
+    monkeypatch.setattr(derate, "from_files", lambda *args: (1.1, [], 300.0))
+    monkeypatch.setattr(sta, "run", lambda corner, *args, **kwargs: sta.Timing(
+        corner.name, corner.derate, "none", {"q": 1.0}, {"q": 1.0}, {"r_q/CLK": 0.1},
+        arc=("r_q/Q", 0.5, 0.6), arc_path_ns=corner.derate * 0.6, joined=(0, 0.0)))
+    args = argparse.Namespace(netlist=str(CASES / "nor.v"), spef=None, top="nor",
+                              sdc=str(CASES / "nor.sdc"), asynchronous=[], corner=[typical()],
+                              figures="f", deck="d", work=str(tmp_path / "sta"),
+                              report=str(tmp_path / "sta.txt"), joined=None)
+    assert cli.command_sta(args) == 0
+    assert not stale.exists()

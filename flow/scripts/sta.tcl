@@ -53,9 +53,16 @@ if { [info exists ::env(SWALE_STA_JOINED)] && $::env(SWALE_STA_JOINED) != "" } {
   set file [open $::env(SWALE_STA_JOINED)]
   foreach name [split [string trim [read $file]] "\n"] {
     foreach pin {A1 A2} {
-      puts "swale dcalc_begin $name $pin"
-      report_dcalc -from [get_pins $name/$pin] -to [get_pins $name/Y] -max -digits 6
-      puts "swale dcalc_end"
+      if { $::env(SWALE_STA_JOINED_SDF) == "" } {
+        puts "swale dcalc_begin $name $pin"
+        report_dcalc -from [get_pins $name/$pin] -to [get_pins $name/Y] -max -digits 6
+        puts "swale dcalc_end"
+      }
+      # the arc as the timing uses it, so that swale.block sees what the SDF did
+      set edge [get_timing_edges -from [get_pins $name/$pin] -to [get_pins $name/Y]]
+      puts "swale joined_arc $name $pin [get_property $edge delay_max_rise]\
+        [get_property $edge delay_max_fall] [get_property $edge delay_min_rise]\
+        [get_property $edge delay_min_fall]"
     }
   }
   close $file

@@ -82,12 +82,14 @@ def command_sta(args):
     lines = [f"block {args.top}: {args.netlist}", f"parasitics {args.spef or 'none'}"]
     problems = []
     for corner in args.corner:
+        # a run leaves nothing of an earlier one in its corner's folder
+        shutil.rmtree(work / corner.name, ignore_errors=True)
         factor, rows, least_ps = derate.from_files(
             corner.liberty, args.figures.format(corner=corner.name), args.deck)
         corner.derate = factor
         if args.joined:
             tables, corner.joined = joined.from_files(args.joined.format(corner=corner.name),
-                                                      args.netlist)
+                                                      args.netlist, corner.name)
             first = sta.run(corner, args.netlist, args.top, args.sdc,
                             work / corner.name / "dcalc", args.spef)
             added = joined.increments(corner.joined, joined.parse_dcalc(first.dcalc), tables)
@@ -110,13 +112,16 @@ def command_sta(args):
                             f"{shown:.4f}, not {factor:.4f}")
         if args.joined:
             most = round(max(added.values(), default=0.0), 6)
+            read_back = joined.check_read_back(first.joined_arcs, timing.joined_arcs, added)
             lines.append(f"  {len(corner.joined)} hvaoi21_x1 used as NOR2: {len(added)} arcs "
                          f"brought up to the joined delay on maximum paths, by {most * 1e3:.1f} ps "
-                         f"at most; OpenSTA read {timing.joined[0]}, at most "
-                         f"{timing.joined[1] * 1e3:.1f} ps")
+                         f"at most; OpenSTA times "
+                         + ("every one at the first run's delay plus its increment"
+                            if not read_back else f"{len(read_back)} of them otherwise"))
             if timing.joined[0] != len(added) or abs(timing.joined[1] - most) > 1e-9:
                 problems.append(f"{corner.name}: OpenSTA read {timing.joined[0]} NOR2 increments "
                                 f"of at most {timing.joined[1]} ns, not {len(added)} of {most}")
+            problems += [f"{corner.name}: {line}" for line in read_back]
         setup = timing.worst("setup")
         least = timing.worst("hold")
         slew_pin = max(timing.clock_slew, key=lambda p: (timing.clock_slew[p], p))
@@ -203,8 +208,8 @@ def main(argv=None):
     timing.add_argument("--figures", required=True,
                         help="the bench's figures in the block's arrangement, with {corner}")
     timing.add_argument("--deck", required=True, help="the latch bench's deck")
-    timing.add_argument("--joined", help="the characteriser's ratios of joined pins, with "
-                        "{corner}; derates hvaoi21_x1 used as NOR2")
+    timing.add_argument("--joined", help="the characteriser's delays of A1 and A2 switching "
+                        "together, with {corner}; for hvaoi21_x1 used as NOR2")
     timing.add_argument("--work", required=True)
     timing.add_argument("--report", required=True)
 

@@ -17,13 +17,18 @@ class JoinedError(ValueError):
     pass
 
 
-def read(text, where):
-    """The joined cell_rise and cell_fall tables of hvaoi21_x1, by table name."""
+def read(text, where, corner=None):
+    """The joined cell_rise and cell_fall tables of hvaoi21_x1 at the corner, by table name."""
     try:
         group = liberty.parse(text)
+        if group.kind != "joined_delays" or (corner is not None and group.args != [corner]):
+            raise JoinedError(f"{where}: holds {group.kind} {' '.join(group.args)}, not the "
+                              f"joined delays of {corner}")
         cell = group.one("cell", CELL)
         if cell.attributes.get("pins", "").split() != list(PINS):
             raise JoinedError(f"{where}: {CELL} joins {cell.attributes.get('pins')!r}")
+        if cell.attributes.get("output") != "Y":
+            raise JoinedError(f"{where}: {CELL}'s joined delays are not to Y")
         return {name: cell.one(name) for name in EDGES.values()}
     except liberty.LibertyError as err:
         raise JoinedError(f"{where}: {err}") from None
@@ -34,9 +39,12 @@ def instances(verilog_text):
     found = []
     for name, body in re.findall(rf"\b{CELL}\s+(\S+)\s*\((.*?)\);", verilog_text, re.S):
         pins = dict(re.findall(r"\.(\w+)\(\s*([^)\s]*)\s*\)", body))
-        if any(pin not in pins for pin in PINS):
+        if any(not pins.get(pin) for pin in PINS):
             raise JoinedError(f"{CELL} {name} has no net on {' or '.join(PINS)}")
         if pins[PINS[0]] == pins[PINS[1]]:
+            if pins.get("B1") == pins[PINS[0]]:
+                raise JoinedError(f"{CELL} {name} has A1, A2 and B1 on one net; its joined "
+                                  "delays were taken with B1 low")
             found.append(name)
     return found
 
@@ -95,10 +103,33 @@ def sdf(design, added):
     return "\n".join(lines) + "\n"
 
 
-def from_files(tables_path, netlist_path):
+def from_files(tables_path, netlist_path, corner=None):
     try:
         text = Path(tables_path).read_text()
         netlist = Path(netlist_path).read_text()
     except OSError as err:
         raise JoinedError(f"cannot read {err.filename}: {err.strerror}") from None
-    return read(text, tables_path), instances(netlist)
+    return read(text, tables_path, corner), instances(netlist)
+
+
+# get_property prints delays to six places
+READ_BACK_NS = 2e-6
+
+
+def check_read_back(before, after, added):
+    """Problems with the arcs that OpenSTA timed after reading the SDF: each maximum delay must be
+    the first run's plus its increment, and each minimum delay must be unchanged."""
+    problems = []
+    for (name, pin) in sorted({(n, p) for n, p, _ in added}):
+        if (name, pin) not in before or (name, pin) not in after:
+            problems.append(f"{name}/{pin}: OpenSTA reported no arc to compare")
+            continue
+        first, second = before[(name, pin)], after[(name, pin)]
+        wanted = (first[0] + added[(name, pin, "cell_rise")],
+                  first[1] + added[(name, pin, "cell_fall")], first[2], first[3])
+        for label, want, got in zip(("max rise", "max fall", "min rise", "min fall"), wanted,
+                                    second):
+            if abs(got - want) > READ_BACK_NS:
+                problems.append(f"{name}/{pin} {label}: OpenSTA times {got:.6f} ns, "
+                                f"not {want:.6f}")
+    return problems

@@ -40,6 +40,7 @@ class Timing:
     arc_path_ns: float = None   # that CLK->Q as a timed path gives it
     joined: tuple = None        # (increments read, greatest ns) from the NOR2 SDF
     dcalc: dict = field(default_factory=dict)   # (instance, pin) -> report_dcalc text
+    joined_arcs: dict = field(default_factory=dict)  # (instance, pin) -> (max rise, max fall, min rise, min fall) ns
 
     def worst(self, kind):
         slacks = {e: s for e, s in getattr(self, kind).items() if math.isfinite(s)}
@@ -90,6 +91,7 @@ def parse(text, corner):
     arc = None
     joined = None
     dcalc = {}
+    joined_arcs = {}
     for line in text.splitlines():
         words = line.split()
         if section == "check_setup":
@@ -134,6 +136,10 @@ def parse(text, corner):
                 joined = (int(words[2]), _slack(words[3], line))
             except ValueError:
                 raise StaError(f"unparsed line: {line}") from None
+        elif tag == "joined_arc" and len(words) == 8:
+            if (words[2], words[3]) in joined_arcs:
+                raise StaError(f"joined arc {words[2]}/{words[3]} reported twice")
+            joined_arcs[(words[2], words[3])] = tuple(_slack(w, line) for w in words[4:])
         elif tag == "dcalc_begin" and len(words) == 4:
             section = ("dcalc", words[2], words[3])
             collected = []
@@ -160,7 +166,7 @@ def parse(text, corner):
     if joined is None:
         raise StaError("no joined line was reported")
     return Timing(corner, derate, parasitics, setup, hold, slews, problems, limits, arc,
-                  joined=joined, dcalc=dcalc)
+                  joined=joined, dcalc=dcalc, joined_arcs=joined_arcs)
 
 
 def path_delay(report, pin):
@@ -196,7 +202,7 @@ def run(corner, netlist, top, sdc, folder, spef=None):
         if not Path(path).is_file():
             raise StaError(f"missing {what} {path}")
     names = ""
-    if corner.joined and corner.joined_sdf is None:
+    if corner.joined:
         names = folder / "joined_instances.txt"
         names.write_text("\n".join(corner.joined) + "\n")
     env = dict(os.environ, SWALE_STA_JOINED=str(names),
