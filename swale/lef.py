@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import klayout.db as kdb
 
 from swale import layers
 from swale import template as tpl
+from swale import cdl
 from swale.cdl import logical_lines
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -18,9 +18,6 @@ METAL1 = "Metal1"
 METAL2 = "Metal2"
 VIA1 = "Via1"
 SITES_FILE = "swale_sites.lef"
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
-DEVICE_KEYS = {"w", "l", "m", "ng", "nf", "as", "ad", "ps", "pd"}
 HEADER = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
 
@@ -107,39 +104,27 @@ def read_devices(cdl_path, cell):
         if head[0] != "M":
             raise LefError(cell, f"{cdl_path}: {words[0]} in .SUBCKT {cell} is not a transistor, "
                                  f"so its gate area cannot be counted")
-        devices.append(transistor(cdl_path, cell, words))
+        devices.append(transistor(cdl_path, cell, line))
     if not closed:
         raise LefError(cell, f"{cdl_path}: .SUBCKT {cell} has no .ENDS")
     return devices
 
 
-def transistor(cdl_path, cell, words):
-    name = words[0]
-
-    def garbled(cause):
-        return LefError(cell, f"{cdl_path}: transistor {name} {cause}")
-
-    if len(words) < 6 or any("=" in word for word in words[1:6]):
-        raise garbled("needs drain, gate, source, bulk and a model")
-    drain, gate, source = words[1:4]
-    values = {}
-    for word in words[6:]:
-        key, equals, value = word.partition("=")
-        key = key.lower()
-        if not equals or key not in DEVICE_KEYS:
-            raise garbled(f"has {word!r}, which is not a known parameter")
-        match = VALUE.fullmatch(value)
-        if not match:
-            raise garbled(f"has {word!r}, which is not a number")
-        values[key] = float(match.group(1)) * SCALE[match.group(2).lower()]
+def transistor(cdl_path, cell, line):
+    try:
+        device = cdl.transistor(line)
+    except cdl.CdlError as err:
+        raise LefError(cell, f"{cdl_path}: transistor {line.split()[0]} {err}") from None
     for key in ("w", "l"):
-        if values.get(key, 0) <= 0:
-            raise garbled(f"has no positive {key.upper()}")
-    multiplier = values.get("m", 1)
+        if device.values.get(key, 0) <= 0:
+            raise LefError(cell, f"{cdl_path}: transistor {device.name} has no positive "
+                                 f"{key.upper()}")
+    multiplier = device.values.get("m", 1)
     if multiplier < 1 or multiplier != int(multiplier):
-        raise garbled(f"has m={multiplier:g}, not a whole number of devices")
-    area = round(values["w"] * 1e9 * values["l"] * 1e9 * multiplier)
-    return name, drain, gate, source, area
+        raise LefError(cell, f"{cdl_path}: transistor {device.name} has m={multiplier:g}, not a "
+                             "whole number of devices")
+    area = round(device.values["w"] * 1e9 * device.values["l"] * 1e9 * multiplier)
+    return device.name, device.drain, device.gate, device.source, area
 
 
 def read_layout(gds_path, cell):

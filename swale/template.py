@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from swale.cdl import logical_lines
+from swale.cdl import CdlError, logical_lines, transistor
 from swale.rules import Rules, kit_rules
 
 KIT = "ihp-sg13g2"
@@ -398,18 +397,6 @@ def _check(t):
             raise TemplateError(f"noise.{key}", "must be positive")
 
 
-_MOS = re.compile(r"^\s*(m\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
-_PARAM = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)")
-_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
-
-
-def _um(number, suffix, where):
-    suffix = suffix.lower()
-    if suffix not in _SCALE:
-        raise ValueError(f"{where}: unit suffix {suffix!r} not understood")
-    return float(number) * _SCALE[suffix]
-
-
 def check_schematic(cdl_path, template):
     """Every transistor finger of a CDL fits its band and meets the least length.
 
@@ -435,20 +422,18 @@ def check_schematic(cdl_path, template):
             continue
         if head[0] != "m":
             continue
-        match = _MOS.match(stripped)
-        if not match:
-            raise ValueError(f"{where}: transistor line not understood")
-        name, model, rest = match.group(1), match.group(6), match.group(7)
-        params = {}
-        for key, value, suffix in _PARAM.findall(rest):
-            params[key.lower()] = (value, suffix)
+        try:
+            device = transistor(stripped)
+        except CdlError as err:
+            raise ValueError(f"{where}: transistor line not understood: it {err}") from None
+        name, model, params = device.name, device.model, device.values
         if "w" not in params or "l" not in params:
             raise ValueError(f"{where}: {name} lacks W or L")
         if "m" in params:
             raise ValueError(f"{where}: {name} has m=, repeat the instance instead")
-        width = _um(*params["w"], where)
-        length = _um(*params["l"], where)
-        fingers = int(float(params["ng"][0])) if "ng" in params else 1
+        width = params["w"] * 1e6
+        length = params["l"] * 1e6
+        fingers = int(params["ng"]) if "ng" in params else 1
         finger = width / fingers
         if model == template.nmos:
             band, least, rule = template.nmos_band, template.nmos_l, "Gat.a3"
