@@ -4,11 +4,11 @@ bench against the Liberty at the bench's clock slew and load (design review B9).
 import re
 from pathlib import Path
 
+from swale import cdl
 from swale.char import liberty
 from swale.char.arrangement import ArrangementError, lookup
 
 OUTPUTS = (("Q", "rise"), ("Q", "fall"), ("QB", "rise"), ("QB", "fall"))
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class DerateError(ValueError):
@@ -16,10 +16,10 @@ class DerateError(ValueError):
 
 
 def _value(text):
-    found = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
+    found = cdl.VALUE.fullmatch(text)
     if not found:
         raise DerateError(f"unparsed value {text!r}")
-    return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
+    return float(found.group(1)) * cdl.SCALE[found.group(2).lower()]
 
 
 def bench_point(deck_text):
