@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial block block-sta
+	flexcell-trial block block-sta blocks
 
 all: views
 
@@ -62,36 +62,36 @@ views: lef lib verilog
 	cp build/verilog/*.v verilog/
 
 unit: venv
-	$(PY) -m pytest -q --ignore=tests/crosscheck
+	$(PY) -m pytest -q --basetemp=build/pytest/unit --ignore=tests/crosscheck
 
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv
-	$(PY) -m pytest -q tests/crosscheck
+	$(PY) -m pytest -q --basetemp=build/pytest/crosscheck tests/crosscheck
 
-# the routed block on the committed LEF and Liberty and the GDS of make gds
-BLOCK := spi_regs
-BLOCK_SOURCE := flow/designs/$(BLOCK)
+# the routed block on the committed LEF and Liberty and the GDS of make gds; any design folder
+# whose config.mk names its RTL, SDC, clock port and asynchronous endpoints, for example
+# make block block-sta BLOCK_SOURCE=tests/cases/pwm8
+BLOCK_SOURCE ?= flow/designs/spi_regs
+BLOCK := $(notdir $(BLOCK_SOURCE))
 BLOCK_DIR := build/block/$(BLOCK)
-BLOCK_ASYNC := 'r_*_meta/D' 'r_*_meta/DB'
 BLOCK_CORNERS := $(foreach c,$(CORNERS),--corner $(c):lib/swale_hv_$(c).lib:lib/swale_hv_$(c)_min.lib)
 NUM_CORES ?= $(shell nproc)
 
 block: $(if $(SKIP_BUILD),venv,gds)
 	@mkdir -p $(BLOCK_DIR)
-	$(PY) -m swale.block synth --rtl $(BLOCK_SOURCE)/$(BLOCK).v --top $(BLOCK) --clock clk \
-		--sdc $(BLOCK_SOURCE)/constraint.sdc --asynchronous $(BLOCK_ASYNC) \
+	$(PY) -m swale.block synth --design $(BLOCK_SOURCE) \
 		--cell-model verilog/hvinv_x1.v verilog/hvaoi21_x1.v verilog/hvdptpl_x1.v \
 		--tree-liberty lib/swale_hv_slow_3p00V_125C.lib $(BLOCK_CORNERS) \
 		--work $(BLOCK_DIR)/synth --out $(BLOCK_DIR)/netlist.v --report $(BLOCK_DIR)/synth.txt
 	$(PY) -m swale.block flow --config $(BLOCK_SOURCE)/config.mk --netlist $(BLOCK_DIR)/netlist.v \
-		--work $(BLOCK_DIR)/orfs --cores $(NUM_CORES) --final build/block \
+		--work $(BLOCK_DIR)/orfs --cores $(NUM_CORES) --final $(BLOCK_DIR) \
 		--report $(BLOCK_DIR)/flow.txt
-	$(PY) -m swale.block placement --odb build/block/6_final.odb --report $(BLOCK_DIR)/placement.txt
+	$(PY) -m swale.block placement --odb $(BLOCK_DIR)/6_final.odb --report $(BLOCK_DIR)/placement.txt
 
 block-sta: venv
-	$(PY) -m swale.block sta --netlist build/block/6_final.v --spef build/block/6_final.spef \
-		--top $(BLOCK) --sdc $(BLOCK_SOURCE)/constraint.sdc --asynchronous $(BLOCK_ASYNC) \
-		$(BLOCK_CORNERS) --figures 'build/dptpl/{corner}/figures.txt' --deck benches/dptpl.sp \
+	$(PY) -m swale.block sta --design $(BLOCK_SOURCE) --netlist $(BLOCK_DIR)/6_final.v \
+		--spef $(BLOCK_DIR)/6_final.spef $(BLOCK_CORNERS) \
+		--figures 'build/dptpl/{corner}/figures.txt' --deck benches/dptpl.sp \
 		--joined 'build/lib/swale_hv_{corner}_joined.txt' \
 		--work $(BLOCK_DIR)/sta --report $(BLOCK_DIR)/sta.txt
 
@@ -102,13 +102,22 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# each stage timed against its budget; pending and the stage table are printed either way
+# the second design, written for the test, has another clock port, no asynchronous input and
+# RTL in two files
+SECOND_BLOCK := tests/cases/pwm8
+
+blocks: $(if $(SKIP_BUILD),venv,gds)
+	$(MAKE) --no-print-directory block block-sta
+	$(MAKE) --no-print-directory block block-sta BLOCK_SOURCE=$(SECOND_BLOCK)
+
+# each stage's time and ngspice decks beside the plan's budget, reported and never a gate;
+# pending and the stage table are printed either way
 test: venv
 	@rm -f build/stages.tsv
 	@$(STAGE) run unit $(MAKE) --no-print-directory unit
 	@$(STAGE) run build $(MAKE) --no-print-directory lef extract
 	@$(STAGE) run lib $(MAKE) --no-print-directory verilog crosscheck SKIP_BUILD=1
-	@$(STAGE) run block $(MAKE) --no-print-directory block block-sta SKIP_BUILD=1
+	@$(STAGE) run block $(MAKE) --no-print-directory blocks SKIP_BUILD=1
 	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
 		$(MAKE) --no-print-directory pending; \
 		$(STAGE) report || status=1; exit $$status

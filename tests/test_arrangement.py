@@ -132,6 +132,21 @@ def test_bilinear_reading():
             arrangement.lookup(group, first, second, "t")
 
 
+def test_reading_below_the_index_extends_the_first_segment():
+    text = table("rise_constraint", [[0, 1, 2], [3, 5, 9], [4, 8, 16]])
+    group = liberty.parse(f"library (x) {{ {text} }}").one("rise_constraint")
+    assert arrangement.lookup(group, 0.0, 0.03, "t", below=True) == pytest.approx(-3 * 0.03 / 0.13)
+    assert arrangement.lookup(group, 0.03, 0.0, "t", below=True) == pytest.approx(-0.03 / 0.13)
+    assert arrangement.lookup(group, 0.0, 0.0, "t", below=True) == pytest.approx(-147 / 169)
+    assert arrangement.lookup(group, 0.03, 0.03, "t", below=True) == pytest.approx(0)
+    for first, second, message in ((0.33, 0.2, "t index_1: 0.33 is outside"),
+                                   (0.06, 0.61, "t index_2: 0.61 is outside"),
+                                   (-0.01, 0.2, "t index_1: -0.01 is not a slew or load"),
+                                   (float("nan"), 0.2, "t index_1: nan is not")):
+        with pytest.raises(arrangement.ArrangementError, match=message):
+            arrangement.lookup(group, first, second, "t", below=True)
+
+
 def without(key, edge=None):
     timings = constraints()
     if edge:

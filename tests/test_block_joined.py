@@ -8,7 +8,7 @@ import pytest
 
 from swale.block import __main__ as cli
 from swale.block import derate, joined, sta
-from swale.char import grid, liberty
+from swale.char import arrangement, grid, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -138,6 +138,36 @@ def test_opensta_adds_the_increments_to_maximum_paths_alone(tmp_path):
     assert plain.setup["r_q/D"] - added.setup["r_q/D"] == pytest.approx(0.2, abs=1e-4)
     assert added.hold["r_q/D"] == pytest.approx(plain.hold["r_q/D"])
     assert added.setup["r_r/D"] == pytest.approx(plain.setup["r_r/D"])
+
+
+def test_undriven_port_into_a_nor_is_read_as_opensta_reads_it(tmp_path):
+    # port a has no driving cell, so its edge is faster than the tables' first slew
+    timing = sta.run(typical(joined=["u_nor"]), CASES / "nor.v", "nor", CASES / "nor_undriven.sdc",
+                     tmp_path)
+    found = joined.parse_dcalc(timing.dcalc)
+    output = liberty.parse(TYPICAL.read_text()).one("cell", "hvaoi21_x1").one("pin", "Y")
+    for (name, pin, table_name), (slew, load, delay) in found.items():
+        assert slew < grid.SLEWS_NS[0]
+        arc, = [t for t in output.find("timing") if t.attributes.get("related_pin") == pin]
+        table = arc.one(table_name)
+        # the load is printed to six places, about 5 fs of delay; a clipped slew reads 3 to 7 ps
+        # more
+        assert arrangement.lookup(table, slew, load, "t", below=True) == pytest.approx(
+            delay, abs=2e-5)
+    added = joined.increments(["u_nor"], found, tables(rise=0.3, fall=0.3))
+    assert all(value > 0 for value in added.values())
+
+
+def test_undriven_port_into_a_nor_is_timed_by_block_timing(tmp_path, monkeypatch):
+    (tmp_path / "typ_3p30V_25C_joined.txt").write_text(tables_text(rise=0.3, fall=0.3))
+    monkeypatch.setattr(derate, "from_files", lambda *args: (1.1, [], 300.0))
+    args = argparse.Namespace(netlist=str(CASES / "nor.v"), spef=None, top="nor",
+                              sdc=str(CASES / "nor_undriven.sdc"), asynchronous=[],
+                              corner=[typical()], figures="f", deck="d",
+                              work=str(tmp_path / "sta"), report=str(tmp_path / "sta.txt"),
+                              joined=str(tmp_path / "{corner}_joined.txt"))
+    assert cli.command_sta(args) == 0
+    assert "1 hvaoi21_x1 used as NOR2: 4 arcs" in (tmp_path / "sta.txt").read_text()
 
 
 # the block's verdict

@@ -805,6 +805,20 @@ def test_read_back_takes_the_nearer_edge_in_either_order(arc):
     assert sta.derate_read_back(timing) == pytest.approx(1.3)
 
 
+def test_read_back_of_an_arc_without_delay_fails():
+    timing = timing_of("typ_3p30V_25C", 1.3, arc=("r_a/Q", 0.0, 0.0))
+    timing.arc_path_ns = 0.78
+    with pytest.raises(sta.StaError, match="no positive delay"):
+        sta.derate_read_back(timing)
+
+
+@pytest.mark.parametrize("arc", [("r_a/Q", 0.0, 0.6), ("r_a/Q", 0.6, 0.0)])
+def test_read_back_passes_over_a_zero_edge(arc):
+    timing = timing_of("typ_3p30V_25C", 1.0, arc=arc)
+    timing.arc_path_ns = 1.3 * 0.6
+    assert sta.derate_read_back(timing) == pytest.approx(1.3)
+
+
 def test_read_back_without_a_timed_path_fails():
     timing = timing_of("typ_3p30V_25C", 1.3)
     timing.arc_path_ns = None

@@ -1,3 +1,4 @@
+import subprocess
 import threading
 from pathlib import Path
 
@@ -6,8 +7,9 @@ import pytest
 
 from swale import verilog
 from swale.char import __main__ as char
-from swale.char import arrangement, grid, latch, liberty
+from swale.char import arrangement, grid, latch, liberty, spice
 from swale.char.corner import Corner
+from swale.dptpl import bench
 from swale.dptpl.waves import Waves
 
 TYP = Corner("typ_3p30V_25C", "tt", 3.3, 25)
@@ -208,6 +210,119 @@ def test_bad_stimulus_fails(edges, message):
     run = latch.Run(edges, (), 0.16, 0.06, 0.025, 4.0)
     with pytest.raises(latch.LatchError, match=message):
         latch.deck(run, TYP, Path("x.spice"), Path("/kit"))
+
+
+# one real run of the schematic
+
+def test_runner_writes_its_run_into_the_tag_folder(tmp_path, monkeypatch):
+    netlist = tmp_path / "hvdptpl_x1.spice"
+    netlist.write_text(bench.schematic_netlist(bench.ROOT / "cells/hvdptpl_x1.cdl",
+                                               bench.WIRE_INTERNAL))
+    calls = []
+    real_run = subprocess.run
+
+    def recorded(args, **options):
+        calls.append((args, options))
+        return real_run(args, **options)
+
+    monkeypatch.setattr(spice.subprocess, "run", recorded)
+    runner = latch.Runner(TYP, netlist, tmp_path / "runs", threading.Semaphore(1))
+    line = latch.Timeline(0.03)
+    clock, edge = line.clock()
+    run = latch.Run(clock, ((edge - 1.2, True),), 0.03, 0.03, latch.CONSTRAINT_LOAD_PF, line.stop)
+    block = runner.simulate(run, "settled/rise")
+
+    # files of the run
+    folder = tmp_path / "runs/settled/rise"
+    written = [path for path in (tmp_path / "runs").rglob("*") if path.is_file()]
+    assert sorted(written) == [folder / name for name in (".spiceinit", "deck.log", "deck.sp",
+                                                          "run.dat")]
+    assert runner.count == 1
+
+    # one ngspice on one thread, with the kit named
+    (args, options), = calls
+    assert args == [spice.find_ngspice(), "-b", "deck.sp"]
+    assert Path(options["cwd"]) == folder
+    assert options["env"]["PDK"] == "ihp-sg13g2"
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
+    deck = (folder / "deck.sp").read_text().splitlines()
+    assert deck[0] == "* hvdptpl_x1 latch run at typ_3p30V_25C"
+    assert f".include {netlist.resolve()}" in deck
+
+    # waves in ns, and the data stored in time
+    assert tuple(block.columns) == latch.COLUMNS
+    assert block.time[0] == 0 and block.time[-1] == pytest.approx(line.stop)
+    result = latch.capture(block, edge, True, line.stop, TYP.vdd)
+    assert result.held
+    assert 0.1 < result.q_delay < 1.0 and 0.1 < result.qb_delay < 1.0
+    assert block.at("q", line.stop) == pytest.approx(TYP.vdd, abs=0.05)
+    assert block.at("qb", line.stop) == pytest.approx(0.0, abs=0.05)
+
+
+# the whole cell with synthetic figures
+
+WINDOWS_NS = (3.1, 3.4, 2.9, 1.7)
+STATES = [(clock, data, stored) for clock in (False, True) for data in (False, True)
+          for stored in (False, True)]
+
+
+def _leak(clock, data, stored):
+    """Synthetic leakage, W: large, so that its share of each window shows in the power."""
+    return (1 + clock + 2 * data + 4 * stored) * 1e-6
+
+
+def _energies(i, j):
+    """Synthetic energies, J, of storing 1, storing 0, the idle edge and the clock fall."""
+    base = 1e-12 + grid.LOADS_PF[j] * 1e-12 * TYP.vdd ** 2
+    return (base + (0.8 + 0.03 * i + 0.002 * j) * 1e-12,
+            base + (0.5 + 0.01 * i + 0.004 * j) * 1e-12,
+            (0.3 + 0.02 * i) * 1e-12,
+            (0.2 + 0.01 * i) * 1e-12)
+
+
+class ArcRunner(FakeRunner):
+    def __init__(self):
+        super().__init__(None)
+
+    def settle(self, value, clock_slew):
+        return self._settled[(value, clock_slew)]
+
+
+def _fake_cell(monkeypatch):
+    def arc_point(runner, i, j):
+        rise = latch.Capture(0.3 + i, 0.31 + i, 0.1, 0.11, True)
+        fall = latch.Capture(0.32 + i, 0.33 + i, 0.12, 0.13, True)
+        return latch.ArcPoint(rise, fall, *_energies(i, j), WINDOWS_NS, (2.8e-14, 2.3e-14))
+
+    monkeypatch.setattr(latch, "arc_point", arc_point)
+    monkeypatch.setattr(latch, "search_entry",
+                        lambda runner, entry, start=None: -0.1 if entry.kind == "setup" else 0.2)
+    monkeypatch.setattr(latch, "min_width", lambda runner, phase: 0.2)
+    monkeypatch.setattr(latch, "max_clock_slew", lambda runner: 0.33)
+    monkeypatch.setattr(latch, "data_capacitance",
+                        lambda runner: {"D": (0.0046, 0.0038), "DB": (0.0045, 0.0039)})
+    monkeypatch.setattr(latch, "leakage", lambda runner, *state: _leak(*state))
+
+
+def test_characterise_takes_leakage_load_and_idle_edge_out_of_the_power(monkeypatch):
+    _fake_cell(monkeypatch)
+    model = latch.characterise(ArcRunner(), threads=4)
+
+    mean_leak = sum(_leak(*state) for state in STATES) / len(STATES)
+    assert mean_leak == approx(4.5e-6)
+    for i in range(len(latch.CLOCK_SLEWS_NS)):
+        for j, load in enumerate(grid.LOADS_PF):
+            rise, fall, idle, _ = _energies(i, j)
+            idle -= mean_leak * WINDOWS_NS[2] * 1e-9
+            charge = load * 1e-12 * TYP.vdd ** 2
+            one = (rise - mean_leak * WINDOWS_NS[0] * 1e-9 - charge - idle) / 2 * 1e12
+            zero = (fall - mean_leak * WINDOWS_NS[1] * 1e-9 - charge - idle) / 2 * 1e12
+            assert model.power[("Q", "rise")][i][j] == approx(one, rel=1e-9)
+            assert model.power[("QB", "fall")][i][j] == approx(one, rel=1e-9)
+            assert model.power[("Q", "fall")][i][j] == approx(zero, rel=1e-9)
+            assert model.power[("QB", "rise")][i][j] == approx(zero, rel=1e-9)
+            assert model.delay[("Q", "rise")][i][j] == approx(0.3 + i)
+            assert model.delay[("QB", "rise")][i][j] == approx(0.33 + i)
 
 
 # Liberty and Verilog of the latch

@@ -6,7 +6,8 @@ import time
 from pathlib import Path
 
 from swale import template
-from swale.block import clocktree, derate, fanout, flow, hold, joined, netlist as netlists, placement, sta, synth
+from swale.block import (clocktree, derate, design as designs, fanout, flow, hold, joined,
+                         netlist as netlists, placement, sta, synth)
 
 
 def _corner(text):
@@ -180,16 +181,43 @@ def _verdict(lines, problems, report):
     return 1 if problems else 0
 
 
+def _design_arguments(parser, clock=False):
+    parser.add_argument("--design", help="the design's folder, whose config.mk names the top, "
+                        "RTL, SDC, clock port and asynchronous endpoints")
+    if clock:
+        parser.add_argument("--rtl", nargs="+")
+        parser.add_argument("--clock")
+    parser.add_argument("--top")
+    parser.add_argument("--sdc")
+    parser.add_argument("--asynchronous", nargs="*",
+                        help="endpoints of the synchronisers' first flops, which go untimed")
+
+
+def _take_design(parser, args):
+    """Either a design folder or each of its items by hand, never both."""
+    items = ["top", "sdc", "asynchronous"] + (["rtl", "clock"] if hasattr(args, "rtl") else [])
+    given = [item for item in items if getattr(args, item) is not None]
+    if args.design is None:
+        missing = [f"--{item}" for item in items if item != "asynchronous"
+                   and getattr(args, item) is None]
+        if missing:
+            parser.error(f"{args.command} needs --design or {', '.join(missing)}")
+        if args.asynchronous is None:
+            args.asynchronous = []
+        return
+    if given:
+        parser.error(f"--design names the design; --{given[0]} may not be given with it")
+    found = designs.read(args.design)
+    args.top, args.sdc, args.asynchronous = found.top, str(found.sdc), found.asynchronous
+    if "rtl" in items:
+        args.rtl, args.clock = [str(p) for p in found.rtl], found.clock
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swale.block")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("synth", help="RTL to a netlist of the central cells")
-    run.add_argument("--rtl", nargs="+", required=True)
-    run.add_argument("--top", required=True)
-    run.add_argument("--clock", required=True)
-    run.add_argument("--sdc", required=True)
-    run.add_argument("--asynchronous", nargs="*", default=[],
-                     help="endpoints of the synchronisers' first flops, which go untimed")
+    _design_arguments(run, clock=True)
     run.add_argument("--cell-model", nargs="+", required=True)
     run.add_argument("--tree-liberty", required=True, help="the slow corner's Liberty")
     run.add_argument("--output-load", type=float, default=0.025, help="pF on each output")
@@ -201,9 +229,7 @@ def main(argv=None):
     timing = commands.add_parser("sta", help="setup and hold of the routed block")
     timing.add_argument("--netlist", required=True)
     timing.add_argument("--spef", help="parasitics of the routed block; none before placement")
-    timing.add_argument("--top", required=True)
-    timing.add_argument("--sdc", required=True)
-    timing.add_argument("--asynchronous", nargs="*", default=[])
+    _design_arguments(timing)
     timing.add_argument("--corner", action="append", type=_corner, required=True)
     timing.add_argument("--figures", required=True,
                         help="the bench's figures in the block's arrangement, with {corner}")
@@ -229,6 +255,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     Path(args.report).unlink(missing_ok=True)
     try:
+        if args.command in ("synth", "sta"):
+            _take_design(parser, args)
         if args.command == "synth":
             command_synth(args)
             return 0
@@ -239,7 +267,7 @@ def main(argv=None):
         return command_placement(args)
     except (synth.SynthError, netlists.NetlistError, clocktree.ClockTreeError, hold.HoldError,
             sta.StaError, derate.DerateError, placement.PlacementError, flow.FlowError,
-            joined.JoinedError, template.TemplateError, OSError) as err:
+            joined.JoinedError, template.TemplateError, designs.DesignError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
 

@@ -80,7 +80,11 @@ def increments(names, dcalc, tables):
                     raise JoinedError(f"{name}/{pin}: no delay calculation for {table_name}")
                 slew, load, delay = point
                 try:
-                    together = lookup(table, slew, load, f"{CELL} joined {table_name}")
+                    # OpenSTA extends a table below its first slew or load, for example at an
+                    # input port without a driving cell, so the joined delay is read the same
+                    # way; above the last, a limit is broken and the block fails anyway
+                    together = lookup(table, slew, load, f"{CELL} joined {table_name}",
+                                      below=True)
                 except ArrangementError as err:
                     raise JoinedError(f"{name}: {err}") from None
                 result[(name, pin, table_name)] = max(0.0, together - delay)

@@ -1,0 +1,5 @@
+create_clock -name clk -period 20 [get_ports clk]
+set_input_delay 1.0 -clock clk [get_ports {a b c}]
+set_output_delay 0 -clock clk [get_ports {q r}]
+set_driving_cell -lib_cell hvinv_x1 -pin Y [get_ports {clk b c}]
+set_load 0.01 [all_outputs]

@@ -9,13 +9,15 @@ library's flop is a differential pass-transistor pulsed latch.
 
 ```
 make        # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog views
-make test   # unit tests, a rebuild of every drawn cell, the routed block, and signoff run
+make test   # unit tests, a rebuild of every drawn cell, the routed blocks, and signoff run
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
-items of `signoff/pending` at the end and fails when sign-off ends in FAIL or ERROR. It also
-prints the wall time of each stage (unit tests, build and extraction, characterisation, the
-block, sign-off) against the stage budgets, and fails when a stage or the whole run is over its budget.
+items of `signoff/pending` at the end and fails when a stage fails or sign-off ends in FAIL or
+ERROR. It also prints, for each stage (unit tests, build and extraction, characterisation, the
+blocks, sign-off), its wall time beside the plan's budget and the number of ngspice decks it
+wrote under `build/`. The times are reported and never fail the run, because machines differ
+by a factor of about 1.7; the cost is held by counts of sweep points, bisection steps and decks.
 
 ## Tools
 
@@ -164,9 +166,12 @@ Metal2 tracks.
 
 `make block` places and routes `spi_regs`, an SPI-programmed bank of eight 8-bit registers
 (`flow/designs/spi_regs/`), with the central cells alone, and `make block-sta` times it at both
-corners with its parasitics. `flow/README.md` describes the platform, the project's own
+corners with its parasitics. Another design is taken with `BLOCK_SOURCE=FOLDER`, whose
+`config.mk` names its RTL, SDC, clock port and asynchronous endpoints, and each design writes
+under `build/block/<folder name>/`. `make test` also takes `tests/cases/pwm8/`, a PWM generator
+written for that test, through both. `flow/README.md` describes the platform, the project's own
 synthesis, clock tree and hold padding, and the flow steps left out for want of a buffer.
-signoff's `routed` check runs DRC and LVS of the final GDS in `build/block/`.
+signoff's `routed` check runs DRC and LVS of spi_regs's final GDS in `build/block/spi_regs/`.
 
 The extracted netlists run the kit's models with `pre_layout=0`, which shortens the modelled
 gate overlap on the understanding that extraction adds it back, but Magic's netlist holds only

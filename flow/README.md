@@ -5,6 +5,24 @@ The routed block `spi_regs` (`designs/spi_regs/`) is built from the central cell
 `$FLOW_HOME` and the platform in `platform/`. `make block` synthesises it, runs the flow and
 checks the placement; `make block-sta` times the routed block at both corners.
 
+## Design folders
+
+A design is a folder with an OpenROAD-flow-scripts `config.mk`, its RTL and its SDC. Besides the
+flow's own keys (`DESIGN_NAME`, `VERILOG_FILES`, `SDC_FILE`, `DIE_AREA`, `CORE_AREA`) it sets two
+that `swale.block` reads with GNU make, as the flow would.
+
+| key | value |
+|---|---|
+| `SWALE_CLOCK_PORT` | the one clock port, the root of the inverter clock tree |
+| `SWALE_ASYNCHRONOUS` | patterns of the synchronisers' first-flop pins, which alone may go untimed; set and empty where the design has none |
+
+A key that is not set in the file, a name that is not one word and a file that is missing each
+stop `make block` with the key named. `make block BLOCK_SOURCE=FOLDER` takes any such folder
+(default `designs/spi_regs`) and writes everything under `build/block/<folder name>/`.
+`tests/cases/pwm8/` is the second design, an 8-bit PWM generator written for the test, with
+clock port `pclk`, no asynchronous input and its RTL in two files. `make test` runs both through
+`make block` and `make block-sta` (`make blocks`).
+
 ## Platform
 
 `platform/config.mk` names the kit's technology LEF and KLayout technology under `$PDK_ROOT`, the
@@ -91,25 +109,29 @@ from a latch's CLK shows, and fails when it differs from the one asked by more t
 either pin's arc, so its A1 and A2 arcs are brought up to the characteriser's joined delay
 (`build/lib/swale_hv_<corner>_joined.txt`) at the instance's own input slew and load, by an SDF
 of increments on maximum paths alone, made from the delay calculation of a first OpenSTA run.
-It fails on any negative setup or hold slack,
+OpenSTA extends a table linearly below its first slew or load, for example at an input port
+that the SDC gives no driving cell, and the joined delay is read the same way, so the project's
+synthesis and `make block-sta` time such a port alike. Above a table's last entry a limit is
+broken, and both stop. It fails on any negative setup or hold slack,
 on a clock slew at a latch over the latch's CLK `max_transition`, on any `max_transition`,
 `max_capacitance`, fanout or minimum pulse width violation, and on an untimed endpoint other than the synchronisers'
 first flops. One SPEF serves both corners, because the kit gives one set of OpenRCX rules.
 
 ## Results
 
-From `make block` and `make block-sta` of 2026-12-23 on 8 cores.
+From `make block` and `make block-sta` of 2026-12-23 on 8 cores. The pwm8 column is from
+`make blocks SKIP_BUILD=1` of the same day, which gave the spi_regs figures again unchanged.
 
-| figure | value |
-|---|---|
-| cells (no fill) | 1279: 96 hvdptpl_x1, 385 hvaoi21_x1 (185 as NOR2), 576 hvinv_x1, 222 hvtap |
-| hvinv_x1 by use | 96 DB, 64 clock tree, 209 fanout trees, 44 hold padding, 163 logic |
-| hvfill | 5706 |
-| core | 160.32 x 158.76 um, 25452.4 um2, 42 rows |
-| utilisation | 59.3% (cells and taps over the core) |
-| flow time | 30.9 s (synthesis in the flow to GDS), with 2 to 3 s of the project's synthesis |
-| detailed route, antennas | 0 violations, 0 antenna violations |
-| worst setup slack | 13.842 ns typical, 10.536 ns slow (20 ns clock) |
-| worst hold slack | 0.208 ns typical, 0.367 ns slow |
-| clock slew at a latch | 303.9 ps typical, 455.2 ps slow, against 605.5 ps |
-| late derate of the latch | 1.2782 typical, 1.3332 slow |
+| figure | spi_regs | pwm8 |
+|---|---|---|
+| cells (no fill) | 1279: 96 hvdptpl_x1, 385 hvaoi21_x1 (185 as NOR2), 576 hvinv_x1, 222 hvtap | 256: 18 hvdptpl_x1, 75 hvaoi21_x1 (49 as NOR2), 117 hvinv_x1, 46 hvtap |
+| hvinv_x1 by use | 96 DB, 64 clock tree, 209 fanout trees, 44 hold padding, 163 logic | 18 DB, 14 clock tree, 42 fanout trees, 4 hold padding, 39 logic |
+| hvfill | 5706 | 1427 |
+| core | 160.32 x 158.76 um, 25452.4 um2, 42 rows | 72.96 x 75.60 um, 5515.8 um2, 20 rows |
+| utilisation | 59.3% (cells and taps over the core) | 53.1% |
+| flow time | 30.9 s (synthesis in the flow to GDS), with 2 to 3 s of the project's synthesis | 20.6 s (40.1 s for spi_regs in the same run) |
+| detailed route, antennas | 0 violations, 0 antenna violations | 0 violations, 0 antenna violations |
+| worst setup slack | 13.842 ns typical, 10.536 ns slow (20 ns clock) | 14.836 ns typical, 14.231 ns slow (20 ns clock) |
+| worst hold slack | 0.208 ns typical, 0.367 ns slow | 0.205 ns typical, 0.364 ns slow |
+| clock slew at a latch | 303.9 ps typical, 455.2 ps slow, against 605.5 ps | 255.0 ps typical, 376.9 ps slow |
+| late derate of the latch | 1.2782 typical, 1.3332 slow | 1.2782 typical, 1.3332 slow |
