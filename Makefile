@@ -62,10 +62,12 @@ views: lef lib verilog
 	cp build/verilog/*.v verilog/
 
 unit: venv
+	@mkdir -p build/pytest
 	$(PY) -m pytest -q --basetemp=build/pytest/unit --ignore=tests/crosscheck
 
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv
+	@mkdir -p build/pytest
 	$(PY) -m pytest -q --basetemp=build/pytest/crosscheck tests/crosscheck
 
 # the routed block on the committed LEF and Liberty and the GDS of make gds; any design folder
