@@ -108,9 +108,10 @@ pending:
 # RTL in two files
 SECOND_BLOCK := tests/cases/pwm8
 
+# the GDS is made once here, not again by each design's make block
 blocks: $(if $(SKIP_BUILD),venv,gds)
-	$(MAKE) --no-print-directory block block-sta
-	$(MAKE) --no-print-directory block block-sta BLOCK_SOURCE=$(SECOND_BLOCK)
+	$(MAKE) --no-print-directory block block-sta SKIP_BUILD=1
+	$(MAKE) --no-print-directory block block-sta SKIP_BUILD=1 BLOCK_SOURCE=$(SECOND_BLOCK)
 
 # each stage's time and ngspice decks beside the plan's budget, reported and never a gate;
 # pending and the stage table are printed either way

@@ -23,8 +23,6 @@ class DesignError(ValueError):
 @dataclass
 class Design:
     name: str
-    folder: Path
-    config: Path
     top: str
     rtl: list
     sdc: Path
@@ -84,5 +82,5 @@ def read(folder):
     for path in rtl + [sdc]:
         if not path.is_file():
             raise DesignError(f"{config}: missing {path}")
-    return Design(folder.name, folder, config, top, rtl, sdc, clock,
+    return Design(folder.name, top, rtl, sdc, clock,
                   values["SWALE_ASYNCHRONOUS"].split())
