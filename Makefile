@@ -44,13 +44,16 @@ lib: $(if $(SKIP_BUILD),venv,lef extract)
 			--netlist build/extracted/hvdptpl_x1.spice --netlist build/extracted/hvinv_x1.spice \
 			--out build/dptpl/$$corner > build/dptpl/$$corner/figures.txt || exit 1; \
 	done
-	$(PY) -m swale.char $(CORNERS:%=--corner %) --out 'build/lib/swale_hv_{corner}.lib' \
+	$(PY) -m swale.dptpl lib $(CORNERS:%=--corner %) --out 'build/lib/swale_hv_{corner}.lib' \
 		--min-out 'build/lib/swale_hv_{corner}_min.lib' \
 		--joined-out 'build/lib/swale_hv_{corner}_joined.txt' \
 		--window 'build/dptpl/{corner}/figures.txt' $(CHARACTERISED)
-	$(PY) -m swale.char.arrangement --liberty 'build/lib/swale_hv_{corner}.lib' \
+	$(PY) -m swale.dptpl.arrangement --liberty 'build/lib/swale_hv_{corner}.lib' \
 		--figures 'build/dptpl/{corner}/figures.txt' $(CORNERS:%=--corner %) \
 		--report build/lib/arrangement.txt
+	$(PY) -m swale.dptpl.data_pins --liberty 'build/lib/swale_hv_{corner}.lib' \
+		--figures 'build/dptpl/{corner}/figures.txt' $(CORNERS:%=--corner %) \
+		--report build/lib/data_pins.txt
 
 verilog: lib
 	$(PY) -m swale.verilog build/verilog --liberty build/lib/swale_hv_$(TYPICAL).lib $(CHARACTERISED)

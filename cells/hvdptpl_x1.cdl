@@ -20,12 +20,14 @@ MP5_1 dclkb c3 VDD VDD sg13_hv_pmos W=0.78u L=0.40u
 MN6 dck dclkb VSS VSS sg13_hv_nmos W=0.60u L=0.45u
 MP6_0 dck dclkb VDD VDD sg13_hv_pmos W=0.78u L=0.40u
 MP6_1 dck dclkb VDD VDD sg13_hv_pmos W=0.78u L=0.40u
+MP6_2 dck dclkb VDD VDD sg13_hv_pmos W=0.78u L=0.40u
 * pass devices
 MN7 A dck D VSS sg13_hv_nmos W=0.60u L=0.45u
-MN8 B dck DB VSS sg13_hv_nmos W=0.60u L=0.45u
+MN8_0 B dck DB VSS sg13_hv_nmos W=0.60u L=0.45u
+MN8_1 B dck DB VSS sg13_hv_nmos W=0.60u L=0.45u
 * cross-coupled restore
-MP7 A B VDD VDD sg13_hv_pmos W=0.40u L=0.40u
-MP8 B A VDD VDD sg13_hv_pmos W=0.40u L=0.40u
+MP7 A B VDD VDD sg13_hv_pmos W=0.30u L=0.40u
+MP8 B A VDD VDD sg13_hv_pmos W=0.30u L=0.40u
 * clocked keepers
 MN9 A B fa VSS sg13_hv_nmos W=0.30u L=0.45u
 MN10 fa dclkb VSS VSS sg13_hv_nmos W=0.30u L=0.45u

@@ -15,7 +15,7 @@ between its rows on Metal2 over the VDD rail; that reviewer had no part in the l
 signoff's drawn checks, the latch bench on the extracted netlist and an OpenROAD probe of twelve
 latches with the installed ihp-sg13g2 power grid, and did not run the block flow. A second
 reviewer re-ran that probe on the twenty-site layout, as D1 and D3 record; transistor-level LVS of
-the probe block was not run. Track use beyond D2 has had no review. A row whose test belongs to a later part stands as an open item in
+the probe block was not run. Track use beyond D2 has had no review. Findings E1 to E5 come from the review of the plan's change for the latch's re-design, the noise report and the flop comparison, made by one reviewer who had no part in the plan (*Design review of the plan*, section "The latch's re-design and the reports that follow"). A row whose test belongs to a later part stands as an open item in
 the project's pending list under the key shown.
 
 .. list-table::
@@ -53,7 +53,7 @@ the project's pending list under the key shown.
        the table value, so a path that meets setup by the table fails in the block.
      - The Liberty setup and hold are the offsets at which CLK->Q has grown by 10% over its
        settled value (*SWALE architecture*, Characterisation).
-     - ``swale.char.latch.search_entry``, run by ``make lib``. ``tests/test_latch_char.py``
+     - ``swale.dptpl.latch.search_entry``, run by ``make lib``. ``tests/test_latch_char.py``
        searches synthetic push-out curves with a negative setup, a positive setup, a hold, and no
        10% point inside the window, which stops the search. signoff's arcs check runs the latch
        at each setup and hold and 10% of CLK->Q short of it, at both corners.
@@ -176,7 +176,7 @@ the project's pending list under the key shown.
      - The Liberty setup must include the CLK->Q growth at the 10% point (here -161 + 33 =
        -128 ps), so that a path at zero slack does not arrive later on each cycle. The CLK->Q
        tables stay at their settled values, which the hold checks need.
-     - ``swale.char.latch.liberty_setup`` adds 10% of the settled CLK->Q (the larger output) to
+     - ``swale.dptpl.latch.liberty_setup`` adds 10% of the settled CLK->Q (the larger output) to
        minus the offset, and ``test_negative_setup_found_after_the_clock_edge`` checks the sum.
        ``tests/crosscheck/test_latch_constraints.py`` derives the same figure from the bench's
        own offset sweep with ideal drivers at the typical corner.
@@ -369,8 +369,8 @@ Data reference of the latch
      - ``make lib`` checks, at both corners and for each sense, that the per-pin checks with
        hvinv_x1's delay at DB's Liberty load enforce at least the block arrangement's window.
      - ``make lib`` runs the bench in the block's arrangement first, raises any constraint table
-       that falls short of its window (``swale.char.__main__.block_window``), and then checks the
-       written Liberty with ``swale.char.arrangement`` against the bench's ``setup_d_rise_ps``,
+       that falls short of its window (``swale.dptpl.lib.block_window``), and then checks the
+       written Liberty with ``swale.dptpl.arrangement`` against the bench's ``setup_d_rise_ps``,
        ``hold_d_rise_ps`` and the same for fall at both corners. ``tests/test_arrangement.py``
        holds a case just past each limit and either pin dominating, and ``tests/test_latch_char.py``
        the raise. The hold of falling D is raised by 34.2 ps at typical and 49.0 ps at slow;
@@ -756,3 +756,48 @@ follow, and T2 was fixed after the review.
      - None needed. Every latch row passes on the extracted netlist.
      - signoff's spec rows on the extracted netlist at both corners; the study's table of
        extracted wiring.
+   * - E1. The D-Q rows and the area goal pull against each other
+     - high
+     - The starting 18 nMOS fingers already needed more band than sixteen sites hold, and every
+       lever but the keepers and the pulse width adds fingers and gate load on A or B.
+     - The re-design searched the schematic in the block's arrangement one lever at a time, drew
+       and extracted the best combinations, and chose by the rows first and the area second. No
+       sizing tried meets ``dq_min_typ`` or ``dq_min``; both stay listed with the best figures
+       (292.4 ps at typical, 476.9 ps at slow) and the chosen sizing's (298.9 and 497.5 ps).
+     - The study's tables of searched and extracted variants (*hvdptpl_x1 sizing and layout
+       study*, Re-design); ``tests/test_dptpl_search.py``; ``tests/test_dptpl_variant.py`` and
+       ``tests/crosscheck/test_latch_variant.py`` for the variant runner; signoff's spec rows.
+   * - E2. More D capacitance stops the block's synthesis
+     - high
+     - One latch unit took hvinv_x1 to 237.3 ps against the 240 ps target at slow, so 0.15 fF more
+       D capacitance would stop synthesis. The Liberty's and the bench's D capacitance are taken
+       in different windows.
+     - Both definitions are kept, because the bench's includes the charge the pulse draws after
+       the edge, and ``make lib`` reports them side by side. A margin of 1 fF over D is stated and
+       reported for one latch unit; the trees are sized without it, because one hvinv_x1 cannot
+       drive any latch unit with it. The chosen sizing keeps D's pass device, since a second
+       finger on D raised its capacitance to 5.50 fF.
+     - ``tests/test_data_pins.py``; ``tests/test_block_latch_unit.py`` (just inside and just outside
+       the margin; the trees' margin is a listed miss); the pending row review:E2.
+   * - E3. dI/dt between 10% and 90% of the peak misreads a two-hump edge
+     - medium
+     - On a capturing edge the 10% point falls on the pulse generator's hump, so the loudest edge
+       ranks the quietest.
+     - dI/dt from the valley before the peak's hump, capturing and quiet edges apart.
+     - Open: comes with ``make noise``, the pending row review:E3.
+   * - E4. The layout rewrite and the code move break three fault patches
+     - medium
+     - The pulse-chain and MP8-gate faults hunked the hand coordinates, the setup-positive-only
+       fault hunked the characteriser's old file, and ``swale.char`` imported the latch's code.
+     - The latch's characteriser, arrangement check and Liberty group live in ``swale/dptpl/``,
+       and ``make lib`` runs them there. The three patches were written again against the
+       generator, the schematic and the moved characteriser.
+     - ``tests/test_char_imports.py``; ``signoff run`` with faults 8 of 8.
+   * - E5. A stage split from successive crossings cannot fail
+     - low
+     - Stages from one 50% crossing to the next add up to the D-Q whatever the waveform, and a
+       driver stage from the ramp adds the twin's delay.
+     - The driver stage runs from the twin to the pin, and each stage is run again alone, driven
+       by its measured inputs, with the sum within 10% of the D-Q.
+     - ``tests/crosscheck/test_latch_split.py``, which also shows a split from the ramp missing;
+       the study's table (Where the time goes).

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from swale.char import arrangement, liberty
+from swale.char import liberty
+from swale.dptpl import arrangement
 
 CASES = Path(__file__).resolve().parent / "cases" / "arrangement"
 TYP = "typ_3p30V_25C"
@@ -119,32 +120,6 @@ def test_swapped_senses_are_noticed():
     assert rows(library())[1] == []
     _, failures = rows(library(constraints(swap=True)))
     assert [failure.split(":")[0] for failure in failures] == [f"{TYP} D fall"] * 2
-
-
-def test_bilinear_reading():
-    text = table("rise_constraint", [[0, 1, 2], [3, 5, 9], [4, 8, 16]])
-    group = liberty.parse(f"library (x) {{ {text} }}").one("rise_constraint")
-    assert arrangement.lookup(group, 0.06, 0.2, "t") == pytest.approx(1.25 + 4.75 * 3 / 13)
-    assert arrangement.lookup(group, 0.32, 0.03, "t") == pytest.approx(4)
-    for first, second, message in ((0.02, 0.2, "t index_1: 0.02 is outside"),
-                                   (0.06, 0.33, "t index_2: 0.33 is outside")):
-        with pytest.raises(arrangement.ArrangementError, match=message):
-            arrangement.lookup(group, first, second, "t")
-
-
-def test_reading_below_the_index_extends_the_first_segment():
-    text = table("rise_constraint", [[0, 1, 2], [3, 5, 9], [4, 8, 16]])
-    group = liberty.parse(f"library (x) {{ {text} }}").one("rise_constraint")
-    assert arrangement.lookup(group, 0.0, 0.03, "t", below=True) == pytest.approx(-3 * 0.03 / 0.13)
-    assert arrangement.lookup(group, 0.03, 0.0, "t", below=True) == pytest.approx(-0.03 / 0.13)
-    assert arrangement.lookup(group, 0.0, 0.0, "t", below=True) == pytest.approx(-147 / 169)
-    assert arrangement.lookup(group, 0.03, 0.03, "t", below=True) == pytest.approx(0)
-    for first, second, message in ((0.33, 0.2, "t index_1: 0.33 is outside"),
-                                   (0.06, 0.61, "t index_2: 0.61 is outside"),
-                                   (-0.01, 0.2, "t index_1: -0.01 is not a slew or load"),
-                                   (float("nan"), 0.2, "t index_1: nan is not")):
-        with pytest.raises(arrangement.ArrangementError, match=message):
-            arrangement.lookup(group, first, second, "t", below=True)
 
 
 def without(key, edge=None):

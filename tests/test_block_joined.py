@@ -8,7 +8,8 @@ import pytest
 
 from swale.block import __main__ as cli
 from swale.block import derate, joined, sta
-from swale.char import arrangement, grid, liberty
+from swale.char import grid, liberty
+from swale.char.table import lookup
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -152,7 +153,7 @@ def test_undriven_port_into_a_nor_is_read_as_opensta_reads_it(tmp_path):
         table = arc.one(table_name)
         # the load is printed to six places, about 5 fs of delay; a clipped slew reads 3 to 7 ps
         # more
-        assert arrangement.lookup(table, slew, load, "t", below=True) == pytest.approx(
+        assert lookup(table, slew, load, "t", below=True) == pytest.approx(
             delay, abs=2e-5)
     added = joined.increments(["u_nor"], found, tables(rise=0.3, fall=0.3))
     assert all(value > 0 for value in added.values())

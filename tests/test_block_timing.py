@@ -550,15 +550,15 @@ def test_bench_point():
 
 
 def test_typical_derate_by_hand():
-    # the table in The latch hvdptpl_x1, section Liberty, gives Q rise as 352.3 ps in the
-    # Liberty and 416.2 ps in the block's arrangement at typical, an excess of 63.9 ps; the
-    # committed typical Liberty's CLK->Q rise reads 229.697 ps at 0.06 ns and 1 fF (its index
-    # point), so the factor is 1 + 63.9 / 229.7 = 1.2782
+    # the bench's settled figures in the block's arrangement at typical (make lib of 2026-12-23)
+    # give Q rise as 389.28 ps, and the committed typical Liberty gives 311.89 ps at the bench's
+    # 0.06 ns and 26.5 fF, an excess of 77.39 ps; its CLK->Q rise reads 191.786 ps at 0.06 ns and
+    # 1 fF (its index point), so the factor is 1 + 77.39 / 191.79 = 1.4035
     factor, rows, least = derate.from_files(TYPICAL, CASES / "figures" / "typ_3p30V_25C.txt", DECK)
-    assert least == pytest.approx(229.697, abs=0.01)
-    assert factor == pytest.approx(1 + 63.9 / 229.7, rel=0.002)
+    assert least == pytest.approx(191.786, abs=0.01)
+    assert factor == pytest.approx(1 + 77.39 / 191.79, rel=0.002)
     assert rows[0][:2] == ("Q", "rise")
-    assert rows[0][2] == pytest.approx(352.3, abs=0.1)
+    assert rows[0][2] == pytest.approx(311.89, abs=0.1)
     assert max(rows, key=lambda row: row[3] - row[2])[:2] == ("Q", "rise")
 
 
@@ -570,7 +570,7 @@ LIBERTY_PS = {name: row[2] for name, row in zip(
     ("q_rise", "q_fall", "qb_rise", "qb_fall"),
     derate.excess(TYPICAL.read_text(), figures(q_rise=1, q_fall=1, qb_rise=1, qb_fall=1),
                   DECK.read_text())[0])}
-LEAST_PS = 229.697
+LEAST_PS = 191.786
 
 
 def scaled(**ratios):

@@ -1032,3 +1032,33 @@ def test_fine_range_refuses_a_plateau_shorter_than_three_steps():
     points = plateau_points(range(-50, -9, 10), (200, 150, 110, 100, 104), (0, 10))
     with pytest.raises(FigureError, match="too short"):
         study.fine_range(points, lead=0, step=10)
+
+
+def test_schematic_netlist_takes_wiring_net_by_net(tmp_path):
+    cdl = tmp_path / "pair.cdl"
+    cdl.write_text(PAIR_CDL)
+    lines = bench.schematic_netlist(cdl, {"MID": 2.5e-15}).splitlines()
+    assert [line for line in lines if line.startswith("C")] == ["Cwire_mid mid VSS 2.5e-15"]
+
+
+@pytest.mark.parametrize("wiring, words", [
+    ({}, "no wiring given for mid"),
+    ({"mid": 1e-15, "a": 1e-15}, "wiring given for a, which are not nets"),
+    ({"mid": -1e-18}, "wiring of mid is"),
+    ({"mid": float("nan")}, "wiring of mid is"),
+])
+def test_schematic_netlist_refuses_wiring_that_misses_or_strays(tmp_path, wiring, words):
+    cdl = tmp_path / "pair.cdl"
+    cdl.write_text(PAIR_CDL)
+    with pytest.raises(bench.BenchError, match=words):
+        bench.schematic_netlist(cdl, wiring)
+
+
+def test_extracted_wiring_reads_every_capacitor_on_the_net(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y VDD VSS\nC1 mid VSS 1.5f\nC2 mid Y 0.5f\n"
+                       "C3 Y VSS 2f\n.ends\n")
+    found = bench.extracted_wiring(netlist, ["MID"])
+    assert found["MID"] == pytest.approx(2.0e-15)
+    with pytest.raises(bench.BenchError, match="no capacitor on net other"):
+        bench.extracted_wiring(netlist, ["other"])

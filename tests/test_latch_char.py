@@ -7,11 +7,13 @@ import pytest
 
 from swale import verilog
 from swale.char import __main__ as char
-from swale.char import arrangement, grid, latch, liberty, spice
+from swale.char import grid, liberty, spice
 from swale.char.corner import Corner
-from swale.dptpl import bench
+from swale.dptpl import __main__ as dptpl
+from swale.dptpl import arrangement, bench, latch, lib
 from swale.dptpl.waves import Waves
 
+ROOT = Path(__file__).resolve().parents[1]
 TYP = Corner("typ_3p30V_25C", "tt", 3.3, 25)
 SETTLED = (0.366, 0.385)
 
@@ -348,7 +350,8 @@ def _model():
 
 
 def _library():
-    text = liberty.render(TYP, "swale_hv_test", [("latch", (_model(), 0.33), 72.576)])
+    text = liberty.render(TYP, "swale_hv_test", [lib.entry(_model(), 0.33, 72.576)],
+                          templates=lib.templates())
     return liberty.parse(text)
 
 
@@ -441,7 +444,8 @@ def _inverter_cell():
 
 
 def _texts(model):
-    text = liberty.render(TYP, "swale_hv_test", [("latch", (model, 0.33), 72.576)])
+    text = liberty.render(TYP, "swale_hv_test", [lib.entry(model, 0.33, 72.576)],
+                          templates=lib.templates())
     at = text.index("  cell (hvdptpl_x1)")
     return {TYP.name: text[:at] + _inverter_cell() + text[at:]}
 
@@ -463,10 +467,10 @@ def _enforced(texts):
 def test_block_window_raises_the_short_constraint_by_its_shortfall(tmp_path):
     model = _model()
     before = _enforced(_texts(model))["fall"].hold
-    char.block_window([model], [TYP], _texts(model), _window(tmp_path, before + 20))
-    assert model.raised == {("hold", "fall"): approx((20 + char.RAISE_MARGIN_PS) * 1e-3)}
+    lib.block_window([model], [TYP], _texts(model), _window(tmp_path, before + 20))
+    assert model.raised == {("hold", "fall"): approx((20 + lib.RAISE_MARGIN_PS) * 1e-3)}
     after = _enforced(_texts(model))
-    assert after["fall"].hold == approx(before + 20 + char.RAISE_MARGIN_PS, rel=1e-5)
+    assert after["fall"].hold == approx(before + 20 + lib.RAISE_MARGIN_PS, rel=1e-5)
     assert after["rise"].hold == approx(_enforced(_texts(_model()))["rise"].hold)
     assert "hold of fall data raised by 20.1 ps" in _texts(model)[TYP.name]
 
@@ -474,14 +478,22 @@ def test_block_window_raises_the_short_constraint_by_its_shortfall(tmp_path):
 def test_block_window_leaves_a_sufficient_constraint(tmp_path):
     model = _model()
     before = _enforced(_texts(model))["fall"].hold
-    char.block_window([model], [TYP], _texts(model), _window(tmp_path, before - 1))
+    lib.block_window([model], [TYP], _texts(model), _window(tmp_path, before - 1))
     assert model.raised == {}
 
 
 def test_block_window_without_its_figures_fails(tmp_path):
-    with pytest.raises(char.CharError, match="no hold_d_rise_ps"):
+    with pytest.raises(lib.CharError, match="no hold_d_rise_ps"):
         (tmp_path / f"{TYP.name}.txt").write_text("setup_d_rise_ps = -200\n")
-        char.block_window([_model()], [TYP], _texts(_model()), str(tmp_path / "{corner}.txt"))
+        lib.block_window([_model()], [TYP], _texts(_model()), str(tmp_path / "{corner}.txt"))
+
+
+def test_block_window_off_the_inverter_table_fails(tmp_path):
+    model = _model()
+    model.capacitance["DB"] = (0.0045, 0.3)
+    with pytest.raises(lib.CharError, match="the block's window at typ_3p30V_25C: hvinv_x1 "
+                                            "cell_fall index_2: 0.3 is outside"):
+        lib.block_window([model], [TYP], _texts(model), _window(tmp_path, 0))
 
 
 def test_constraint_is_never_lowered():
@@ -492,13 +504,59 @@ def test_constraint_is_never_lowered():
 @pytest.mark.parametrize("extra, message", [([], "--window"),
                                             (["--window", "figures.txt"], "hvinv_x1 must be")])
 def test_latch_without_its_block_window_stops_before_any_run(tmp_path, capsys, extra, message):
-    status = char.main(["--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
-                        "--work", str(tmp_path / "char"), *extra, "hvdptpl_x1"])
+    status = dptpl.main(["lib", "--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
+                         "--work", str(tmp_path / "char"), *extra, "hvdptpl_x1"])
     assert status == 1 and not (tmp_path / "char").exists()
     assert message in capsys.readouterr().err
+
+
+def test_swale_char_leaves_the_latch_to_its_own_characteriser(tmp_path, capsys):
+    status = char.main(["--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
+                        "--work", str(tmp_path / "char"), "hvinv_x1", "hvdptpl_x1"])
+    assert status == 1 and not (tmp_path / "char").exists()
+    assert "hvdptpl_x1 has no logic function to characterise" in capsys.readouterr().err
+
+
+def test_latch_run_takes_the_refusals_of_swale_char(tmp_path, capsys):
+    status = dptpl.main(["lib", "--corner", "typ_3p30V_25C", "--out", str(tmp_path / "out.lib"),
+                         "--joined-out", str(tmp_path / "joined.txt"), "--window", "figures.txt",
+                         "hvinv_x1", "hvdptpl_x1"])
+    assert status == 1 and "--joined-out needs --min-out" in capsys.readouterr().err
+
+
+def test_latch_error_stops_the_latch_run(tmp_path, capsys, monkeypatch):
+    def fail(*args):
+        raise latch.LatchError("runs/settled/rise_c0.03: data settled for 1.2 ns is not stored")
+
+    monkeypatch.setattr(lib.char, "characterise_corners", lambda *args: ({}, None, None, 0))
+    monkeypatch.setattr(lib, "characterise_latch", fail)
+    out = tmp_path / "out.lib"
+    out.write_text("stale Liberty of an earlier run\n")
+    status = dptpl.main(["lib", "--corner", "typ_3p30V_25C", "--out", str(out),
+                         "--lef-dir", str(ROOT / "lef"), "--window", "figures.txt",
+                         "hvinv_x1", "hvdptpl_x1"])
+    assert status == 1 and not out.exists()
+    assert "make lib stopped: runs/settled/rise_c0.03: data settled" in capsys.readouterr().err
 
 
 def test_several_corners_need_a_file_each(tmp_path, capsys):
     status = char.main(["--corner", "typ_3p30V_25C", "--corner", "slow_3p00V_125C",
                         "--out", str(tmp_path / "out.lib"), "hvinv_x1"])
     assert status == 1 and "{corner}" in capsys.readouterr().err
+
+
+class _Limit:
+    def __init__(self, slew):
+        self.max_clock_slew = slew
+
+
+@pytest.mark.parametrize("slews, written", [
+    ((0.7459, 1.0742), 0.64),
+    ((1.0742, 0.7459), 0.64),
+    ((0.6055, 0.857), 0.6055),
+    ((0.857, 0.6055), 0.6055),
+    ((0.6401, 0.9), 0.64),
+    ((0.6399, 0.9), 0.6399),
+])
+def test_clock_limit_is_the_least_corner_within_the_tables(slews, written):
+    assert lib.clock_limit([_Limit(slew) for slew in slews]) == pytest.approx(written)

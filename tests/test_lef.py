@@ -396,9 +396,9 @@ def test_gate_area_counted_from_the_schematic(drawn):
 def test_diffusion_area_measured_on_the_layout(drawn):
     # drain Activ right of the gate: nMOS 1.285 - 0.945 by 0.60, pMOS 1.285 - 0.92 by 0.78
     assert antenna_lines(drawn["hvinv_x1"], "Y") == ["ANTENNADIFFAREA 0.4887 ;"]
-    # the pass transistors' outer diffusion, 0.34 by 0.60
-    for pin in ("D", "DB"):
-        assert antenna_lines(drawn["hvdptpl_x1"], pin) == ["ANTENNADIFFAREA 0.204 ;"]
+    # MN7's outer diffusion, 0.34 by 0.60, and DB's between MN8's two fingers, 0.38 by 0.60
+    assert antenna_lines(drawn["hvdptpl_x1"], "D") == ["ANTENNADIFFAREA 0.204 ;"]
+    assert antenna_lines(drawn["hvdptpl_x1"], "DB") == ["ANTENNADIFFAREA 0.228 ;"]
 
 
 def test_pins_without_a_gate_or_a_drain(drawn):

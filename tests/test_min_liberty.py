@@ -5,10 +5,11 @@ import pytest
 
 from swale import functions
 from swale.char import __main__ as char
-from swale.char import grid, jobs, latch, liberty, model, pool
+from swale.char import grid, jobs, liberty, model, pool
 from swale.char.corner import Corner
 from swale.char.jobs import (ArcJob, JoinedArc, JoinedArcJob, LeakageJob, job_list, joined_arcs,
                              joined_job_list)
+from swale.dptpl import latch, lib
 
 ROOT = Path(__file__).resolve().parents[1]
 TYP = Corner("typ_3p30V_25C", "tt", 3.3, 25)
@@ -269,13 +270,13 @@ def fake_runs(monkeypatch, tmp_path):
 
     monkeypatch.setattr(pool, "run_all", run_all)
     monkeypatch.setattr(pool, "check_ports", lambda *args: None)
-    monkeypatch.setattr(char, "characterise_latch", lambda *args: [_latch_model()])
-    monkeypatch.setattr(char, "block_window", block_window)
+    monkeypatch.setattr(lib, "characterise_latch", lambda *args: [_latch_model()])
+    monkeypatch.setattr(lib, "block_window", block_window)
     monkeypatch.setenv("SWALE_JOBS", "1")
 
     def libraries(least_delays):
-        return char.libraries(CELLS, [TYP], "netlists", ROOT / "lef", tmp_path / "char",
-                              "figures.txt", least_delays)
+        return lib.libraries(CELLS, [TYP], "netlists", ROOT / "lef", tmp_path / "char",
+                             "figures.txt", least_delays)
     return libraries
 
 
@@ -298,6 +299,15 @@ def test_min_liberty_has_the_header_and_cells_of_the_main_one(fake_runs):
     assert least_header == main_header
     assert least_cells == main_cells == CELLS
     assert least_texts[TYP.name].startswith("/* swale_hv_typ_3p30V_25C_min: least delays")
+
+
+def test_without_the_latch_the_latch_run_is_that_of_swale_char(fake_runs, tmp_path):
+    others = [cell for cell in CELLS if cell != latch.CELL]
+    plain = char.libraries(others, [TYP], "netlists", ROOT / "lef", tmp_path / "char", True)
+    assert lib.libraries(others, [TYP], "netlists", ROOT / "lef", tmp_path / "char", None,
+                         True) == plain
+    assert "constraint_3x3" not in plain[0][TYP.name]
+    assert "constraint_3x3" in fake_runs(True)[0][TYP.name]
 
 
 def _pin_figures(cell):

@@ -12,14 +12,14 @@ module hvdptpl_x1 (CLK, D, DB, Q, QB);
   assign Q = iq;
   assign QB = ~iq;
   specify
-    (posedge CLK => (Q : D)) = (0.355, 0.372);
-    (posedge CLK => (QB : D)) = (0.355, 0.373);
-    $setuphold (posedge CLK, posedge D, -0.087, 0.366);
-    $setuphold (posedge CLK, negedge D, -0.087, 0.400);
-    $setuphold (posedge CLK, posedge DB, -0.087, 0.400);
-    $setuphold (posedge CLK, negedge DB, -0.087, 0.366);
-    $width (posedge CLK, 0.124);
-    $width (negedge CLK, 0.198);
+    (posedge CLK => (Q : D)) = (0.315, 0.346);
+    (posedge CLK => (QB : D)) = (0.349, 0.364);
+    $setuphold (posedge CLK, posedge D, -0.080, 0.373);
+    $setuphold (posedge CLK, negedge D, -0.094, 0.400);
+    $setuphold (posedge CLK, posedge DB, -0.094, 0.400);
+    $setuphold (posedge CLK, negedge DB, -0.080, 0.373);
+    $width (posedge CLK, 0.111);
+    $width (negedge CLK, 0.199);
   endspecify
 endmodule
 `endcelldefine

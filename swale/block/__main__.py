@@ -34,11 +34,13 @@ def command_synth(args):
     sizing = clocktree.Sizing(Path(args.tree_liberty).read_text())
 
     leaf, upper = sizing.leaf_fanout(), sizing.upper_fanout()
-    tree_text = Path(args.tree_liberty).read_text()
+    drive = fanout.Drive(Path(args.tree_liberty).read_text())
+    fanout.check_latch_unit(drive, fanout.SIZING_MARGIN_PF)
+    unit = fanout.latch_unit(drive)
     levels = clocktree.insert(design, args.clock, leaf, upper)
     clock_nets = {i.pins["Y"] for i in design.instances if i.name.startswith("ck_")}
     clock_nets |= {n for p in design.ports if p.name == args.clock for n in p.nets}
-    repaired = fanout.repair(design, fanout.Drive(tree_text), clock_nets, args.output_load)
+    repaired = fanout.repair(design, drive, clock_nets, args.output_load)
     inverters = synth.db_inverters(design)
 
     def analyse(current, round_number):
@@ -57,6 +59,10 @@ def command_synth(args):
              f"clock tree on {args.clock}: fanout {leaf} at the latches and {upper} above, "
              f"sized at {sizing.target_ns * 1e3:.1f} ps from {Path(args.tree_liberty).name}; "
              f"inverters by level from the latches {levels}",
+             f"one latch unit of {unit.load * 1e3:.3f} fF with a margin of "
+             f"{unit.margin * 1e3:.3f} fF on D takes hvinv_x1 to {unit.transition * 1e3:.1f} ps "
+             f"against {unit.target * 1e3:.1f} ps, {unit.spare * 1e3:.3f} fF "
+             + ("to spare" if unit.meets else "too much, a listed miss"),
              f"fanout trees of hvinv_x1 on {len(repaired)} nets, "
              f"{sum(sum(levels) for _, _, levels in repaired)} inverters; the widest "
              + (max(repaired, key=lambda r: (r[1], r[0]))[0] + f" to {max(r[1] for r in repaired)} loads"
@@ -164,6 +170,19 @@ def command_flow(args):
     return _verdict(lines, problems, args.report)
 
 
+def command_unit(args):
+    """D's capacitance and one latch unit against the fanout target, for a sizing variant."""
+    drive = fanout.Drive(Path(args.liberty).read_text())
+    if drive.corner != args.corner:
+        raise clocktree.ClockTreeError(f"{args.liberty} is a Liberty of {drive.corner}, "
+                                       f"not {args.corner}")
+    unit = fanout.latch_unit(drive)
+    problems = [] if unit.meets else [
+        f"one latch unit takes hvinv_x1 {(unit.transition - unit.target) * 1e3:.1f} ps past its "
+        f"target and must lose {-unit.spare * 1e3:.3f} fF"]
+    return _verdict([f"Liberty {args.liberty}"] + unit.lines(), problems, args.report)
+
+
 def command_placement(args):
     layout = placement.read(args.odb)
     problems, figures = placement.check(layout)
@@ -252,6 +271,12 @@ def main(argv=None):
     rows.add_argument("--report", required=True)
     rows.add_argument("--template", default="template/swale_hv.toml")
 
+    variant = commands.add_parser("unit", help="the latch's D capacitance and one latch unit "
+                                  "against the fanout target, from a slow corner's Liberty")
+    variant.add_argument("--liberty", required=True)
+    variant.add_argument("--corner", default="slow_3p00V_125C")
+    variant.add_argument("--report", required=True)
+
     args = parser.parse_args(argv)
     Path(args.report).unlink(missing_ok=True)
     try:
@@ -264,6 +289,8 @@ def main(argv=None):
             return command_sta(args)
         if args.command == "flow":
             return command_flow(args)
+        if args.command == "unit":
+            return command_unit(args)
         return command_placement(args)
     except (synth.SynthError, netlists.NetlistError, clocktree.ClockTreeError, hold.HoldError,
             sta.StaError, derate.DerateError, placement.PlacementError, flow.FlowError,

@@ -3,7 +3,7 @@
 import math
 
 from swale.char import liberty
-from swale.char.arrangement import ArrangementError, lookup
+from swale.char.table import TableError, lookup
 from swale.block.netlist import Instance, NetlistError
 
 INVERTER = "hvinv_x1"
@@ -76,7 +76,7 @@ class Sizing:
         """Slower output edge of hvinv_x1 driven at the target slew."""
         try:
             return max(lookup(t, self.target_ns, load_pf, INVERTER) for t in self.tables)
-        except ArrangementError as err:
+        except TableError as err:
             raise ClockTreeError(str(err)) from err
 
     def fanout(self, pin_pf):

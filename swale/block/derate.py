@@ -6,7 +6,7 @@ from pathlib import Path
 
 from swale import cdl
 from swale.char import liberty
-from swale.char.arrangement import ArrangementError, lookup
+from swale.char.table import TableError, lookup
 
 OUTPUTS = (("Q", "rise"), ("Q", "fall"), ("QB", "rise"), ("QB", "fall"))
 
@@ -83,7 +83,7 @@ def excess(liberty_text, figures_text, deck_text):
             raise DerateError(f"CLK->{pin} has no cell_{edge}")
         try:
             table_ps = lookup(tables[0], slew, load, f"CLK->{pin} {edge}") * 1e3
-        except ArrangementError as err:
+        except TableError as err:
             raise DerateError(str(err)) from err
         if table_ps <= 0 or figures[name] <= 0:
             raise DerateError(f"CLK->{pin} {edge}: {table_ps:.1f} ps in the Liberty against "

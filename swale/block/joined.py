@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from swale.char import liberty
-from swale.char.arrangement import ArrangementError, lookup
+from swale.char.table import TableError, lookup
 
 CELL = "hvaoi21_x1"
 PINS = ("A1", "A2")
@@ -85,7 +85,7 @@ def increments(names, dcalc, tables):
                     # way; above the last, a limit is broken and the block fails anyway
                     together = lookup(table, slew, load, f"{CELL} joined {table_name}",
                                       below=True)
-                except ArrangementError as err:
+                except TableError as err:
                     raise JoinedError(f"{name}: {err}") from None
                 result[(name, pin, table_name)] = max(0.0, together - delay)
     return result

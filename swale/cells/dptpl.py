@@ -1,324 +1,199 @@
-"""Differential pass-transistor pulsed latch, drawn with klayout.db on the double-height template.
+"""Differential pass-transistor pulsed latch, drawn with klayout.db on the double-height template
+as two gate-matrix rows whose columns follow the device table.
 
 c4m-flexcell draws single-height rows only (its StdCellCanvas has no row with ground on both
 outer rails), so it cannot express this cell. Its inverter on the SWALE row also fails the kit's
 deck, as the inverter module records.
 
-The lower row holds the pulse generator (delay inverters, NAND and driver), the upper row the
-pass devices, the cross-coupled pMOS, the keepers and the output inverters. dck and dclkb cross
-the middle VDD rail on poly, through gaps in the ntap row, because Metal2 over that rail would
-meet the power grid's via stacks in a block. c3 runs on Metal2 in the lower row's gap, where the
-straps of the delay inverters close every Metal1 track, and A on Metal2 in the upper row's gap.
-Each row is laid out in row coordinates with y from its VSS rail; the upper row uses the same
-coordinates mirrored about the middle rail, and is set UPPER_SHIFT to the right.
+The lower row holds the pulse generator, the upper row the pass devices, the keepers, the
+cross-coupled pMOS and the output inverters. dck and dclkb cross the middle VDD rail on poly,
+through gaps in the ntap row, because Metal2 over that rail would meet the power grid's via
+stacks in a block. The two rows are placed apart and then moved apart where a link must meet
+itself on both sides of the rail.
 """
 
-from swale import layers
+import math
+
 from swale.canvas import Canvas
+from swale.cells.matrix import ON, Contact, Gate, Level, Link, Matrix, MatrixError, Row
+from swale.dptpl import devices
 
-SITES = 20
+# wiring levels in the gap, row coordinates from the row's VSS rail
+LOW, MID, HIGH = 1.40, 1.80, 2.20
+# the CLK pair of the NAND is tied by poly under the dclkb stub and the dck link
+CLK_TIE = 1.335
+# dclkb joins the keepers between the nMOS band and the VSS rail
+BELOW = 0.52
 
-# the upper row is drawn on a 9.12 um frame, mirrored about its centre, and set to the right by
-UPPER_SHIFT = 0.49
-UPPER_FRAME = 9.12
-
-# poly links across the middle rail, 0.13 um wide (Gat.a)
-DCK_LINK = 5.19
-DCLKB_GATE = 7.425
-DCLKB_LINK = 7.41
-LINK_HALF = 0.065
-
-# horizontal levels in the gap between the bands, contact centres in row coordinates
-LN, LM, LP = 1.42, 1.82, 2.16
-A_VIA = 1.79
-N_MID = 0.88
-NARROW = (0.88, 1.18)
-NARROW_MID = 1.03
-P_ROWS = (2.64, 2.98)
-CROSS_TOP = 2.82
-CROSS_MID = 2.62
-C1_LINE = 0.52
+# pin crossings, row coordinates: over the nMOS band and in the gap
+BAND_TRACKS = (0.63, 1.05)
+GAP_TRACKS = (1.47, 1.89)
 
 
-class Pen:
-    """Boxes in row coordinates; the upper row is mirrored about the middle rail."""
-
-    def __init__(self, canvas, upper, dx=0.0):
-        self.c = canvas
-        self.upper = upper
-        self.dx = dx
-
-    def box(self, spec, x1, y1, x2, y2):
-        if self.upper:
-            h = self.c.height
-            y1, y2 = h - y2, h - y1
-        self.c.box(spec, x1 + self.dx, y1, x2 + self.dx, y2)
-
-    def label(self, net, track, y, x1, y1, x2, y2):
-        """Pin on its track (absolute x) over a box in row coordinates."""
-        y1, y2 = sorted((self.y(y1), self.y(y2)))
-        self.c.label(net, track, self.y(y), x1 + self.dx, y1, x2 + self.dx, y2)
-
-    def y(self, value):
-        return self.c.height - value if self.upper else value
-
-    def contact(self, x, y):
-        self.box(layers.CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-    def m1(self, x1, y1, x2, y2):
-        self.box(layers.METAL1, x1, y1, x2, y2)
-
-    def active(self, x1, x2, y1, y2):
-        self.box(layers.ACTIV, x1, y1, x2, y2)
-
-    def poly(self, x1, y1, x2, y2):
-        self.box(layers.GATPOLY, x1, y1, x2, y2)
-
-    def diffusion(self, x, y):
-        """Contact in a band with its Metal1 endcap along the gate."""
-        self.contact(x, y)
-        self.m1(x - 0.08, y - 0.13, x + 0.08, y + 0.13)
-
-    def pmos_contacts(self, x):
-        for y in P_ROWS:
-            self.contact(x, y)
-        self.m1(x - 0.08, P_ROWS[0] - 0.13, x + 0.08, P_ROWS[-1] + 0.13)
-
-    def poly_contact(self, x, y):
-        """Contact on poly with its pad, and Metal1 with the endcap across the column."""
-        self.contact(x, y)
-        self.poly(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        self.m1(x - 0.13, y - 0.08, x + 0.13, y + 0.08)
-
-    def via(self, x, y, m1_wide=True, reach=0.145):
-        """Via1 with Metal1 endcaps along x (reach from the centre), or along y; the Metal2
-        is drawn by the caller."""
-        self.box(layers.VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if m1_wide:
-            self.m1(x - reach, y - 0.105, x + reach, y + 0.105)
-        else:
-            self.m1(x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-
-    def column(self, xn, xp, ln, lp, bottom=0.40, top=3.38):
-        """A gate column through both bands; the gap part covers both gate widths and keeps
-        Gat.d from the diffusion beside the gates."""
-        nb = (xn - ln / 2, xn + ln / 2)
-        pb = (xp - lp / 2, xp + lp / 2)
-        self.poly(nb[0], bottom, nb[1], 1.25)
-        self.poly(min(nb[0], pb[0]), 1.25, max(nb[1], pb[1]), 2.35)
-        self.poly(pb[0], 2.35, pb[1], top)
-        return (min(nb[0], pb[0]) + max(nb[1], pb[1])) / 2
+def _size(size):
+    return (size.width, size.length)
 
 
-def hvdptpl_x1(template):
+def _inverter(gate, out, n, p, group, supply_first=True):
+    """Columns of an inverter of as many fingers as its larger band, sources and drains
+    alternating; the band of fewer fingers ends after its last drain or source."""
+    fingers = max(n.fingers, p.fingers)
+    nets = ["S", "D"] if supply_first else ["D", "S"]
+    columns = []
+    for k in range(fingers + 1):
+        role = nets[k % 2]
+        n_here = k <= n.fingers
+        p_here = k <= p.fingers
+        columns.append(Contact(n=("VSS" if role == "S" else out) if n_here else None,
+                               p=("VDD" if role == "S" else out) if p_here else None))
+        if k < fingers:
+            columns.append(Gate(gate, group, n=_size(n) if k < n.fingers else None,
+                                p=_size(p) if k < p.fingers else None))
+    return columns
+
+
+def lower_row(sizing):
+    """Pulse generator: delay inverters 3 and 2 sharing a source, inverter 1, the NAND and the
+    driver; the NAND's pMOS breaks where the dck link rises."""
+    delay_n, delay_p = sizing.delay_n, sizing.delay_p
+    if delay_n.fingers != 1 or delay_p.fingers != 1:
+        raise MatrixError("group delay_n, delay_p: the delay chain is drawn with one finger an "
+                          "inverter")
+    d_n, d_p = _size(delay_n), _size(delay_p)
+    columns = [Contact("c3", "c3"), Gate("c2", "delay", n=d_n, p=d_p), Contact("VSS", "VDD"),
+               Gate("c1", "delay", n=d_n, p=d_p), Contact("c2", "c2"),
+               Contact("c1", "c1"), Gate("CLK", "delay", n=d_n, p=d_p), Contact("VSS", "VDD")]
+
+    # nand: a series stack a finger, the pMOS in parallel beside each gate
+    nand_n, nand_p = sizing.nand_n, sizing.nand_p
+    if nand_n.fingers != nand_p.fingers or nand_n.fingers not in (1, 2):
+        raise MatrixError("group nand_n, nand_p: the NAND is drawn with one or two series stacks "
+                          "and as many pMOS fingers")
+    n, p = _size(nand_n), _size(nand_p)
+    columns += [Gate("c3", "nand", n=n, p=p), Contact(ON, "dclkb"),
+                Gate("CLK", "nand", n=n, p=p), Contact("dclkb", "VDD"), Link("dck", n=ON)]
+    if nand_n.fingers == 2:
+        columns += [Contact(ON, "VDD"), Gate("CLK", "nand", n=n, p=p, pad=False),
+                    Contact(ON, "dclkb"), Gate("c3", "nand", n=n, p=p), Contact("VSS", "VDD")]
+    else:
+        raise MatrixError("group nand_n: one stack leaves the dck link no pMOS break")
+
+    # driver; its first gate carries dclkb on to the upper row
+    driver = _inverter("dclkb", "dck", sizing.driver_n, sizing.driver_p, "driver")
+    first = driver[1]
+    driver[1] = Gate(first.net, first.group, n=first.n, p=first.p, link=True)
+    columns += driver[1:]
+    levels = {"c3": Level(LOW, yields=True), "c2": Level(HIGH, low=LOW), "c1": Level(MID),
+              "CLK": Level(MID, tie=CLK_TIE), "dclkb": Level(HIGH), "dck": Level(MID)}
+    return Row(columns, levels)
+
+
+def upper_row(sizing):
+    """QB's inverter, keeper and cross-coupled pMOS on A's side, the pass devices about the dck
+    link, then B's side mirrored with Q's inverter."""
+    keeper = _size(sizing.keeper)
+    qb_fingers = max(sizing.output_qb_n.fingers, sizing.output_qb_p.fingers)
+    qb = _inverter("A", "QB", sizing.output_qb_n, sizing.output_qb_p, "output_qb",
+                   supply_first=qb_fingers % 2 == 0)
+    q = _inverter("B", "Q", sizing.output_q_n, sizing.output_q_p, "output_q")
+    # the keepers' strip starts on a VSS contact of its own where QB's nMOS ends on a drain
+    if qb[-1].n != "VSS":
+        qb.append(Contact("VSS", None))
+    columns = list(qb)
+    columns += [Gate("dclkb", "keeper", n=keeper), Contact(ON, "VDD"),
+                Gate("B", "keeper, cross_a", n=keeper, p=_size(sizing.cross_a)),
+                Contact("A", "A")]
+    columns += _pass("D", "A", sizing.pass_a, "pass_a", reverse=False)
+    columns.append(Link("dck"))
+    columns += _pass("DB", "B", sizing.pass_b, "pass_b", reverse=True)
+    columns += [Contact("B", "B"),
+                Gate("A", "keeper, cross_b", n=keeper, p=_size(sizing.cross_b)),
+                Contact(ON, "VDD"), Gate("dclkb", "keeper", n=keeper, link=True)]
+    columns += q
+    levels = {"A": Level(MID), "B": Level(HIGH), "dck": Level(LOW, poly=True),
+              "dclkb": Level(BELOW)}
+    # an output of several drains joins them on the level under the pass devices' poly bar
+    for net in ("Q", "QB"):
+        if sum(1 for c in columns if isinstance(c, Contact) and net in (c.n, c.p)) > 1:
+            levels[net] = Level(LOW)
+    return Row(columns, levels)
+
+
+def _pass(data, node, size, group, reverse):
+    """Pass device fingers from the node's strap towards the middle of the row, sharing one
+    data contact; a second finger ends on a contact of the node."""
+    columns = [Gate("dck", group, n=_size(size)), Contact(data)]
+    if size.fingers == 2:
+        columns += [Gate("dck", group, n=_size(size)), Contact(node)]
+    elif size.fingers != 1:
+        raise MatrixError(f"group {group}: {size.fingers} fingers would give the data pin two "
+                          "contacts, which the layout does not join")
+    return columns[::-1] if reverse else columns
+
+
+def layout(template, sizing=devices.PRESENT):
+    """Placed rows, the site count and the x of both links."""
+    devices.check(sizing)
+    matrix = Matrix(template)
+    lower, upper = lower_row(sizing), upper_row(sizing)
+    start = template.edge_clearance + matrix.end()
+    matrix.place(lower, start)
+    matrix.place(upper, start)
+
+    # each link crosses the middle rail at one x; it jogs under the ntap row of each side to
+    # reach it, and where no such x is clear on both sides the rows are placed again with the
+    # link no further left than the other row has it
+    def link_index(row, net):
+        return next(i for i, c in enumerate(row.columns)
+                    if (isinstance(c, Link) or (isinstance(c, Gate) and c.link)) and c.net == net)
+
+    pairs = [(link_index(lower, net), link_index(upper, net)) for net in ("dck", "dclkb")]
+    for _ in range(len(lower.columns) + len(upper.columns)):
+        lower.crossings, upper.crossings = {}, {}
+        aligned = True
+        for i, j in pairs:
+            low_room, up_room = matrix.jog_room(lower, i), matrix.jog_room(upper, j)
+            left, right = max(low_room[0], up_room[0]), min(low_room[1], up_room[1])
+            grid = template.rules.grid
+            left = math.ceil(left / grid - 1e-6) * grid
+            right = math.floor(right / grid + 1e-6) * grid
+            if left > right + 1e-9:
+                aligned = False
+                break
+            middle = (lower.xs[i] + upper.xs[j]) / 2
+            cross = round(min(max(round(middle / grid) * grid, left), right), 6)
+            lower.crossings[i] = upper.crossings[j] = cross
+        if aligned:
+            break
+        matrix.place(lower, start, {i: upper.xs[j] for i, j in pairs})
+        matrix.place(upper, start, {j: lower.xs[i] for i, j in pairs})
+    else:
+        raise MatrixError("the dck and dclkb links find no crossing of the middle rail")
+    links = [lower.crossings[i] for i, _ in pairs]
+    right = max(lower.xs[-1], upper.xs[-1]) + matrix.end() + template.edge_clearance
+    sites = math.ceil(right / template.site_width - 1e-6)
+    return matrix, lower, upper, sites, links
+
+
+def sites(template, sizing=devices.PRESENT):
+    return layout(template, sizing)[3]
+
+
+def hvdptpl_x1(template, sizing=devices.PRESENT):
     t = template
-    gap = LINK_HALF + t.rules.poly_activ_space
-    c = Canvas(t, "hvdptpl_x1", sites=SITES, double=True,
-               ntap_gaps=[(x - gap, x + gap) for x in (DCK_LINK, DCLKB_LINK)])
-    _lower(Pen(c, upper=False))
-    _upper(Pen(c, upper=True, dx=UPPER_SHIFT))
-    _links(c)
+    matrix, lower, upper, count, links = layout(t, sizing)
+    gap = matrix.r.poly_activ_space + 0.065
+    c = Canvas(t, "hvdptpl_x1", sites=count, double=True,
+               ntap_gaps=[(x - gap, x + gap) for x in links])
+    matrix.c = c
+    matrix.draw(lower, upper=False)
+    matrix.draw(upper, upper=True)
+
+    # pins
+    clk = next(x for x, column in zip(lower.xs, lower.columns)
+               if isinstance(column, Gate) and column.net == "CLK")
+    matrix.pin("CLK", GAP_TRACKS, anchor=(clk, MID - 0.08, MID + 0.08, False))
+    for net in ("Q", "QB", "D", "DB"):
+        matrix.pin(net, BAND_TRACKS)
+    matrix.check()
     return c
-
-
-def _lower(pen):
-    n = (0.58, 1.18)
-    p = (2.42, 3.20)
-    ln, lp, lp_chain = 0.45, 0.40, 0.45
-
-    # diffusion: delay inverters 3 and 2, then inverter 1, the NAND and the driver; the pMOS
-    # strip breaks where the dck link rises
-    pen.active(0.105, 2.065, *n)
-    pen.active(0.105, 2.065, *p)
-    pen.active(2.275, 7.955, *n)
-    pen.active(2.275, 4.965, *p)
-    pen.active(5.325, 8.745, *p)
-
-    # gate columns
-    c2 = pen.column(0.67, 0.67, ln, lp_chain)
-    c1 = pen.column(1.50, 1.50, ln, lp_chain)
-    clk1 = pen.column(2.84, 2.84, ln, lp_chain)
-    c3a = pen.column(3.67, 3.645, ln, lp)
-    clka = pen.column(4.37, 4.425, ln, lp)
-    clkb = pen.column(5.86, 5.865, ln, lp)
-    c3b = pen.column(6.56, 6.645, ln, lp)
-    dclkb = pen.column(7.39, DCLKB_GATE, ln, lp)
-
-    # second driver finger, pMOS only, tied to the first under the dck strap
-    pen.poly(8.005, 1.745, 8.405, 3.38)
-    pen.poly(dclkb, 1.745, 8.405, 1.895)
-
-    # CLK pair of the NAND tied low in the gap, under the dclkb strap and the dck link
-    pen.poly(clka, 1.30, clkb, 1.45)
-
-    # band contacts
-    for x in (0.255, 1.085, 1.915, 2.425, 3.255, 4.785, 6.975, 7.805):
-        pen.diffusion(x, N_MID)
-    for x in (0.255, 1.085, 1.915, 2.425, 3.255, 4.035, 4.815, 5.475, 6.255, 7.035, 7.815,
-              8.595):
-        pen.pmos_contacts(x)
-
-    # supplies
-    for x in (1.085, 3.255, 6.975):
-        pen.m1(x - 0.08, 0, x + 0.08, N_MID)
-    for x in (1.085, 3.255, 4.815, 5.475, 7.035, 8.595):
-        pen.m1(x - 0.08, P_ROWS[-1], x + 0.08, 3.78)
-
-    # c3: strap of inverter 3, onto Metal2 towards the NAND
-    pen.m1(0.175, 0.75, 0.335, 3.11)
-    pen.via(0.255, LN, m1_wide=False)
-    for x in (c3a, c3b):
-        pen.poly_contact(x, LN)
-        pen.via(x, LN, reach=0.215)
-    pen.box(layers.METAL2, 0.155, LN - 0.145, 0.355, LN + 0.145)
-    pen.box(layers.METAL2, 0.155, LN - 0.10, c3b + 0.145, LN + 0.10)
-
-    # c2: nMOS drain on LN and pMOS drain on LP, each to the gate of inverter 3
-    pen.m1(1.835, 0.75, 1.995, LN + 0.08)
-    pen.m1(c2 - 0.13, LN - 0.08, 1.995, LN + 0.08)
-    pen.poly_contact(c2, LN)
-    pen.m1(1.835, LP - 0.08, 1.995, 3.11)
-    pen.m1(c2 - 0.13, LP - 0.08, 1.995, LP + 0.08)
-    pen.poly_contact(c2, LP)
-
-    # c1: strap of inverter 1 to the gate of inverter 2 on LM
-    pen.m1(2.345, 0.75, 2.505, 3.11)
-    pen.m1(c1 - 0.13, LM - 0.08, 2.505, LM + 0.08)
-    pen.poly_contact(c1, LM)
-
-    # CLK on LM from inverter 1 to the NAND
-    pen.poly_contact(clk1, LM)
-    pen.poly_contact(clka, LM)
-    pen.m1(clk1 - 0.13, LM - 0.08, clka + 0.13, LM + 0.08)
-    pen.m1(3.04, LM - 0.08, 3.20, 1.97)
-    pen.c.label("CLK", 3.12, 1.89, 3.04, LM - 0.08, 3.20, 1.97)
-
-    # dclkb: NAND output on LP to the driver gate
-    pen.m1(4.705, 0.75, 4.865, LP + 0.08)
-    pen.m1(3.955, LP - 0.08, dclkb + 0.13, LP + 0.08)
-    for x in (4.035, 6.255):
-        pen.m1(x - 0.08, LP - 0.08, x + 0.08, 3.11)
-    pen.poly_contact(dclkb, LP)
-
-    # dck: driver output strap, over LM to the foot of its link
-    pen.m1(7.725, 0.75, 7.895, 3.11)
-    pen.contact(DCK_LINK, LM)
-    pen.poly(DCK_LINK - 0.15, LM - 0.15, DCK_LINK + 0.15, LM + 0.15)
-    pen.m1(DCK_LINK - 0.13, LM - 0.08, 7.895, LM + 0.08)
-
-
-def _upper(pen):
-    w = UPPER_FRAME
-    mirror = lambda x: round(w - x, 6)
-    n = (0.58, 1.18)
-    p = (2.42, 3.20)
-    ln, lp = 0.45, 0.40
-
-    # nMOS: outputs and keepers on each side, pass devices in the middle
-    for flip in (lambda x: x, mirror):
-        xs = sorted((flip(0.135), flip(2.025)))
-        pen.active(*xs, *n)
-        xs = sorted((flip(1.795), flip(3.625)))
-        pen.active(*xs, *NARROW)
-        xs = sorted((flip(3.435), flip(4.455)))
-        pen.active(*xs, *n)
-
-    # pMOS: output inverters across the band, the cross-coupled pair on its gap side
-    pen.active(0.185, 2.045, *p)
-    pen.active(mirror(2.045), mirror(0.185), *p)
-    pen.active(2.52, 3.60, p[0], CROSS_TOP)
-    pen.active(mirror(3.60), mirror(2.52), p[0], CROSS_TOP)
-
-    # output gates and their ties under the output straps
-    a1 = pen.column(0.70, 0.725, ln, lp)
-    a2 = pen.column(1.53, 1.505, ln, lp)
-    b1 = pen.column(mirror(1.53), mirror(1.505), ln, lp)
-    b2 = pen.column(mirror(0.70), mirror(0.725), ln, lp)
-    pen.poly(a1, LP - 0.075, a2, LP + 0.075)
-    pen.poly(b1, LP - 0.075, b2, LP + 0.075)
-
-    # keepers: dclkb gates reach towards the rail for their contacts, the cross-coupled
-    # gates run on into the pMOS band
-    for x in (2.36, mirror(2.36)):
-        pen.poly(x - ln / 2, C1_LINE - 0.15, x + ln / 2, 1.36)
-    pen.column(3.06, 3.06, ln, lp, bottom=0.70)
-    a_keep = pen.column(mirror(3.06), mirror(3.06), ln, lp, bottom=0.70)
-
-    # pass gates tied by a bar on LN
-    for x in (3.89, mirror(3.89)):
-        pen.poly(x - ln / 2, 0.40, x + ln / 2, LN + 0.15)
-    pen.poly(3.665, LN - 0.15, mirror(3.665), LN + 0.15)
-
-    # band contacts
-    for x in (0.285, 1.115):
-        pen.diffusion(x, N_MID)
-        pen.diffusion(mirror(x), N_MID)
-    for x in (4.305, mirror(4.305)):
-        pen.contact(x, N_MID)
-    for x in (1.945, 3.475):
-        pen.diffusion(x, NARROW_MID)
-        pen.diffusion(mirror(x), NARROW_MID)
-    for x in (0.335, 1.115, 1.895):
-        pen.pmos_contacts(x)
-        pen.pmos_contacts(mirror(x))
-    for x in (2.67, 3.45):
-        pen.diffusion(x, CROSS_MID)
-        pen.diffusion(mirror(x), CROSS_MID)
-
-    # supplies
-    for x in (0.285, 1.945):
-        top = N_MID if x == 0.285 else NARROW_MID
-        pen.m1(x - 0.08, 0, x + 0.08, top)
-        pen.m1(mirror(x) - 0.08, 0, mirror(x) + 0.08, top)
-    for x in (0.335, 1.895, 2.67):
-        pen.m1(x - 0.08, CROSS_MID, x + 0.08, 3.78)
-        pen.m1(mirror(x) - 0.08, CROSS_MID, mirror(x) + 0.08, 3.78)
-
-    # dclkb: keeper gates tied on Metal1 between the nMOS band and the VSS rail
-    for x in (2.36, mirror(2.36)):
-        pen.contact(x, C1_LINE)
-    pen.m1(2.23, C1_LINE - 0.08, mirror(2.23), C1_LINE + 0.08)
-
-    # outputs, widened outwards over a track
-    for net, x, track in (("QB", 1.115, 1.20), ("Q", mirror(1.115), 8.88)):
-        pen.m1(x - 0.08, 0.75, x + 0.08, 3.11)
-        edge = track - pen.dx + (0.08 if track - pen.dx > x else -0.08)
-        x1, x2 = sorted((edge, x))
-        pen.m1(x1, LN - 0.08, x2, 1.55)
-        pen.label(net, track, 1.47, x1, LN - 0.08, x2, 1.55)
-
-    # A: strap, gates of QB's inverter on LM, cross-coupled gate on the right over Metal2
-    pen.m1(3.37, 0.90, 3.555, CROSS_MID + 0.13)
-    pen.poly_contact(a2, LM)
-    pen.m1(a2 - 0.13, LM - 0.08, 5.05, LM + 0.08)
-    pen.via(5.05, A_VIA)
-    pen.contact(a_keep, LM)
-    pen.poly(a_keep - 0.15, LM - 0.15, a_keep + 0.15, LM + 0.15)
-    pen.m1(a_keep - 0.13, A_VIA - 0.105, 6.30, LM + 0.08)
-    pen.via(6.30, A_VIA)
-    pen.box(layers.METAL2, 4.905, A_VIA - 0.10, 6.445, A_VIA + 0.10)
-
-    # B: strap, cross-coupled gate on the left through a poly stub on LP, gates of Q's
-    # inverter on LN
-    pen.m1(mirror(3.555), 0.90, mirror(3.37), CROSS_MID + 0.13)
-    pen.poly(3.285, LP - 0.075, 4.35, LP + 0.075)
-    pen.poly_contact(4.20, LP)
-    pen.m1(4.07, LP - 0.08, mirror(3.37), LP + 0.08)
-    pen.poly_contact(b1, LN)
-    pen.m1(mirror(3.555), LN - 0.08, b1 + 0.13, LN + 0.08)
-
-    # data pins on the pass-device contacts, each widened over a track
-    for net, x1, x2, track in (("D", 3.99, 4.435, 4.56), ("DB", 4.685, 5.11, 5.52)):
-        pen.m1(x1, 0.80, x2, 1.13)
-        pen.label(net, track, 1.05, x1, 0.80, x2, 1.13)
-
-
-def _links(c):
-    """Poly from the lower row to the upper one, under the VDD rail through the ntap gaps."""
-    h = c.height
-
-    # dck: from its contact in the lower gap up to the pass-gate bar
-    c.box(layers.GATPOLY, DCK_LINK - LINK_HALF, LM, DCK_LINK + LINK_HALF, h - LN)
-
-    # dclkb: the driver's gate column on into the right keeper's gate
-    c.box(layers.GATPOLY, DCLKB_LINK - LINK_HALF, 3.0, DCLKB_LINK + LINK_HALF, h - 1.36)

@@ -1,20 +1,17 @@
-"""make lib: python -m swale.char --corner NAME [--corner NAME ...] --out FILE [--min-out FILE]
-CELL ...
+"""python -m swale.char --corner NAME [--corner NAME ...] --out FILE [--min-out FILE] CELL ...
 
-With several corners FILE holds {corner}. The latch's CLK max_transition is the least over the
-corners given, so all of them are characterised in one run. --min-out also writes each corner's
-Liberty of least delays over the side-input states, for minimum paths.
+With several corners FILE holds {corner}. --min-out also writes each corner's Liberty of least
+delays over the side-input states, for minimum paths. make lib runs the latch's own
+characteriser on top of these functions (python -m swale.dptpl lib).
 """
 
 import argparse
 import re
 import sys
-import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from swale.char import arrangement, latch, liberty, model, pool
+from swale.char import liberty, model, pool
 from swale.char.corner import CornerError, read_corner
 from swale.char.jobs import JOINED, JobError, job_list, joined_job_list, ports
 from swale.char.spice import SimulationError
@@ -38,15 +35,17 @@ def read_area(lef):
 
 
 def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_delays=False):
-    """Liberty entries of the cells at one corner, with the latch's entry left as None. With
-    least_delays the entries of least delays follow, else None."""
+    """Liberty entries of the cells at one corner. With least_delays the entries of least
+    delays follow, else None."""
     netlists = {}
     all_jobs = []
+    # every cell is refused or accepted before any netlist is read
     for cell in cells:
-        if cell in NO_LOGIC or cell == latch.CELL:
-            continue
-        if cell not in FUNCTIONS:
+        if cell not in NO_LOGIC and cell not in FUNCTIONS:
             raise CharError(f"{cell} has no logic function to characterise")
+    for cell in cells:
+        if cell in NO_LOGIC:
+            continue
         netlist = Path(netlist_dir) / f"{cell}.spice"
         try:
             pool.check_ports(netlist, cell, ports(cell))
@@ -66,9 +65,6 @@ def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_del
         if cell in NO_LOGIC:
             entries.append((NO_LOGIC[cell], cell, area))
             fastest.append(entries[-1])
-        elif cell == latch.CELL:
-            entries.append(("latch", None, area))
-            fastest.append(entries[-1])
         else:
             cell_jobs = [job for job in all_jobs if job.key.split("/", 1)[0] == cell]
             slowest = model.build(cell, cell_jobs, results, folder)
@@ -84,116 +80,46 @@ def characterise(cells, corner, netlist_dir, lef_dir, work, jobs=None, least_del
     return entries, fastest, len(all_jobs), joined
 
 
-def characterise_latch(corners, netlist_dir, work, slots):
-    """LatchModel of every corner, the corners side by side on one pool of ngspice slots."""
-    netlist = Path(netlist_dir) / f"{latch.CELL}.spice"
-    try:
-        pool.check_ports(netlist, latch.CELL, latch.PORTS)
-    except pool.NetlistError as err:
-        raise CharError(str(err)) from None
-    driver = Path(netlist_dir) / "hvinv_x1.spice"
-    try:
-        pool.check_ports(driver, "hvinv_x1", ports("hvinv_x1"))
-    except pool.NetlistError as err:
-        raise CharError(f"the latch's drivers: {err}") from None
-    semaphore = threading.Semaphore(slots)
-    runners = [latch.Runner(corner, netlist, Path(work) / corner.name / latch.CELL, semaphore,
-                            driver) for corner in corners]
-    with ThreadPoolExecutor(max_workers=len(runners)) as executor:
-        return list(executor.map(latch.characterise, runners))
-
-
-def summary(model_):
-    """One line of the latch's main figures at a corner, ps."""
-    i = len(latch.CONSTRAINT_CLOCK_NS) // 2
-    j = len(latch.CONSTRAINT_DATA_NS) // 2
-    parts = [f"{model_.corner.name}: {latch.CELL}"]
-    for kind in ("setup", "hold"):
-        for sense in ("rise", "fall"):
-            parts.append(f"{kind} {sense} {model_.constraint[(kind, sense)][i][j] * 1e3:.1f}")
-    parts += [f"CLK max_transition {model_.max_clock_slew * 1e3:.1f}",
-              f"least high {model_.width['high'] * 1e3:.1f}",
-              f"least low {model_.width['low'] * 1e3:.1f}"]
-    parts += [f"{kind} of {sense} data raised {amount * 1e3:.1f} for the block"
-              for (kind, sense), amount in sorted(model_.raised.items())]
-    return ", ".join(parts) + f" (constraints at CLK {latch.CONSTRAINT_CLOCK_NS[i]:g} ns, " \
-        f"data {latch.CONSTRAINT_DATA_NS[j]:g} ns)"
-
-
-# the Liberty's six digits round every entry, so a raised table is given this much more
-RAISE_MARGIN_PS = 0.1
-
-
-def block_window(models, corners, texts, windows):
-    """Raise the latch models' constraints, in place, where the per-pin checks of the texts,
-    with DB made from D by an hvinv_x1, enforce less than the bench's window in that
-    arrangement."""
-    for corner, model_ in zip(corners, models):
-        path = windows.replace("{corner}", corner.name)
-        try:
-            figures = arrangement.read_figures(path)
-            rows, _ = arrangement.check(liberty.parse(texts[corner.name]), figures, corner.name)
-        except (OSError, arrangement.ArrangementError) as err:
-            raise CharError(f"the block's window at {corner.name}: {err}") from None
-        for row in rows:
-            for kind, margin in (("setup", row.setup_margin), ("hold", row.hold_margin)):
-                if margin < 0:
-                    latch.raise_constraint(model_, kind, row.sense,
-                                           (RAISE_MARGIN_PS - margin) * 1e-3)
-
-
-def libraries(cells, corners, netlist_dir, lef_dir, work, windows=None, least_delays=False):
-    """{corner name: Liberty text}, the same for the Liberty of least delays with least_delays
-    (else None), and the count of ngspice runs. windows names the bench's figures of the
-    block's arrangement, {corner} standing for the corner."""
-    if latch.CELL in cells and windows is None:
-        raise CharError(f"{latch.CELL} needs the bench's window of the block's arrangement "
-                        "(--window)")
-    if latch.CELL in cells and arrangement.INVERTER not in cells:
-        raise CharError(f"{latch.CELL} is held to the block's window with "
-                        f"{arrangement.INVERTER}'s delay, so {arrangement.INVERTER} must be "
-                        "characterised with it")
-    slots = pool.workers()
+def characterise_corners(cells, corners, netlist_dir, lef_dir, work, jobs=None,
+                         least_delays=False):
+    """Liberty entries of the cells by corner name, the same for the Liberty of least delays
+    and the joined pins' delays with least_delays (else None), and the count of ngspice runs."""
     found, fastest, joined, count = {}, {}, {}, 0
     for corner in corners:
-        found[corner.name], fastest[corner.name], jobs, joined[corner.name] = characterise(
-            cells, corner, netlist_dir, lef_dir, work, slots, least_delays)
-        count += jobs
-    if latch.CELL in cells:
-        models = characterise_latch(corners, netlist_dir, work, slots)
-        least = latch.least([model_.max_clock_slew for model_ in models])
-        # the latch has no side inputs, so both Liberties take the same entry
-        for corner, model_ in zip(corners, models):
-            count += model_.runs
-            for entries in (found, fastest):
-                if entries[corner.name] is None:
-                    continue
-                entries[corner.name] = [("latch", (model_, least), area) if kind == "latch"
-                                        else (kind, item, area)
-                                        for kind, item, area in entries[corner.name]]
+        found[corner.name], fastest[corner.name], runs, joined[corner.name] = characterise(
+            cells, corner, netlist_dir, lef_dir, work, jobs, least_delays)
+        count += runs
+    if not least_delays:
+        return found, None, None, count
+    return found, fastest, joined, count
 
-    def render():
-        return {corner.name: liberty.render(corner, f"swale_hv_{corner.name}", found[corner.name])
-                for corner in corners}
 
-    texts = render()
-    if latch.CELL in cells:
-        block_window(models, corners, texts, windows)
-        texts = render()
-        for model_ in models:
-            print(summary(model_))
-    least_texts = joined_texts = None
-    if least_delays:
-        least_texts = {corner.name: liberty.render(corner, f"swale_hv_{corner.name}_min",
-                                                   fastest[corner.name], least=True)
-                       for corner in corners}
-        joined_texts = {corner.name: liberty.joined(corner.name, joined[corner.name])
-                        for corner in corners}
+def render_all(corners, found, fastest, joined, count, templates=()):
+    """What run() writes: {corner name: Liberty text}, the same for the Liberty of least delays
+    and for the joined delays (None without fastest), and the count of ngspice runs."""
+    texts = {corner.name: liberty.render(corner, f"swale_hv_{corner.name}", found[corner.name],
+                                         templates=templates)
+             for corner in corners}
+    if fastest is None:
+        return texts, None, count, None
+    least_texts = {corner.name: liberty.render(corner, f"swale_hv_{corner.name}_min",
+                                               fastest[corner.name], least=True,
+                                               templates=templates)
+                   for corner in corners}
+    joined_texts = {corner.name: liberty.joined(corner.name, joined[corner.name])
+                    for corner in corners}
     return texts, least_texts, count, joined_texts
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swale.char")
+def libraries(cells, corners, netlist_dir, lef_dir, work, least_delays=False):
+    """{corner name: Liberty text}, the same for the Liberty of least delays and the joined
+    delays with least_delays (else None), and the count of ngspice runs."""
+    found, fastest, joined, count = characterise_corners(
+        cells, corners, netlist_dir, lef_dir, work, pool.workers(), least_delays)
+    return render_all(corners, found, fastest, joined, count)
+
+
+def add_arguments(parser):
     parser.add_argument("--corner", required=True, action="append")
     parser.add_argument("--out", required=True)
     parser.add_argument("--min-out", help="the Liberty of least delays, {corner} standing for "
@@ -204,11 +130,12 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef-dir", default="build/lef")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--window", help="the latch bench's figures in the block's arrangement, "
-                        "{corner} standing for the corner")
     parser.add_argument("cells", nargs="+")
-    args = parser.parse_args(argv)
 
+
+def run(args, build):
+    """Check the output names, then write what build(corners, least_delays) gives, as
+    libraries() gives it; 1 on any refusal or failure."""
     patterns = {"--out": args.out}
     if args.min_out is not None:
         patterns["--min-out"] = args.min_out
@@ -243,11 +170,9 @@ def main(argv=None):
     start = time.monotonic()
     try:
         corners = [read_corner(args.limits, name) for name in args.corner]
-        texts, least_texts, count, joined_texts = libraries(
-            args.cells, corners, args.netlists, args.lef_dir, args.work, args.window,
-            bool(least_outs))
-    except (CharError, CornerError, SimulationError, model.MeasureError, latch.LatchError,
-            JobError, ValueError) as err:
+        texts, least_texts, count, joined_texts = build(corners, bool(least_outs))
+    except (CharError, CornerError, SimulationError, model.MeasureError, JobError,
+            ValueError) as err:
         print(f"error: make lib stopped: {err}", file=sys.stderr)
         return 1
     written = [(out, texts[name]) for name, out in outs.items()]
@@ -261,6 +186,14 @@ def main(argv=None):
     print(f"{', '.join(str(out) for out, _ in written)}: {len(args.cells)} cells, "
           f"{count} ngspice runs, {time.monotonic() - start:.1f} s")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m swale.char")
+    add_arguments(parser)
+    args = parser.parse_args(argv)
+    return run(args, lambda corners, least_delays: libraries(
+        args.cells, corners, args.netlists, args.lef_dir, args.work, least_delays))
 
 
 if __name__ == "__main__":

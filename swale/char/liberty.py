@@ -3,47 +3,43 @@
 import re
 from dataclasses import dataclass, field
 
-from swale.char import grid, latch, model
+from swale.char import grid, model
 
 GENERATOR = "swale.char"
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "power_7x7"
-CLOCK_DELAY_TEMPLATE = "delay_clock_7x7"
-CLOCK_POWER_TEMPLATE = "power_clock_7x7"
-CLOCK_PIN_POWER_TEMPLATE = "power_clock_7"
-CONSTRAINT_TEMPLATE = "constraint_3x3"
 
 
 class LibertyError(ValueError):
     pass
 
 
-def _number(value):
+def number_text(value):
     return f"{value:.6g}"
 
 
-def _index(values):
-    return ", ".join(_number(v) for v in values)
+def index_text(values):
+    return ", ".join(number_text(v) for v in values)
 
 
-def _table(name, template, rows, indent, first=grid.SLEWS_NS, second=grid.LOADS_PF):
+def table_lines(name, template, rows, indent, first=grid.SLEWS_NS, second=grid.LOADS_PF):
     pad = " " * indent
     if second is None:
-        return [f"{pad}{name} ({template}) {{", f'{pad}  index_1 ("{_index(first)}");',
-                f'{pad}  values ("{_index(rows)}");', f"{pad}}}"]
+        return [f"{pad}{name} ({template}) {{", f'{pad}  index_1 ("{index_text(first)}");',
+                f'{pad}  values ("{index_text(rows)}");', f"{pad}}}"]
     lines = [f"{pad}{name} ({template}) {{",
-             f'{pad}  index_1 ("{_index(first)}");',
-             f'{pad}  index_2 ("{_index(second)}");',
+             f'{pad}  index_1 ("{index_text(first)}");',
+             f'{pad}  index_2 ("{index_text(second)}");',
              f"{pad}  values ( \\"]
-    body = [f'{pad}    "{_index(row)}"' for row in rows]
+    body = [f'{pad}    "{index_text(row)}"' for row in rows]
     lines += [line + (", \\" if k < len(body) - 1 else " \\") for k, line in enumerate(body)]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
 
 
 def header(corner, library, least=False):
-    slews = _index(grid.SLEWS_NS)
-    loads = _index(grid.LOADS_PF)
+    slews = index_text(grid.SLEWS_NS)
+    loads = index_text(grid.LOADS_PF)
     low, high = round(grid.SLEW_LOW * 100), round(grid.SLEW_HIGH * 100)
     mid = round(grid.DELAY_AT * 100)
     if least:
@@ -67,7 +63,7 @@ def header(corner, library, least=False):
         "  default_inout_pin_cap : 0;",
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
-        f"  default_max_transition : {_number(grid.SLEWS_NS[-1])};",
+        f"  default_max_transition : {number_text(grid.SLEWS_NS[-1])};",
         f"  input_threshold_pct_fall : {mid};",
         f"  input_threshold_pct_rise : {mid};",
         f"  output_threshold_pct_fall : {mid};",
@@ -78,12 +74,12 @@ def header(corner, library, least=False):
         f"  slew_upper_threshold_pct_fall : {high};",
         f"  slew_upper_threshold_pct_rise : {high};",
         "  nom_process : 1;",
-        f"  nom_temperature : {_number(corner.temp)};",
-        f"  nom_voltage : {_number(corner.vdd)};",
+        f"  nom_temperature : {number_text(corner.temp)};",
+        f"  nom_voltage : {number_text(corner.vdd)};",
         f"  operating_conditions ({corner.name}) {{",
         "    process : 1;",
-        f"    temperature : {_number(corner.temp)};",
-        f"    voltage : {_number(corner.vdd)};",
+        f"    temperature : {number_text(corner.temp)};",
+        f"    voltage : {number_text(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
         f"  lu_table_template ({DELAY_TEMPLATE}) {{",
@@ -98,50 +94,28 @@ def header(corner, library, least=False):
         f'    index_1 ("{slews}");',
         f'    index_2 ("{loads}");',
         "  }",
-        f"  lu_table_template ({CLOCK_DELAY_TEMPLATE}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
-        f'    index_2 ("{loads}");',
-        "  }",
-        f"  power_lut_template ({CLOCK_POWER_TEMPLATE}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
-        f'    index_2 ("{loads}");',
-        "  }",
-        f"  power_lut_template ({CLOCK_PIN_POWER_TEMPLATE}) {{",
-        "    variable_1 : input_transition_time;",
-        f'    index_1 ("{_index(latch.CLOCK_SLEWS_NS)}");',
-        "  }",
-        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
-        "    variable_1 : related_pin_transition;",
-        "    variable_2 : constrained_pin_transition;",
-        f'    index_1 ("{_index(latch.CONSTRAINT_CLOCK_NS)}");',
-        f'    index_2 ("{_index(latch.CONSTRAINT_DATA_NS)}");',
-        "  }",
     ]
 
 
 def logic_cell(cell, area):
-    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number_text(area)};"]
     mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
-    lines.append(f"    cell_leakage_power : {_number(mean)};")
+    lines.append(f"    cell_leakage_power : {number_text(mean)};")
     for when, value in cell.leakage:
         lines += ["    leakage_power () {", f'      when : "{when}";',
-                  f"      value : {_number(value)};", "    }"]
+                  f"      value : {number_text(value)};", "    }"]
     for pin in cell.inputs:
         rise, fall = cell.capacitance[pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number(model.pin_capacitance(rise, fall))};",
-                  f"      rise_capacitance : {_number(rise)};",
-                  f"      fall_capacitance : {_number(fall)};",
-                  f"      max_transition : {_number(grid.SLEWS_NS[-1])};",
+                  f"      capacitance : {number_text(model.pin_capacitance(rise, fall))};",
+                  f"      rise_capacitance : {number_text(rise)};",
+                  f"      fall_capacitance : {number_text(fall)};",
+                  f"      max_transition : {number_text(grid.SLEWS_NS[-1])};",
                   "    }"]
     for output, function in cell.outputs.items():
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{function}";',
-                  f"      max_capacitance : {_number(grid.LOADS_PF[-1])};"]
+                  f"      max_capacitance : {number_text(grid.LOADS_PF[-1])};"]
         for timing in cell.timings:
             if timing.output != output:
                 continue
@@ -150,7 +124,7 @@ def logic_cell(cell, area):
                 lines += [f'        when : "{timing.when}";', f'        sdf_cond : "{timing.when}";']
             lines += [f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(name, DELAY_TEMPLATE, getattr(timing, name), 8)
+                lines += table_lines(name, DELAY_TEMPLATE, getattr(timing, name), 8)
             lines.append("      }")
         for timing in cell.timings:
             if timing.output != output:
@@ -159,80 +133,15 @@ def logic_cell(cell, area):
             if timing.when:
                 lines.append(f'        when : "{timing.when}";')
             for name in ("rise_power", "fall_power"):
-                lines += _table(name, POWER_TEMPLATE, getattr(timing, name), 8)
+                lines += table_lines(name, POWER_TEMPLATE, getattr(timing, name), 8)
             lines.append("      }")
         lines.append("    }")
-    lines.append("  }")
-    return lines
-
-
-def _capacitance(rise, fall, pad):
-    return [f"{pad}capacitance : {_number(model.pin_capacitance(rise, fall))};",
-            f"{pad}rise_capacitance : {_number(rise)};",
-            f"{pad}fall_capacitance : {_number(fall)};"]
-
-
-# DB carries D's complement, so its rising edge is D's falling one
-DATA_SENSES = {"D": {"rise": "rise", "fall": "fall"}, "DB": {"rise": "fall", "fall": "rise"}}
-
-
-def latch_cell(cell, area, max_clock_slew):
-    """The pulsed latch: an ff with Q from IQ and QB from IQN, DB constrained like D."""
-    clocks, loads = latch.CLOCK_SLEWS_NS, grid.LOADS_PF
-    mean = sum(value for _, value in cell.leakage) / len(cell.leakage)
-    lines = [f"  cell ({latch.CELL}) {{", f"    area : {_number(area)};",
-             f"    cell_leakage_power : {_number(mean)};",
-             "    ff (IQ, IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
-    for (kind, sense), amount in sorted(cell.raised.items()):
-        lines.append(f"    /* {kind} of {sense} data raised by {_number(amount * 1e3)} ps to the "
-                     "window of the block's arrangement */")
-    lines += ["    pin (CLK) {", "      direction : input;", "      clock : true;"]
-    lines += _capacitance(*cell.capacitance["CLK"], "      ")
-    lines += [f"      max_transition : {_number(max_clock_slew)};",
-              f"      min_pulse_width_high : {_number(cell.width['high'])};",
-              f"      min_pulse_width_low : {_number(cell.width['low'])};",
-              "      internal_power () {"]
-    for edge in ("rise", "fall"):
-        lines += _table(f"{edge}_power", CLOCK_PIN_POWER_TEMPLATE, cell.clock_power[edge], 8,
-                        clocks, None)
-    lines += ["      }", "    }"]
-    for pin, senses in DATA_SENSES.items():
-        lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin == "D":
-            lines.append("      nextstate_type : data;")
-        lines += _capacitance(*cell.capacitance[pin], "      ")
-        # no constraint is read off its table's data transition index
-        lines.append(f"      max_transition : {_number(latch.CONSTRAINT_DATA_NS[-1])};")
-        for kind in ("setup", "hold"):
-            lines += ["      timing () {", '        related_pin : "CLK";',
-                      f"        timing_type : {kind}_rising;"]
-            for edge in ("rise", "fall"):
-                lines += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE,
-                                cell.constraint[(kind, senses[edge])], 8,
-                                latch.CONSTRAINT_CLOCK_NS, latch.CONSTRAINT_DATA_NS)
-            lines.append("      }")
-        lines.append("    }")
-    for output, state in (("Q", "IQ"), ("QB", "IQN")):
-        lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f'      function : "{state}";',
-                  f"      max_capacitance : {_number(loads[-1])};",
-                  "      timing () {", '        related_pin : "CLK";',
-                  "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
-        for name, source in (("cell_rise", cell.delay), ("rise_transition", cell.transition),
-                             ("cell_fall", cell.delay), ("fall_transition", cell.transition)):
-            edge = "rise" if "rise" in name else "fall"
-            lines += _table(name, CLOCK_DELAY_TEMPLATE, source[(output, edge)], 8, clocks, loads)
-        lines += ["      }", "      internal_power () {", '        related_pin : "CLK";']
-        for edge in ("rise", "fall"):
-            lines += _table(f"{edge}_power", CLOCK_POWER_TEMPLATE, cell.power[(output, edge)], 8,
-                            clocks, loads)
-        lines += ["      }", "    }"]
     lines.append("  }")
     return lines
 
 
 def plain_cell(name, area, marker):
-    lines = [f"  cell ({name}) {{", f"    area : {_number(area)};",
+    lines = [f"  cell ({name}) {{", f"    area : {number_text(area)};",
              "    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
     if marker == "is_filler_cell":
         lines.append("    is_filler_cell : true;")
@@ -240,17 +149,16 @@ def plain_cell(name, area, marker):
     return lines
 
 
-def render(corner, library, cells, least=False):
-    """cells: (kind, object, area) in order; kind is 'logic' with a CellModel, 'latch' with a
-    (LatchModel, CLK max_transition) pair, or a marker. least marks the Liberty of minimum
-    paths in its title."""
-    lines = header(corner, library, least)
+def render(corner, library, cells, least=False, templates=()):
+    """cells: (kind, object, area) in order; kind is 'logic' with a CellModel, 'group' with a
+    function of the area that gives the cell's group, or a marker. templates are lines added
+    after the header's own templates. least marks the Liberty of minimum paths in its title."""
+    lines = header(corner, library, least) + list(templates)
     for kind, item, area in cells:
         if kind == "logic":
             lines += logic_cell(item, area)
-        elif kind == "latch":
-            cell, max_clock_slew = item
-            lines += latch_cell(cell, area, max_clock_slew)
+        elif kind == "group":
+            lines += item(area)
         else:
             lines += plain_cell(item, area, kind)
     lines.append("}")
@@ -269,7 +177,7 @@ def joined(corner_name, rows):
         lines += [f"  cell ({cell}) {{", f'    pins : "{" ".join(pins)}";',
                   f"    output : {output};"]
         for name, table in tables:
-            lines += _table(name, "delay_7x7", table, 4)
+            lines += table_lines(name, "delay_7x7", table, 4)
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -1,4 +1,5 @@
-"""Latch bench figures: after signoff's run of benches/dptpl.sp, or from the project's own runs."""
+"""Latch bench figures, after signoff's run of benches/dptpl.sp or from the project's own runs,
+and make lib's run with the latch."""
 
 import argparse
 import os
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from swale.char.spice import SimulationError
 from swale.char.corner import CornerError, read_corner
-from swale.dptpl import bench, figures, waves
+from swale.dptpl import bench, figures, lib, waves
 
 LIMITS = bench.ROOT / "signoff/swale.limits.toml"
 
@@ -44,6 +45,12 @@ def figure_lines(points, activity=None):
                      f"charge_rise_fc = {activity().charge_rise * 1e15:.2f}",
                      f"charge_fall_fc = {activity().charge_fall * 1e15:.2f}"])
     return lines, errors
+
+
+def pin_lines(pins):
+    """The data pins' capacitance that the twins carried, where the deck measured it, fF."""
+    return [f"{name}_ff = {pins[name + '_ff']:.4f}" for name in bench.PINS
+            if f"{name}_ff" in pins]
 
 
 def point_table(points):
@@ -108,7 +115,11 @@ def main(argv=None):
     sweep.add_argument("--step-ps", type=float, default=10)
     sweep.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     sweep.add_argument("--no-energy", action="store_true")
+    lib.add_arguments(commands.add_parser(
+        "lib", help="the Liberty of the cells, the latch held to the block's window"))
     args = parser.parse_args(argv)
+    if args.command == "lib":
+        return lib.run(args)
 
     try:
         if args.command == "post":
@@ -137,6 +148,7 @@ def main(argv=None):
             lines, errors = figure_lines(
                 sweep.points, None if sweep.activity is None
                 else lambda: figures.activity(sweep.activity, corner.vdd))
+            lines += pin_lines(sweep.pins)
     except (CornerError, figures.FigureError, waves.WaveError, bench.BenchError, SimulationError,
             OSError) as err:
         print(f"dptpl: {err}", file=sys.stderr)

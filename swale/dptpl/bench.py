@@ -8,6 +8,7 @@ from pathlib import Path
 from swale.cdl import logical_lines
 from swale.char import pool, spice
 from swale.dptpl import figures, waves
+from swale.netcap import NetcapError, extracted_capacitance
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches/dptpl.sp"
@@ -76,10 +77,16 @@ def deck_text(corner, netlists, values, deck=DECK, dut=None):
 
 def schematic_netlist(cdl, wiring=0.0):
     """A CDL schematic as ngspice reads it, with a capacitor to VSS on every net inside it."""
+    return schematic_text(Path(cdl).read_text(), wiring, str(cdl))
+
+
+def schematic_text(text, wiring=0.0, source="the schematic"):
+    """As schematic_netlist, from CDL text. wiring is one value in farad for every net inside
+    the cell, or a mapping of net to farad that must name exactly the nets inside it."""
     lines = []
     ports = []
     inside = []
-    for line in logical_lines(Path(cdl).read_text()):
+    for line in logical_lines(text):
         words = line.split()
         if not words or line.startswith("*"):
             lines.append(line)
@@ -92,11 +99,45 @@ def schematic_netlist(cdl, wiring=0.0):
             for net in words[1:5]:
                 if net.upper() not in ports and net not in inside:
                     inside.append(net)
-        elif head == ".ENDS" and wiring:
-            lines += [f"Cwire_{net} {net} VSS {wiring:.4g}" for net in inside]
+        elif head == ".ENDS":
+            lines += _wire_lines(inside, wiring, source)
             inside = []
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def _wire_lines(inside, wiring, source):
+    if not isinstance(wiring, dict):
+        return [f"Cwire_{net} {net} VSS {wiring:.4g}" for net in inside] if wiring else []
+    given = {net.lower(): value for net, value in wiring.items()}
+    nets = {net.lower() for net in inside}
+    missing = sorted(nets - set(given))
+    if missing:
+        raise BenchError(f"{source}: no wiring given for {', '.join(missing)}")
+    stray = sorted(set(given) - nets)
+    if stray:
+        raise BenchError(f"{source}: wiring given for {', '.join(stray)}, which are not nets "
+                         "inside the cell")
+    lines = []
+    for net in inside:
+        value = given[net.lower()]
+        if not value >= 0:
+            raise BenchError(f"{source}: wiring of {net} is {value}")
+        if value:
+            lines.append(f"Cwire_{net} {net} VSS {value:.4g}")
+    return lines
+
+
+def extracted_wiring(spice_path, nets):
+    """Farad on each of the nets as Magic extracted it: every capacitor that touches the net,
+    coupling ones included, taken to ground. A net the extraction does not name is an error."""
+    found = {}
+    for net in nets:
+        try:
+            found[net] = extracted_capacitance(spice_path, net.lower()) * 1e-15
+        except NetcapError as err:
+            raise BenchError(str(err)) from None
+    return found
 
 
 def schematic_netlists(folder, ideal_drivers=False, flop="hvdptpl_x1", wiring=WIRE_INTERNAL):

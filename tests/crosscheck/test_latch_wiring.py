@@ -1,4 +1,5 @@
 from checks import ROOT, read_subcircuit
+from swale import template as tpl
 from swale.cells import dptpl
 from swale.char import spice
 from swale.netcap import (Coefficients, extracted_capacitance, hand_capacitance,
@@ -14,22 +15,29 @@ PORTS = {"CLK", "D", "DB", "Q", "QB", "VDD", "VSS"}
 # Magic names the series nodes of the NAND stacks after their position (net_3_895_0_58)
 SERIES = {"n4a", "n4b"}
 
-# strap of node a in the upper row, joining its nMOS and pMOS drains, and the probe on it
-SHIFT = dptpl.UPPER_SHIFT
-STRAP_A = (3.37 + SHIFT, 4.81, 3.555 + SHIFT, 6.66)
-PROBE_A = (3.46 + SHIFT, 5.56)
-# node b's strap is its mirror image about the upper row's centre line
-STRAP_B = (5.565 + SHIFT, 4.81, 5.75 + SHIFT, 6.66)
+TEMPLATE = ROOT / "template/swale_hv.toml"
 
 # The hand figure leaves out the sidewall coupling to the neighbouring lines, which makes up
-# most of the 0.67 fF that Magic puts between a and b, and comes out near 0.58 of the extracted
-# figure. A doubled extraction (0.29) or a halved one (1.16) falls outside the window.
+# most of the 0.65 fF that Magic puts between a and b, and comes out near 0.61 of the extracted
+# figure. A doubled extraction (0.31) or a halved one (1.23) falls outside the window.
 LOW, HIGH = 0.5, 1.0
 
 NOMINAL = Coefficients(poly_area=87.433, poly_perimeter=44.537, metal1_area=35.015,
                        metal1_perimeter=39.585, metal2_area=18.180, metal2_perimeter=34.798,
                        metal1_poly=78.653, metal1_diffusion=57.702, metal2_metal1=67.225,
                        metal2_poly=25.537)
+
+
+def straps():
+    """Node a's and node b's straps across the upper row's gap, where the generator places
+    them, and a probe on a's."""
+    matrix, _, upper, _, _ = dptpl.layout(tpl.load(TEMPLATE))
+    found = {net: matrix.straps(upper, net, upper=True) for net in ("A", "B")}
+    for net, boxes in found.items():
+        assert len(boxes) == 1, f"node {net.lower()} has {len(boxes)} straps in the upper row"
+    strap_a, strap_b = found["A"][0], found["B"][0]
+    probe_a = ((strap_a[0] + strap_a[2]) / 2, (strap_a[1] + strap_a[3]) / 2)
+    return strap_a, strap_b, probe_a
 
 
 def tech_file():
@@ -58,9 +66,10 @@ def test_kit_nominal_coefficients():
 
 def test_node_a_wiring_against_extraction():
     built(LAYOUT, EXTRACTED)
-    wiring = net_wiring(LAYOUT, CELL, *PROBE_A)
-    assert wiring.covers(*STRAP_A), f"the net at {PROBE_A} is not node a"
-    assert not wiring.covers(*STRAP_B), f"the net at {PROBE_A} reaches node b"
+    strap_a, strap_b, probe_a = straps()
+    wiring = net_wiring(LAYOUT, CELL, *probe_a)
+    assert wiring.covers(*strap_a), f"the net at {probe_a} is not node a"
+    assert not wiring.covers(*strap_b), f"the net at {probe_a} reaches node b"
 
     hand = hand_capacitance(wiring, kit_coefficients(tech_file()))
     extracted = extracted_capacitance(EXTRACTED, "a")

@@ -279,11 +279,8 @@ def test_direct_chain_captures_twice_with_skew(runs, corner):
     check_double_capture(runs, corner, DIRECT_SKEW_PS)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "Design review of the plan, finding L1, predicts a double capture with Q1 wired straight "
-    "to D2, but on the extracted cells with no skew Q1 changes as latch 2's pulse closes, too "
-    "late to be stored, and the chain moves one stage per edge at both corners. Double capture "
-    "starts at 15 ps of skew (typical) and 40 ps (slow)."))
+# design review L1: with Q1 wired straight to D2 the re-designed latch captures twice even with
+# no skew; the starting sizing did so only from 15 ps of skew (typical) and 40 ps (slow)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_direct_chain_captures_twice_at_zero_skew(runs, corner):
     check_double_capture(runs, corner, 0)

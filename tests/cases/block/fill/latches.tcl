@@ -10,8 +10,11 @@ read_liberty $::env(SWALE_LIBERTY)
 read_verilog $::env(SWALE_VERILOG)
 link_design latches
 
-initialize_floorplan -die_area {0 0 28.8 37.8} -core_area {4.8 3.78 24.0 34.02} \
-  -site swale_hv -additional_sites swale_hv_dbl
+# the core is exactly two latches wide, whatever the latch's width
+set latch_width [expr {[[[ord::get_db] findMaster hvdptpl_x1] getWidth] / 1000.0}]
+set core_right [expr {4.8 + 2 * $latch_width}]
+initialize_floorplan -die_area [list 0 0 [expr {$core_right + 4.8}] 37.8] \
+  -core_area [list 4.8 3.78 $core_right 34.02] -site swale_hv -additional_sites swale_hv_dbl
 
 foreach inst [[ord::get_db_block] getInsts] {
   $inst setOrient R0

@@ -4,12 +4,12 @@ from D by one hvinv_x1 beside the latch, as in a block."""
 import argparse
 import math
 import sys
-from bisect import bisect_right
 from collections import namedtuple
 from pathlib import Path
 
 from swale.char import liberty
 from swale.char.liberty import LibertyError
+from swale.char.table import TableError, lookup
 
 LATCH = "hvdptpl_x1"
 INVERTER = "hvinv_x1"
@@ -33,35 +33,6 @@ class ArrangementError(ValueError):
 
 Row = namedtuple("Row", "corner sense inverter setup_d setup_db setup bench_setup setup_margin "
                        "hold_d hold_db hold bench_hold hold_margin")
-
-
-def _position(index, value, what, below=False):
-    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-        raise ArrangementError(f"{what}: index {index} does not increase")
-    if not math.isfinite(value) or value < 0:
-        raise ArrangementError(f"{what}: {value!r} is not a slew or load")
-    if not (index[0] <= value or below) or not value <= index[-1]:
-        raise ArrangementError(f"{what}: {value:g} is outside the index, "
-                               f"{index[0]:g} to {index[-1]:g}")
-    k = max(min(bisect_right(index, value), len(index) - 1) - 1, 0)
-    return k, (value - index[k]) / (index[k + 1] - index[k])
-
-
-def lookup(group, first, second, what, below=False):
-    """Bilinear reading of a 2-D table, never past the ends of its index. With `below`, a value
-    under an index's first entry extends the first segment, as OpenSTA reads a table."""
-    indices = []
-    for name in ("index_1", "index_2"):
-        if name not in group.attributes:
-            raise ArrangementError(f"{what}: no {name}")
-        indices.append(liberty.numbers(", ".join(group.attributes[name])))
-    rows = liberty.table(group)
-    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
-        raise ArrangementError(f"{what}: values are not {len(indices[0])} x {len(indices[1])}")
-    i, u = _position(indices[0], first, f"{what} index_1", below)
-    j, v = _position(indices[1], second, f"{what} index_2", below)
-    return ((1 - u) * ((1 - v) * rows[i][j] + v * rows[i][j + 1])
-            + u * ((1 - v) * rows[i + 1][j] + v * rows[i + 1][j + 1]))
 
 
 def _arc(pin, related, kind=None):
@@ -153,7 +124,7 @@ def report(rows, problems):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swale.char.arrangement")
+    parser = argparse.ArgumentParser(prog="python -m swale.dptpl.arrangement")
     parser.add_argument("--liberty", required=True, help="path, {corner} stands for the corner")
     parser.add_argument("--figures", required=True, help="path, {corner} stands for the corner")
     parser.add_argument("--corner", action="append", required=True)
@@ -169,7 +140,8 @@ def main(argv=None):
             text = Path(args.liberty.replace("{corner}", corner)).read_text()
             figures = read_figures(args.figures.replace("{corner}", corner))
             found, failures = check(liberty.parse(text), figures, corner)
-        except (OSError, UnicodeDecodeError, LibertyError, ArrangementError) as err:
+        except (OSError, UnicodeDecodeError, LibertyError, ArrangementError,
+                TableError) as err:
             problems.append(f"{corner}: {err}")
             continue
         rows += found

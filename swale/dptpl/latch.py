@@ -9,7 +9,7 @@ import numpy as np
 
 from swale.char import grid, spice
 from swale.char.jobs import ramp_ns
-from swale.dptpl import waves
+from swale.dptpl import bench, figures, waves
 
 CELL = "hvdptpl_x1"
 PORTS = ["CLK", "D", "DB", "Q", "QB", "VDD", "VSS"]
@@ -390,8 +390,6 @@ def max_clock_slew(runner, low=CONSTRAINT_CLOCK_NS[0], high=grid.SLEWS_NS[-1]):
     """Largest clock transition, ns, at which data LATE_NS after the edge is still stored, in
     the block's arrangement: the latch bench at that one offset, D from an hvinv_x1 and DB from
     D, timed from the earlier twin."""
-    from swale.dptpl import bench, figures
-
     if runner.driver is None:
         raise LatchError("the CLK slew limit needs the hvinv_x1 netlist of the block's drivers")
     trial = iter(range(10 ** 6))

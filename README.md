@@ -50,16 +50,16 @@ since the latch bench's figures (`swale.dptpl`) import it.
 | hvaoi21_x1 | Y = !((A1 & A2) \| B1) | 6 | 10.8864 | 12.7008 | klayout.db |
 | hvtap    | ties     | 2     | 3.6288    | 3.63      | klayout.db |
 | hvfill   | filler   | 1     | 1.8144    | 1.8144    | klayout.db |
-| hvdptpl_x1 | pulsed latch, Q = D, QB = !D | 20, double | 72.576 | 58.0608 | klayout.db |
+| hvdptpl_x1 | pulsed latch, Q = D, QB = !D | 21, double | 76.2048 | 58.0608 | klayout.db, generated from its device table |
 
 The goals are the specification's maxima (`signoff/swale.limits.toml`). hvfill's goal is exactly
-one 0.48 x 3.78 um site. hvdptpl_x1 misses its goal of sixteen double-height sites by four, and
+one 0.48 x 3.78 um site. hvdptpl_x1 misses its goal of sixteen double-height sites by five, and
 `doc/dptpl.md` gives the reason.
 
 hvdptpl_x1 departs from the other cells in two ways. Its nets dck and dclkb cross the middle VDD
 rail on poly, through two gaps in the ntap row inside the cell; the edge sites keep their tap
-contacts, so abutment is unchanged. Its nets c3 and A run on Metal2 in the gaps between the nMOS
-and pMOS bands, never over a rail, where the power grid's via stacks land. The LEF lists that
+contacts, so abutment is unchanged. Its net c3 hops on Metal2 in the lower row's gap between the
+nMOS and pMOS bands, never over a rail, where the power grid's via stacks land. The LEF lists that
 Metal2 and its Via1 as obstruction, and the pins are on Metal1 as in every other cell.
 
 The row is 3.78 um high on a 0.48 um site (`template/swale_hv.toml`). The other cells of the
@@ -67,8 +67,9 @@ first release are listed in `signoff/pending` until they are drawn.
 
 ## The latch
 
-`cells/hvdptpl_x1.cdl` is the differential pass-transistor pulsed latch, `swale/cells/dptpl.py`
-draws its double-height layout, and `doc/dptpl.md` is its sizing and layout study. signoff runs
+`cells/hvdptpl_x1.cdl` is the differential pass-transistor pulsed latch, held equal to its device
+table `swale/dptpl/devices.py`, from which `swale/cells/dptpl.py` generates its double-height
+layout (the gate-matrix engine is `swale/cells/matrix.py`), and `doc/dptpl.md` is its sizing and layout study. signoff runs
 the latch's specification rows on the netlist that `signoff extract` writes from the layout
 (`signoff sim signoff/swale.toml dptpl --schematic` gives the schematic's figures). The bench
 `benches/dptpl.sp` drives the latch as a block does, D from an hvinv_x1 and DB from D through a
@@ -110,11 +111,14 @@ with the overlap term by hand.
 
 ### The latch in Liberty
 
-`swale/char/latch.py` characterises hvdptpl_x1 in the same `make lib` run, both corners side by
-side, because its CLK `max_transition` is the least over the corners. D and DB are straight
-complementary ramps that cross 50% together, which is how signoff drives the pair it is told of
-in `signoff/swale.toml` (`legal = "D ^ DB"`). The cell is an `ff (IQ, IQN)` clocked on CLK with
-`next_state : "D"`; Q is IQ, QB is IQN, and DB carries D's constraints with the senses exchanged.
+`swale/dptpl/latch.py` characterises hvdptpl_x1 in the same `make lib` run, both corners side by
+side, because its CLK `max_transition` is the least over the corners. That run is
+`python -m swale.dptpl lib`, which characterises the other cells through `swale.char` and
+writes the Liberty with the latch's group and table templates from `swale/dptpl/lib.py`. D and
+DB are straight complementary ramps that cross 50% together, which is how signoff drives the pair
+it is told of in `signoff/swale.toml` (`legal = "D ^ DB"`). The cell is an `ff (IQ, IQN)`
+clocked on CLK with `next_state : "D"`; Q is IQ, QB is IQN, and DB carries D's constraints with
+the senses exchanged.
 
 | figure | how it is taken |
 |--------|-----------------|
@@ -136,7 +140,7 @@ A block makes DB from D through one hvinv_x1, and OpenSTA checks each pin on its
 first runs the latch bench in that arrangement at both corners
 (`build/dptpl/<corner>/figures.txt`). Where the per-pin setup or hold, with hvinv_x1's delay at
 DB's Liberty load, enforces less than the bench's window from D, the characteriser raises that
-table by the shortfall and says so in a comment in the Liberty. `python -m swale.char.arrangement`
+table by the shortfall and says so in a comment in the Liberty. `python -m swale.dptpl.arrangement`
 then checks the written Liberty for each corner and data sense, writes
 `build/lib/arrangement.txt`, and stops `make lib` when any sense falls short.
 

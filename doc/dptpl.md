@@ -8,26 +8,33 @@ onto node A and DB onto node B, a cross-coupled pMOS pair restores full swing, a
 nMOS keepers hold A and B while the pulse is low. QB is driven from A and Q from B.
 
 The sizing was done on the schematic (`cells/hvdptpl_x1.cdl`) with hvinv_x1 drivers on D and
-DB. The layout (`swale/cells/dptpl.py`) is described under Layout. The figures after extraction,
-taken as a block drives the latch, are under Results after extraction, and the latch misses
-its D-Q rows there until it is re-designed.
+DB, and then re-done against the rows in the block's arrangement (Re-design). Every sizing is a
+device table (`swale/dptpl/devices.py`), and the layout (`swale/cells/dptpl.py`) is generated from
+it, so each variant that the study keeps is drawn and extracted. The figures after extraction,
+taken as a block drives the latch, are under Results after extraction. The latch misses its D-Q
+rows there at both corners.
 
 ## Devices
 
 W is per finger. Every finger fits the single-height bands of the template (0.60 um nMOS,
-0.78 um pMOS), and wider devices are repeated instances.
+0.78 um pMOS), and wider devices are repeated instances. The table is the chosen sizing, variant
+m_passb_drv_cross of the re-design.
 
 | devices | function | nMOS W x fingers, L | pMOS W x fingers, L |
 |---|---|---|---|
 | MN1-MN3, MP1-MP3 | pulse delay chain, one inverter each | 0.60 x 1, 0.45 | 0.78 x 1, 0.45 |
 | MN4, MN5, MP4, MP5 | pulse NAND of CLK and c3 (series nMOS) | 0.60 x 2 each, 0.45 | 0.78 x 2 each, 0.40 |
-| MN6, MP6 | pulse driver, dclkb to dck | 0.60 x 1, 0.45 | 0.78 x 2, 0.40 |
-| MN7, MN8 | pass devices D to A, DB to B | 0.60 x 1 each, 0.45 | |
-| MP7, MP8 | cross-coupled restore | | 0.40 x 1 each, 0.40 |
+| MN6, MP6 | pulse driver, dclkb to dck | 0.60 x 1, 0.45 | 0.78 x 3, 0.40 |
+| MN7 | pass device D to A | 0.60 x 1, 0.45 | |
+| MN8 | pass device DB to B | 0.60 x 2, 0.45 | |
+| MP7, MP8 | cross-coupled restore | | 0.30 x 1 each, 0.40 |
 | MN9-MN12 | keepers, gate pairs B/dclkb and A/dclkb in series | 0.30 x 1 each, 0.45 | |
 | MN13, MP13, MN14, MP14 | output inverters, QB from A and Q from B | 0.60 x 2 each, 0.45 | 0.78 x 2 each, 0.40 |
 
-The cell has 18 nMOS and 15 pMOS fingers (33 devices).
+The cell has 19 nMOS and 16 pMOS fingers (35 devices). The sizing the re-design started from
+(`devices.START`) had one finger on MN8, two on MP6 and 0.40 um cross-coupled pMOS, 18 and 15
+fingers. Sections that were written before the re-design (Results on the schematic to Comparison
+with hvtgff_x1) describe that starting sizing, and say so.
 
 ## Bench
 
@@ -273,6 +280,120 @@ latch, until its hold was made to read the value Q is left at as well; since the
 holds 330 ps at typical and 490 ps at slow, against 160 and 220 ps for rising D. signoff's arcs
 check accepts the raised tables at both corners (run of 2026-12-23).
 
+### Data pin capacitance
+
+The Liberty and the bench define the capacitance of D and DB differently, and both definitions
+are kept. The Liberty takes the charge into the pin over its own edge, with complementary ideal
+ramps at 0.06 ns centred in the pulse, so that the pass device is on throughout. That is the load
+which OpenSTA should give the pin's driver while the driver's edge moves. The bench (Bench above)
+takes the charge that one data change draws over a whole period in the block's arrangement. Most
+of the difference flows after the edge has ended, when the pulse opens and the pass device writes
+node A or B from the pin. That charge does not slow the driver's edge, so it does not belong in the
+Liberty, but a twin without it would not carry what the pin draws. A falling D discharges A, which
+holds the output inverter's gate, so the definitions differ most for falling edges.
+
+`make lib` sets the two side by side, per pin, edge and corner, in `build/lib/data_pins.txt`
+(`python -m swale.dptpl.data_pins`), and fails when a Liberty entry or a bench figure is missing or
+unreadable. The bench's figure exceeds the Liberty's by (fF):
+
+| pin and edge | typical | slow |
+|---|---|---|
+| D rising | 0.95 | 1.51 |
+| D falling | 6.15 | 6.96 |
+| DB rising | 0.90 | 1.47 |
+| DB falling | 5.85 | 6.57 |
+
+These are from the sweep commands of `make lib` and `python -m swale.dptpl.data_pins` of 2026-12-23,
+on the extracted netlists and the Liberty of the table above.
+
+The Liberty's figure grows with the data transition, because a slower edge lets more of A's charge
+flow within it. At slow, rising D takes 3.68 fF at 0.06 ns, 4.41 fF at 0.10 ns and 4.66 fF at
+0.16 ns (exploration run of the characteriser's capacitance measurement at those transitions,
+2026-12-23, script not kept). At 0.2 ns the ramp no longer fits within the 309 ps pulse.
+
+The block's fanout step therefore sizes D and DB with a margin of 1 fF over the Liberty's larger
+edge (`DATA_MARGIN_PF` in `swale/block/fanout.py`). The margin is a capacitance rather than a
+share of the pin, because the charge that the pass device adds does not shrink with a variant's
+smaller D. It covers the growth from 0.06 to 0.16 ns above, and it is worth about 18 ps of
+hvinv_x1's rising transition near 11 fF at slow. It is also six times the 0.15 fF by which one
+latch unit met its target without it. The block's use of the margin is described in *Block flow*,
+Synthesis.
+
+`python -m swale.block unit --liberty LIBERTY --report FILE` prints the D capacitance of a slow
+Liberty and the result of one latch unit, and exits non-zero when the unit misses its target, so
+that each sizing variant of the latch reports both. For the present Liberty it gives D 3.677 fF
+rising and 2.656 fF falling, and a latch unit of 11.185 fF that takes hvinv_x1 to 255.1 ps against
+240 ps (run of 2026-12-23). The unit must lose 0.849 fF, so the larger edge of D at slow must
+come down to 2.83 fF before the block can be synthesised again.
+
+## Where the time goes
+
+The D-Q of the worse data sense is split into stages at the bench's least-D-Q offset of that
+sense, in the block's arrangement. For the chosen sizing the worse sense is rising data at both
+corners. The path runs from the twin of D's driver through D, DB's inverter and pass device MN8
+onto B, and from there to Q through Q's inverter at typical, and to QB through A and QB's
+inverter at slow, where B's fall has to turn MP7 on before A rises. Each stage runs from one
+boundary crossing to the next, so the stages of the full run add up to its D-Q exactly:
+
+| boundary | definition |
+|---|---|
+| D's twin at 50% | the earlier twin of rising data at 50% of VDD, the bench's data reference |
+| D, DB at 50% | the pins at 50% of VDD |
+| B at 80% | B falling through 80% of VDD, about one pMOS threshold below the rail (0.57 V at 100 nA at typical, exploration run of the kit's model, deck not kept), where MP7 starts to pull A up |
+| B at 50% | B falling through 50% of VDD |
+| Q at 50% | Q rising through 50% of VDD |
+
+The driver stage starts at the twin, never at the ideal ramp, because the D-Q is timed from the
+twin (*Design review of the plan*, E5). The pass stage covers MN8 pulling B down against MP8, with
+the wait for dck, and regeneration covers B's fall while A rises and turns MP8 off. For falling
+data the chain would be D's twin, D, A at 80%, A or B at 50%, and the output, with no inverter
+stage, because D pulls A down itself.
+
+A split from successive crossings cannot fail, so each stage is run again on its own. A stage's
+run holds every device and capacitor of the bench and of the latch's netlist that touches the
+stage's own nodes. Every other node that those elements reach (the stage's inputs, and the far
+side of its loads) is driven by a piecewise-linear source that plays back that node's waveform
+from the full run. The stage's own nodes start at the full run's values, because the
+cross-coupled pair alone can settle in either state. The delay of each stage is read from its own
+run, at both ends, and the sum of those delays must lie within 10% of the D-Q.
+
+| stage | typical, full run | typical, alone | slow, full run | slow, alone |
+|---|---|---|---|---|
+| D's driver, D's twin to D | -42.4 | -42.5 | -62.8 | -62.8 |
+| DB's inverter, D to DB | 41.9 | 42.0 | 68.8 | 68.7 |
+| pass device against the cross-coupled pMOS, DB to B at 80% | 61.0 | 61.5 | 98.0 | 98.3 |
+| regeneration, B at 80% to B at 50% (typical) or A at 50% (slow) | 63.5 | 63.3 | 105.4 | 105.2 |
+| output inverter into 25 fF, to Q at typical and QB at slow | 174.9 | 174.9 | 288.1 | 288.1 |
+| sum against D-Q | 298.9 | 299.2 (1.001) | 497.5 | 497.6 (1.000) |
+
+Delays are in ps, and the ratio of the separate sum to the D-Q is in parentheses. The figures are
+from `python -m swale.dptpl.split --corner CORNER --netlist build/extracted/hvdptpl_x1.spice
+--driver build/extracted/hvinv_x1.spice` of 2026-12-23 on the chosen sizing, which took the
+offset from the bench's sweep. Its D-Q equals the bench's `dq_min` of Results after extraction.
+The same command takes a schematic with `--schematic` and `--wiring`. On the starting sizing the
+same split had read 74.7 ps for the pass stage, 67.3 ps for regeneration and 189.2 ps for the
+output inverter at typical (327.4 ps in all), and 527.0 ps at slow, with Q the worse output at
+both corners.
+
+The second finger on MN8 takes 14 ps out of the pass stage at typical and 20 ps at slow, and the
+narrower MP7 and MP8 and the earlier pulse of the three-finger driver take the rest. The output
+inverter still takes 58% of the D-Q at both corners. Its two pMOS fingers charge Q's 26.5 fF
+while B is still falling through its lower third, which the pulse leaves at about 0.6 V at
+typical when it closes, so the inverter and B's slow tail together set the largest stage. B's
+fall from DB's crossing to 50% takes 124.5 ps at typical, about half of it regeneration. The driver stage is negative. D reaches 50% before the pulse opens, when the pin
+carries only the pass device's junction, DB's inverter and the wiring, whereas the twin carries
+the pin capacitance taken with the pass device on.
+
+Every neighbouring node is played back, so a stage whose elements and boundaries are complete
+repeats the full run within 0.3 ps. The check fails where a stage leaves out a load or an input or
+starts elsewhere than the stage before it ended. A driver stage timed from the ramp adds the
+twin's own delay, 124 ps at typical and 178 ps at slow on the starting sizing (38% and 34% of
+the D-Q), and
+`tests/crosscheck/test_latch_split.py` asserts that such a split misses. That test runs the split
+at +100 ps at typical, the offset that the capture row requires every variant to capture, in six
+ngspice runs, and read 329.6 ps against 329.9 ps on the starting sizing
+(`pytest tests/crosscheck/test_latch_split.py` of 2026-12-23, before the re-design).
+
 ## Cross-checks
 
 | figure | second measurement | typical | slow |
@@ -310,89 +431,159 @@ the latch's E x D 2% above the flop's (217 against 214 fJ ns). The DB-first benc
 bench's hold figure is not a hold time for the master-slave flop, which captures no data that
 arrives after the edge, so it is not compared.
 
+## Re-design
+
+After extraction, in the block's arrangement, the starting sizing missed `dq_min_typ` and `dq_min`
+by about 80 ps and setup at typical by 8 ps (*Design review of the plan*, B6 and E1). The
+re-design kept the paper's structure and one hvinv_x1 making DB, and looked for the time inside
+the latch. The rows came first and the area goal gave way.
+
+### Search on the schematic
+
+The search (`swale/dptpl/search.py`) runs each variant's schematic, written from the device table,
+with the extraction's wiring on each net of the starting layout, in the block's arrangement at both
+corners, 101 offsets in 10 ps steps. One lever at a time, its first pass (2026-12-23) read:
+
+| variant | change from the start | typical | slow |
+|---|---|---|---|
+| start | none | 349.3 | 562.4 |
+| pass_2 | MN7 and MN8 of two fingers | 330.8 | 526.2 |
+| pass_b2 | MN8 of two fingers | 332.1 | 549.9 |
+| cross_030 | MP7 and MP8 0.30 um | 337.3 | 569.5 |
+| driver_p3 | MP6 of three fingers | 341.0 | 543.3 |
+| q_p3 | MP14 of three fingers | 346.5 | 582.3 |
+| q_n3 | MN14 of three fingers | 390.5 | 634.7 |
+| qb_n1 | MN13 of one finger | 415.5 | 676.5 |
+| keep_060 | keepers 0.60 um | 382.7 | 654.0 |
+| pass_045 | MN7 and MN8 0.45 um | 389.4 | 628.3 |
+
+D-Q in ps. The schematic keeps the kit's modelled gate overlap that the extraction trims, so it
+reads 20 to 40 ps above the extracted netlist. Only a second pass finger gains at both corners.
+A stronger output inverter or keeper loads A or B and the pins, and a weaker one drives the 25 fF
+late. A wider cross-coupled pMOS slows B's fall, and a narrower one gains a little at typical. A
+driver pMOS of three fingers opens the pulse earlier at slow.
+
+### Drawn and extracted variants
+
+The best combinations were drawn by the generator, checked with the kit's DRC, LVS and LEF rules
+and extracted by signoff in a folder of their own, and run in the bench at both corners
+(`python -m swale.dptpl.variant`, which writes `build/variants/variants.tsv`; the runs of
+2026-12-23 below). D-Q in ps, block's arrangement unless marked balanced, hvinv_x1 from the
+library's own extraction.
+
+| variant | change from the start | nMOS / pMOS fingers | sites | typical | slow | balanced, typical / slow | setup typ / slow | hold typ / slow |
+|---|---|---|---|---|---|---|---|---|
+| start, hand layout | none | 18 / 15 | 20 | 327.4 | 527.0 | 242.5 / 396.5 | -91.7 / -120.6 | 330 / 490 |
+| start | none | 18 / 15 | 19 | 324.4 | 520.3 | 241.4 / 391.2 | -92.3 / -122.0 | 340 / 490 |
+| pass_b2 | MN8 two fingers | 19 / 15 | 21 | 307.9 | 491.7 | 233.5 / 369.5 | -96.0 / -143.5 | 330 / 490 |
+| pass_2 | MN7, MN8 two fingers | 20 / 15 | 23 | 310.3 | 494.8 | 208.7 / 348.7 | -106.9 / -147.8 | 350 / 520 |
+| m_pass_cross | pass_2, MP7 and MP8 0.30 um | 20 / 15 | 23 | 304.0 | 482.8 | 216.6 / 370.9 | -107.5 / -153.2 | 350 / 510 |
+| m_pass_drv_cross | m_pass_cross, MP6 three fingers | 20 / 16 | 23 | 302.3 | 476.9 | 209.0 / 357.1 | -106.5 / -148.8 | 360 / 520 |
+| m_pass_drv_cross_qp3 | m_pass_drv_cross, MP14 three fingers | 20 / 17 | 24 | 313.2 | 509.6 | 236.9 / 403.1 | -101.8 / -144.8 | 360 / 520 |
+| r_qn3 | m_pass_drv_cross_qp3, MN14 three fingers | 21 / 17 | 25 | 292.4 | 492.1 | 208.3 / 358.2 | -104.3 / -145.6 | 360 / 530 |
+| **m_passb_drv_cross** | MN8 two fingers, MP6 three, MP7 and MP8 0.30 um | 19 / 16 | 21 | **298.9** | **497.5** | 225.4 / 378.1 | -102.3 / -142.2 | 340 / 490 |
+
+The first row is the hand-drawn layout that the generator replaced (`signoff run` of 2026-12-23
+before the re-design). Every variant captures data 100 ps after the edge at both corners.
+
+m_passb_drv_cross is the chosen sizing. It is the fastest at typical but one (r_qn3, four sites
+wider and 5 ps slower at slow), within 21 ps of the fastest at slow, and it meets setup at both
+corners. A second pass finger on D as well (m_pass_drv_cross) gains 21 ps at slow for two more
+sites, but it raises D's Liberty capacitance from 3.68 to 5.50 fF at slow (`make lib` of that
+sizing, 2026-12-23). One hvinv_x1 then drives a latch unit, with the 1 fF margin, to 289.0 ps
+against the block's 240 ps fanout target, 49 ps over (`python -m swale.block unit` on that
+Liberty, 2026-12-23). The chosen sizing leaves D's pass device as it was.
+
+No variant meets `dq_min_typ` (250 ps) or `dq_min` at slow (450 ps). The least figures tried are
+292.4 and 476.9 ps. Where the time goes shows why. The output inverter charging 25 fF takes more
+than half of the D-Q, and every finger added to it loads B, so its own stage shortens while B's
+fall lengthens. DB's inverter and the pass device against the cross-coupled pMOS take the rest,
+and the block keeps one hvinv_x1 there. With balanced drive the chosen sizing reads 225.4 ps at
+typical, within the bound.
+
 ## Layout
 
-The cell is drawn with klayout.db on twenty double-height sites, 9.60 x 7.56 um (72.576 um2),
-against the specification's goal of sixteen (58.0608 um2). VSS runs on both outer rails and VDD
-on the middle one. Each row has its nMOS band at its VSS rail and its pMOS band at the middle rail.
+The cell is a gate matrix of two rows on the double-height template, generated from the device
+table. The chosen sizing takes 21 double-height sites, 10.08 x 7.56 um (76.2048 um2), against the
+specification's goal of sixteen (58.0608 um2). VSS runs on both outer rails and VDD on the middle
+one. Each row has its nMOS band at its VSS rail and its pMOS band at the middle rail.
 
-| row | nMOS strips, left to right | pMOS strips |
+| row | columns, left to right | wiring levels in the gap |
 |---|---|---|
-| lower | delay inverters 3 and 2; inverter 1, the NAND stacks and the driver in one strip | the same order, broken after the first NAND half for the dck link |
-| upper | QB's inverter, keeper MN10/MN9, pass MN7 with D; DB with pass MN8, keeper MN11/MN12, Q's inverter | QB's inverter and MP7 on the left, MP8 and Q's inverter on the right |
+| lower | delay inverters 3 and 2 sharing a source; inverter 1; the first NAND stack; the dck link; the second NAND stack; the driver | c3 at 1.40 um on Metal1, hopping on Metal2 over what blocks it; c2 split over 1.40 and 2.20 um; c1, CLK and dck at 1.80 um; dclkb at 2.20 um; CLK's second NAND gate tied by poly at 1.335 um |
+| upper | QB's inverter; keeper MN10; keeper MN9 with MP7; A; pass MN7 and D; the dck link; DB and pass MN8; B; keeper MN11 with MP8; keeper MN12; Q's inverter | A at 1.80 um, B at 2.20 um, each reaching past the other's strap on a poly arm; dck a poly bar at 1.40 um; dclkb at 0.52 um, between the nMOS band and the VSS rail |
 
-The two NAND stacks are drawn apart, so the schematic names their middle nodes n4a and n4b. The
-keepers (0.30 um) sit in the half of the nMOS band towards the pMOS, and their dclkb gates are
-contacted between the nMOS band and the VSS rail, where one Metal1 line joins them. The
-cross-coupled pMOS (0.40 um) sit in the half of the pMOS band towards the nMOS, with one contact.
-The upper row is set 0.49 um right of the lower one.
+Levels are row coordinates from the row's own VSS rail. Each column is a gate or a diffusion
+contact in each band, set as close to the one before as the rules allow, so a group of more
+fingers takes more columns and moves the rest along. A device narrower than its band sits at the
+band's gap side. An output with several drains joins them at 1.40 um. dck and dclkb cross the
+middle rail on poly 0.13 um wide through gaps in the ntap row, and each jogs under the ntap row of
+each side to a crossing that both rows leave clear, so the rows are placed apart. No Metal2 comes
+near a rail, where a block's power grid drops its via stacks (*Design review findings*, D1), and
+the LEF lists the Metal2 and Via1 as obstruction.
 
-The Metal1 VDD rail separates the rows. dck and dclkb cross it on poly 0.13 um wide, through two
-gaps in the ntap row, which leave 18 of its 20 contacts. dclkb is one straight poly line from the
-driver's gate through the rail into the right keeper's gate; dck rises from a contact in the lower
-gap to the bar that joins the pass gates. Metal2 carries c3 across the lower row's gap, where the
-straps of the delay inverters close every Metal1 track, and A past B's strap in the upper row's
-gap. No Metal2 comes near a rail, where a block's power grid drops its via stacks (*Design review
-findings*, D1). The LEF lists the Metal2 and Via1 as obstruction (`lef/hvdptpl_x1.lef`).
+The generator refuses, with the device group named, a finger wider than its band, a pass device
+of three fingers (two data contacts it does not join), a NAND of other than two stacks, and a
+delay chain of more than one finger an inverter. Its own check stops the drawing where two nets'
+shapes come closer than the spacing rule, and signoff's DRC, LVS, LEF and abutment checks judge
+every drawn cell.
 
-### Why twenty sites
+### Width
 
-The upper row sets the width. Its nMOS diffusion spans 8.85 um, which with half an Activ space at
-each side edge needs 9.06 um, nineteen sites. Sixteen sites leave two nMOS bands of 7.47 um each
-inside the edge clearance, 14.94 um in all. The eighteen nMOS fingers need 16.33 um: 15.22 um of
-gate pitch (0.83 um a contacted finger, 1.53 um a series pair between contacts), at least three
-strips because six nets end a strip (c1, c2, c3, dck, D and DB), 0.30 um of end diffusion a
-strip, and a 0.21 um break where two strips share a band. Seventeen sites give 15.90 um and
-cannot hold them. Eighteen would hold them only in a split that puts the output inverters beside
-the pulse generator and links eight nets between the rows.
-
-A first layout on nineteen sites (68.947 um2) took dck and dclkb over the rail on Metal2 and
-passed every drawn check, but in a block the power grid's via stacks on the middle rail would
-have shorted both nets to VDD (*Design review findings*, D1). A poly link needs a column free of
-pMOS in both rows, 0.27 um wide. dclkb runs straight up the driver's gate column into the right
-keeper, so that column must stay under the keeper, and dck needs a column under the upper row's
-pMOS-free middle, between MP7 and MP8. Breaking the lower pMOS strip there costs
-0.57 um (a second VDD contact and the link's column), and in nineteen sites no break point met
-both conditions. The twentieth site opens it: the lower pMOS strip breaks after the first NAND
-half, the part to its right moves by 0.66 um, and the upper row moves by 0.49 um.
-
-The devices that set the width are the two-finger output nMOS (MN13, MN14), which drive the
-25 fF loads, and the two-finger NAND stack (MN4, MN5), which the pulse timing needs.
+The upper row sets the width. The start's 18 nMOS fingers took 19 sites in the generated layout
+against 20 in the hand layout, because the links no longer have to align the rows. The chosen
+sizing's second finger on MN8 and third on MP6 add two sites. Pin access on the chosen layout
+(`python -m swale.pinaccess lef/hvdptpl_x1.lef`, 2026-12-23) keeps 7 of 21 vertical Metal2
+tracks free across the cell, against 5 of 20 in the hand layout, because A and B cross each
+other's straps on poly and c3 hops on Metal2 only where it must. Q and QB have two or more clear
+crossings, and CLK, D and DB one each (*Design review findings*, D2 and D3).
 
 ## Results after extraction
 
-signoff runs the bench on the netlists that `signoff extract` writes, the latch's and hvinv_x1's
-(`signoff run signoff/swale.toml` of 2026-12-23 on the twenty-site layout). `make crosscheck` of
-the same day ran the same netlists through `swale.dptpl` (`test_latch_rows_after_extraction`) in
-both arrangements, and its block column equals signoff's to the printed digit.
+signoff runs the bench on the netlists that `signoff extract` writes, the latch's and hvinv_x1's.
+The table is the chosen sizing on its generated layout (`signoff run signoff/swale.toml` of
+2026-12-23 for the block's arrangement, whose rows equal those of `make lib`'s own sweep, and
+`python -m swale.dptpl.variant` of the same day for the balanced columns, which runs no
+activity).
 
 | row | bound | typical, block | slow, block | typical, balanced | slow, balanced |
 |---|---|---|---|---|---|
-| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 327.4 | 527.0 | 242.5 | 396.5 |
-| setup (ps) | <= -100 | -91.7 | -120.6 | -163.3 | -228.5 |
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 298.9 | 497.5 | 225.4 | 378.1 |
+| setup (ps) | <= -100 | -102.3 | -142.2 | -172.7 | -245.4 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 330 | 490 | 340 | 490 |
-| energy_cycle (fJ) | printed | 496.3 | 400.2 | 495.9 | 399.9 |
-| peak_idd (mA) | printed | 0.660 | 0.375 | 0.671 | 0.380 |
-| charge_rise (fC) | printed | 99.7 | 73.7 | 100.0 | 74.1 |
-| charge_fall (fC) | printed | 50.7 | 59.8 | 50.3 | 59.2 |
+| hold (ps) | <= 600 | 340 | 490 | 340 | 500 |
+| energy_cycle (fJ) | printed | 535.1 | 431.5 | not run | not run |
+| peak_idd (mA) | printed | 0.687 | 0.389 | not run | not run |
+| charge_rise (fC) | printed | 111.4 | 80.3 | not run | not run |
+| charge_fall (fC) | printed | 50.7 | 63.5 | not run | not run |
 
-The rows are judged in the block's arrangement. There the latch misses `dq_min_typ` by 77 ps,
-`dq_min` at slow by 77 ps, and setup at typical by 8 ps. These are open items until the latch is
-re-designed, and no bound moves. The balanced arrangement is 85 ps faster at typical and 130 ps at
-slow, which agrees with the review's second measurement (*Design review of the plan*, B6) within
-5 ps. With the DB-first bench signoff had read 202.4 ps and 332.0 ps, and every row passed.
+The rows are judged in the block's arrangement. There the latch misses `dq_min_typ` by 49 ps and
+`dq_min` at slow by 48 ps, and meets setup, capture and hold at both corners. No bound moved. The
+starting sizing on the hand layout had read 327.4 and 527.0 ps, and missed setup at typical
+(-91.7 ps), so the re-design won 28.5 ps at typical and 29.5 ps at slow. The balanced
+arrangement is 74 ps faster at typical and 119 ps at slow. The re-design costs 38.8 fJ a cycle at
+typical (535.1 against 496.3 fJ) and 11.7 fC on the rising clock edge; the study did not split
+that energy by device.
 
-Window from D and settled CLK->Q of each data sense, in the block's arrangement (the bench's own
-figures, `make crosscheck` of 2026-12-23):
+Window from D and settled CLK->Q of each data sense, in the block's arrangement (`make lib`'s
+sweep of 2026-12-23, `build/dptpl/CORNER/figures.txt`):
 
 | figure | typical, rising D | typical, falling D | slow, rising D | slow, falling D |
 |---|---|---|---|---|
-| setup by the 2% rule (ps) | -91.7 | -116.3 | -120.5 | -158.3 |
-| last captured offset (ps) | 150 | 150 | 210 | 210 |
-| hold (ps) | 160 | 330 | 220 | 490 |
-| settled CLK->Q (ps) | 416.2 (Q rise) | 394.1 (Q fall) | 642.6 (Q rise) | 619.8 (Q fall) |
-| settled CLK->QB (ps) | 401.3 (QB fall) | 401.1 (QB rise) | 636.8 (QB fall) | 612.4 (QB rise) |
+| setup by the 2% rule (ps) | -102.3 | -121.7 | -142.3 | -143.5 |
+| last captured offset (ps) | 180 | 180 | 260 | 260 |
+| hold (ps) | 190 | 340 | 270 | 490 |
+| settled CLK->Q (ps) | 389.3 (Q rise) | 364.2 (Q fall) | 594.2 (Q rise) | 583.5 (Q fall) |
+| settled CLK->QB (ps) | 396.0 (QB fall) | 389.0 (QB rise) | 630.7 (QB fall) | 591.8 (QB rise) |
+
+For the chosen sizing `make lib` finds data 100 ps after the edge captured up to a CLK transition
+of 745.9 ps at typical and 1074.2 ps at slow (`make lib` of 2026-12-23). Both lie past 0.64 ns,
+the last clock slew of the latch's own tables, so the Liberty gives CLK a `max_transition` of
+640 ps at both corners rather than a slew its tables do not reach. The starting sizing's limit,
+605.5 ps, lay inside them.
+
+The rest of this section describes the starting sizing on the hand layout (`make crosscheck` of
+2026-12-23 before the re-design).
 
 Rising data sets the setup. With balanced drive Q rises 401.6 ps after CLK at typical and
 613.6 ps at slow, so the block's arrangement adds 14.6 ps and 29.0 ps to a rising Q (*Design

@@ -72,6 +72,29 @@ The library has no buffer yet, so the project's own step then inserts, in this o
    every latch 150 ps of hold slack at both corners before placement. Hold is tighter at the
    typical corner than at the slow one, so both are used.
 
+The trees load a latch's D and DB with their Liberty capacitance, the larger edge, plus a margin
+of 1 fF (`DATA_MARGIN_PF`), because the Liberty's figure is taken at a faster data edge than the
+trees give (*hvdptpl_x1 sizing and layout study*, Data pin capacitance). Every latch's D is driven
+by one hvinv_x1, from logic, a tree, hold padding or the input port's driving cell, so before the
+trees are built the step checks one latch unit. The unit is D with the margin, the input of the
+hvinv_x1 that makes DB, and 2 fF of wiring for each of the two. One hvinv_x1, its input at the
+target transition, must drive it within 0.75 of D's `max_transition`, which is 240 ps at slow.
+When it cannot, synthesis stops and names the excess in ps and the capacitance that the unit must
+lose. `python -m swale.block unit` gives the same figures for any slow Liberty. Those below are
+from `python -m swale.block unit --liberty lib/swale_hv_slow_3p00V_125C.lib` of 2026-12-23, and
+without the margin from the same function with the margin set to zero.
+
+| latch unit at slow | without the margin | with the margin |
+|---|---|---|
+| load | 10.185 fF | 11.185 fF |
+| hvinv_x1 transition | 237.3 ps | 255.1 ps |
+| against 240 ps | 0.151 fF to spare | 15.1 ps past, 0.849 fF too much |
+
+With the present Liberty no tree can help, since the unit does not fit a single hvinv_x1 and
+cannot be split, so synthesis of spi_regs stops at this check until the latch's D comes down.
+Before the margin the same command gave the netlist whose figures are under Results (`python -m
+swale.block synth` as `make block` runs it, for `flow/designs/spi_regs`, 2026-12-23).
+
 Synthesis stops when OpenSTA, before placement, still reports a `max_transition`,
 `max_capacitance` or fanout violation, and when a latch's D is driven by anything but hvinv_x1
 or an input port.
@@ -119,19 +142,19 @@ first flops. One SPEF serves both corners, because the kit gives one set of Open
 
 ## Results
 
-From `make block` and `make block-sta` of 2026-12-23 on 8 cores. The pwm8 column is from
-`make blocks SKIP_BUILD=1` of the same day, which gave the spi_regs figures again unchanged.
+From `make blocks SKIP_BUILD=1` of 2026-12-23 on 8 cores, with the re-designed latch (21 sites)
+and other simulations running on the same machine, so the flow times are long.
 
 | figure | spi_regs | pwm8 |
 |---|---|---|
-| cells (no fill) | 1279: 96 hvdptpl_x1, 385 hvaoi21_x1 (185 as NOR2), 576 hvinv_x1, 222 hvtap | 256: 18 hvdptpl_x1, 75 hvaoi21_x1 (49 as NOR2), 117 hvinv_x1, 46 hvtap |
-| hvinv_x1 by use | 96 DB, 64 clock tree, 209 fanout trees, 44 hold padding, 163 logic | 18 DB, 14 clock tree, 42 fanout trees, 4 hold padding, 39 logic |
-| hvfill | 5706 | 1427 |
+| cells (no fill) | 1289: 96 hvdptpl_x1, 385 hvaoi21_x1, 586 hvinv_x1, 222 hvtap | 270: 18 hvdptpl_x1, 75 hvaoi21_x1, 131 hvinv_x1, 46 hvtap |
+| hvinv_x1 by use | 96 DB, 64 clock tree, 209 fanout trees, 54 hold padding, 163 logic | 18 DB, 14 clock tree, 42 fanout trees, 18 hold padding, 39 logic |
+| hvfill | 5484 | 1349 |
 | core | 160.32 x 158.76 um, 25452.4 um2, 42 rows | 72.96 x 75.60 um, 5515.8 um2, 20 rows |
-| utilisation | 59.3% (cells and taps over the core) | 53.1% |
-| flow time | 30.9 s (synthesis in the flow to GDS), with 2 to 3 s of the project's synthesis | 20.6 s (40.1 s for spi_regs in the same run) |
+| utilisation | 60.9% (cells and taps over the core) | 55.6% |
+| flow time | 188.9 s | 112.2 s |
 | detailed route, antennas | 0 violations, 0 antenna violations | 0 violations, 0 antenna violations |
-| worst setup slack | 13.842 ns typical, 10.536 ns slow (20 ns clock) | 14.836 ns typical, 14.231 ns slow (20 ns clock) |
-| worst hold slack | 0.208 ns typical, 0.367 ns slow | 0.205 ns typical, 0.364 ns slow |
-| clock slew at a latch | 303.9 ps typical, 455.2 ps slow, against 605.5 ps | 255.0 ps typical, 376.9 ps slow |
-| late derate of the latch | 1.2782 typical, 1.3332 slow | 1.2782 typical, 1.3332 slow |
+| worst setup slack | 13.637 ns typical, 10.198 ns slow (20 ns clock) | 14.813 ns typical, 14.192 ns slow (20 ns clock) |
+| worst hold slack | 0.154 ns typical, 0.301 ns slow | 0.237 ns typical, 0.420 ns slow |
+| clock slew at a latch | 326.8 ps typical, 493.5 ps slow, against 640.0 ps | 271.3 ps typical, 404.5 ps slow, against 640.0 ps |
+| late derate of the latch | 1.4035 typical, 1.4245 slow | 1.4035 typical, 1.4245 slow |
