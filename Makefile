@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial block block-sta blocks
+	flexcell-trial block block-sta blocks noise
 
 all: views
 
@@ -68,6 +68,14 @@ unit: venv
 	@mkdir -p build/pytest
 	$(PY) -m pytest -q --basetemp=build/pytest/unit --ignore=tests/crosscheck
 
+# peak VDD current, charge and dI/dt of every drawn cell on each edge, on the extracted netlists, at
+# the template's [noise] corner against its budget and at slow with none; a cell over a budget is
+# printed as a miss and needs its swale-noise row in signoff/pending, and a run that can't finish
+# fails
+noise: $(if $(SKIP_BUILD),venv,extract)
+	$(PY) -m swale.noise --second slow_3p00V_125C --netlists build/extracted --work build/noise \
+		--report build/noise/report.txt $(DRAWN)
+
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv
 	@mkdir -p build/pytest
@@ -122,7 +130,7 @@ test: venv
 	@rm -f build/stages.tsv
 	@$(STAGE) run unit $(MAKE) --no-print-directory unit
 	@$(STAGE) run build $(MAKE) --no-print-directory lef extract
-	@$(STAGE) run lib $(MAKE) --no-print-directory verilog crosscheck SKIP_BUILD=1
+	@$(STAGE) run lib $(MAKE) --no-print-directory verilog noise crosscheck SKIP_BUILD=1
 	@$(STAGE) run block $(MAKE) --no-print-directory blocks SKIP_BUILD=1
 	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
 		$(MAKE) --no-print-directory pending; \

@@ -303,8 +303,15 @@ Budgets
      - dI/dt is the slope of the supply current between 10% and 90% of its peak on the rising
        side, with the input driven through an hvinv_x1 at a stated time step. The 40 mA/ns
        budget stays.
-     - Not built yet (``review:B4``). The noise report and its hand check for hvinv_x1 come with
-       ``make noise``.
+     - ``make noise`` (``swale/noise.py``) drives every input through an hvinv_x1 at a fixed 1 ps
+       step and takes the 10% to 90% slope of the hump that holds the peak (E3). A peak that lies
+       at the source ramp's first corner is marked in the report. ``tests/test_noise.py`` holds a
+       step and a spike at the ramp's corner that the slope must not report;
+       ``tests/crosscheck/test_noise_hand.py`` holds hvinv_x1's rising output at typical against
+       the DC currents of the kit's sg13_hv_pmos model card at the run's own node voltages: the
+       peak within 5%, dI/dt between 0.6 and 1.0 times the quasi-static slope (the quasi-static
+       current leaves out the gate's displacement current), and the falling output under a tenth
+       of the rising one.
    * - B5. CI does not fit its time as planned
      - high
      - One latch transient takes about 1 s. Setup and hold on a 7 x 7 grid with about 12
@@ -784,7 +791,11 @@ follow, and T2 was fixed after the review.
      - On a capturing edge the 10% point falls on the pulse generator's hump, so the loudest edge
        ranks the quietest.
      - dI/dt from the valley before the peak's hump, capturing and quiet edges apart.
-     - Open: comes with ``make noise``, the pending row review:E3.
+     - ``tests/test_noise.py`` holds a synthetic two-hump current with its valley at 30% of the
+       peak, and two pulses of unequal height in both orders. ``tests/crosscheck/test_noise_bench.py``
+       runs the report's latch deck in the bench's arrangement at typical and holds the capturing
+       edge's peak and charge within 5% of the bench's peak_idd and of the bench's charge over
+       that edge's window; it records the plain rule beside the hump's slope.
    * - E4. The layout rewrite and the code move break three fault patches
      - medium
      - The pulse-chain and MP8-gate faults hunked the hand coordinates, the setup-positive-only

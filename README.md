@@ -9,7 +9,7 @@ library's flop is a differential pass-transistor pulsed latch.
 
 ```
 make        # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog views
-make test   # unit tests, a rebuild of every drawn cell, the routed blocks, and signoff run
+make test   # unit tests, a rebuild of every drawn cell, the noise report, the routed blocks, and signoff run
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
@@ -165,6 +165,17 @@ The LEF gives each input pin its gate area from the schematic and each pin that 
 diffusion its diffusion area, traced on the layout. `python -m swale.pinaccess LEF...` counts
 each signal pin's clear track crossings and free Metal2 escapes, and each cell's free vertical
 Metal2 tracks.
+
+## The noise report
+
+`make noise` writes `build/noise/report.txt`: for every drawn cell on its extracted netlist, each
+input edge (each clock edge of the latch, capturing and quiet apart) with its peak VDD current,
+the charge drawn from VDD in the edge's window and dI/dt, the 10% to 90% slope of the hump that
+holds the peak from the valley before it, at a fixed 1 ps step. The template's `[noise]` corner
+is judged against its budget (2.0 mA, 40 mA/ns), and the slow corner is reported with none. A
+cell over a budget is printed as a miss and must stand in `signoff/pending` as
+`swale-noise:CELL`; `make test` runs it, and a run that cannot finish fails. `doc/noise.md`
+gives the method, the tables of both corners and the second calculations.
 
 ## The block
 
