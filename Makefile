@@ -74,7 +74,7 @@ unit: venv
 # fails
 noise: $(if $(SKIP_BUILD),venv,extract)
 	$(PY) -m swale.noise --second slow_3p00V_125C --netlists build/extracted --work build/noise \
-		--report build/noise/report.txt $(DRAWN)
+		--report build/noise/report.txt --table build/noise/noise.tsv $(DRAWN)
 
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv

@@ -475,6 +475,16 @@ def table(rows, quiet, limit=None):
     return lines
 
 
+TSV_HEAD = "corner\tcell\tedge\tside_inputs\tpeak_ma\tcharge_fc\tdidt_ma_per_ns\tat_ramp_corner"
+
+
+def tsv_lines(corner, rows):
+    """The rows of one corner for other tools, tab-separated, in the report's units."""
+    return [f"{corner}\t{row.cell}\t{row.edge}\t{row.inputs or '-'}\t{row.figures.peak * 1e3:.4f}\t"
+            f"{row.figures.charge * 1e15:.2f}\t{row.figures.didt * 1e-6:.3f}\t{int(row.corner)}"
+            for row in rows]
+
+
 def miss_lines(found):
     lines = []
     for cell, items in found.items():
@@ -536,6 +546,8 @@ def main(argv=None):
     parser.add_argument("--pending", default=str(ROOT / "signoff/pending"))
     parser.add_argument("--work", default=str(ROOT / "build/noise"))
     parser.add_argument("--report", default=str(ROOT / "build/noise/report.txt"))
+    parser.add_argument("--table", default=str(ROOT / "build/noise/noise.tsv"),
+                        help="the same rows, tab-separated, for the datasheets")
     args = parser.parse_args(argv)
     try:
         template = load(args.template)
@@ -545,10 +557,12 @@ def main(argv=None):
         corners = [read_corner(args.limits, template.noise["corner"])]
         corners += [read_corner(args.limits, name) for name in args.second]
         lines = header(template, drive)
+        tsv = [TSV_HEAD]
         found = {}
         for index, corner in enumerate(corners):
             all_runs = runs(args.cells, corner, args.netlists, drive)
             rows = simulate(all_runs, Path(args.work) / corner.name, corner.vdd, drive)
+            tsv += tsv_lines(corner.name, rows)
             lines.append("")
             if index == 0:
                 lines.append(f"{corner.name}, the template's corner; budget: peak "
@@ -568,6 +582,8 @@ def main(argv=None):
     text = "\n".join(lines) + "\n"
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
+    Path(args.table).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.table).write_text("\n".join(tsv) + "\n")
     print(text, end="")
     for error in errors:
         print(f"noise: {error}", file=sys.stderr)

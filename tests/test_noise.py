@@ -326,3 +326,13 @@ def test_main_fails_on_a_garbled_template(tmp_path, capsys):
     template.write_text("kit = \n")
     assert noise.main(["hvinv_x1", "--template", str(template)]) == 1
     assert "TOML" in capsys.readouterr().err
+
+
+def test_tsv_rows_in_the_report_units():
+    rows = [noise.Row("hvinv_x1", "A fall, Y rise", "", figures(0.1935, 3.577), False),
+            noise.Row("hvaoi21_x1", "B1 rise, Y fall", "A1=0 A2=0", figures(0.0038, 0.449), True)]
+    lines = noise.tsv_lines("typ_3p30V_25C", rows)
+    assert noise.TSV_HEAD.split("\t")[4] == "peak_ma"
+    assert lines[0].split("\t") == ["typ_3p30V_25C", "hvinv_x1", "A fall, Y rise", "-", "0.1935",
+                                    "0.00", "3.577", "0"]
+    assert lines[1].split("\t")[3] == "A1=0 A2=0" and lines[1].endswith("\t1")

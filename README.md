@@ -168,7 +168,7 @@ Metal2 tracks.
 
 ## The noise report
 
-`make noise` writes `build/noise/report.txt`: for every drawn cell on its extracted netlist, each
+`make noise` writes `build/noise/report.txt` (and the same rows in `build/noise/noise.tsv`): for every drawn cell on its extracted netlist, each
 input edge (each clock edge of the latch, capturing and quiet apart) with its peak VDD current,
 the charge drawn from VDD in the edge's window and dI/dt, the 10% to 90% slope of the hump that
 holds the peak from the valley before it, at a fixed 1 ps step. The template's `[noise]` corner
