@@ -213,7 +213,7 @@ class Sweep:
 
 
 def run_sweep(corner, netlists, folder, start_ps, stop_ps, step_ps, values=None, chunks=None,
-              energy=False, dut=None):
+              energy=False, dut=None, deck=DECK, activity_names=figures.ACTIVITY_NAMES):
     """The offset sweep split over ngspice processes; the activity run goes with the first.
 
     Gives the sweep points, the activity run's waveforms (None without energy) and the pin
@@ -236,7 +236,7 @@ def run_sweep(corner, netlists, folder, start_ps, stop_ps, step_ps, values=None,
         work = folder / f"part{index}"
         for name in ("sweep.dat", "activity.dat"):
             (work / name).unlink(missing_ok=True)
-        pins = spice.run(deck_text(corner, netlists, values, dut=dut), work,
+        pins = spice.run(deck_text(corner, netlists, values, deck=deck, dut=dut), work,
                          [f"{name}_ff" for name in PINS] if measured else [], ngspice, root)
         blocks = waves.read_blocks(work / "sweep.dat", figures.SWEEP_NAMES)
         if len(blocks) != len(part):
@@ -248,7 +248,7 @@ def run_sweep(corner, netlists, folder, start_ps, stop_ps, step_ps, values=None,
     points = [point for part, _ in results for point in part]
     activity = None
     if energy:
-        runs = waves.read_blocks(folder / "part0/activity.dat", figures.ACTIVITY_NAMES)
+        runs = waves.read_blocks(folder / "part0/activity.dat", activity_names)
         if len(runs) != 1:
             raise BenchError(f"{folder}/part0/activity.dat holds {len(runs)} runs, expected 1")
         activity = runs[0]
