@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial block block-sta blocks noise
+	flexcell-trial block block-sta blocks noise datasheets
 
 all: views
 
@@ -75,6 +75,16 @@ unit: venv
 noise: $(if $(SKIP_BUILD),venv,extract)
 	$(PY) -m swale.noise --second slow_3p00V_125C --netlists build/extracted --work build/noise \
 		--report build/noise/report.txt --table build/noise/noise.tsv $(DRAWN)
+
+# one page a drawn cell from the committed Liberty and LEF, the GDS, the noise report and the
+# latch's comparison with hvtgff_x1; the Markdown is copied to doc/datasheets, the PDF stays
+# in build/datasheets. The Liberty is never rebuilt here.
+datasheets: $(if $(SKIP_BUILD),venv,noise)
+	$(PY) -m swale.datasheet $(CORNERS:%=--corner %) --liberty 'lib/swale_hv_{corner}.lib' \
+		--lef-dir lef --gds-dir build/gds --noise build/noise/noise.tsv \
+		--compare build/compare/compare.tsv --out build/datasheets $(DRAWN)
+	@mkdir -p doc/datasheets
+	cp $(DRAWN:%=build/datasheets/%.md) doc/datasheets/
 
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv

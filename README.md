@@ -38,8 +38,8 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is list
 The rule values come from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Layouts are drawn
 with the `klayout` Python module, because the layout that c4m-flexcell gives on this row fails
 the kit's DRC deck (`make flexcell-trial` repeats that run). The packages are pinned in
-`pyproject.toml`, and every package the plan names is served by PyPI. matplotlib is not imported
-yet, so it is not pinned. numpy is pinned at the version that PDKMaster's requirements resolve to,
+`pyproject.toml`, and every package the plan names is served by PyPI. matplotlib composes the
+PDF pages of the datasheets. numpy is pinned at the version that PDKMaster's requirements resolve to,
 since the latch bench's figures (`swale.dptpl`) import it.
 
 ## Cells
@@ -176,6 +176,25 @@ is judged against its budget (2.0 mA, 40 mA/ns), and the slow corner is reported
 cell over a budget is printed as a miss and must stand in `signoff/pending` as
 `swale-noise:CELL`; `make test` runs it, and a run that cannot finish fails. `doc/noise.md`
 gives the method, the tables of both corners and the second calculations.
+
+## Datasheets
+
+`make datasheets` writes one page for every drawn cell: `doc/datasheets/<cell>.md`, which is
+committed, and `build/datasheets/<cell>.pdf`, the same page with a picture of the layout drawn by
+KLayout in the kit's layer colours. Every figure is read from the committed Liberty and LEF, the
+kit's LEF, the noise report of `make noise` (`build/noise/noise.tsv`) and, for the latch, its
+comparison with hvtgff_x1 (`build/compare/compare.tsv`); each page names its files. Delays,
+transitions and energies are the table entries at 0.16 ns and 25 fF, and setup and hold the
+entries at 0.2 ns on CLK and 0.16 ns on the data pin. A value that is not an entry of the
+table's own index is refused, never interpolated. The target runs `make noise` first unless
+`SKIP_BUILD` is set, and never rebuilds the Liberty. It fails, naming the file, when an input
+is missing or cannot be read. signoff's `rebuilt` check holds the committed pages equal to the
+ones in `build/datasheets/`.
+
+Each SWALE cell is set beside the kit's cell of the same function (`sg13g2_inv_1`,
+`sg13g2_a21oi_1`, `sg13g2_fill_1`), for area alone, since the kit's cells use its thin-oxide
+devices. The kit has no tap cell. For the latch the kit has neither a pulsed latch nor a flop
+without a reset, so `sg13g2_dfrbp_1`, its rising-edge flop with both outputs, is set beside it.
 
 ## The block
 
