@@ -772,8 +772,11 @@ def pdf(page, gds, layers, path):
                 fontweight="bold", va="top", family="DejaVu Sans")
     figure.text(margin / page_width, 1 - (margin + 0.3) / page_height,
                 GENERATED.replace("`", ""), fontsize=6, va="top", family="DejaVu Sans")
+    # the picture gives way to a long page's text, down to 1.4 in, before the type shrinks
+    # below 6 pt
     top = margin + 0.5
-    picture_height = 2.4
+    text_height = len(lines) * 6.0 * 1.22 / 72
+    picture_height = min(2.4, max(1.4, page_height - top - 0.15 - margin - text_height))
     axes = figure.add_axes([margin / page_width, 1 - (top + picture_height) / page_height,
                             1 - 2 * margin / page_width, picture_height / page_height])
     axes.imshow(picture)
