@@ -77,14 +77,16 @@ noise: $(if $(SKIP_BUILD),venv,extract)
 		--report build/noise/report.txt --table build/noise/noise.tsv $(DRAWN)
 
 # one page a drawn cell from the committed Liberty and LEF, the GDS, the noise report and the
-# latch's comparison with hvtgff_x1; the Markdown is copied to doc/datasheets, the PDF stays
-# in build/datasheets. The Liberty is never rebuilt here.
+# latch's comparison with hvtgff_x1, never rebuilding the Liberty. The pages are written to
+# build/datasheets and the Markdown is copied to DATASHEET_DOC; a run that signoff's rebuilt
+# check is to judge must set DATASHEET_DOC empty, or it compares the pages with their own copies.
+DATASHEET_DOC ?= doc/datasheets
+
 datasheets: $(if $(SKIP_BUILD),venv,noise)
 	$(PY) -m swale.datasheet $(CORNERS:%=--corner %) --liberty 'lib/swale_hv_{corner}.lib' \
 		--lef-dir lef --gds-dir build/gds --noise build/noise/noise.tsv \
 		--compare build/compare/compare.tsv --out build/datasheets $(DRAWN)
-	@mkdir -p doc/datasheets
-	cp $(DRAWN:%=build/datasheets/%.md) doc/datasheets/
+	$(if $(DATASHEET_DOC),mkdir -p $(DATASHEET_DOC) && cp $(DRAWN:%=build/datasheets/%.md) $(DATASHEET_DOC)/)
 
 # second simulations and hand calculations against the rebuilt Liberty
 crosscheck: venv

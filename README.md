@@ -189,7 +189,8 @@ entries at 0.2 ns on CLK and 0.16 ns on the data pin. A value that is not an ent
 table's own index is refused, never interpolated. The target runs `make noise` first unless
 `SKIP_BUILD` is set, and never rebuilds the Liberty. It fails, naming the file, when an input
 is missing or cannot be read. signoff's `rebuilt` check holds the committed pages equal to the
-ones in `build/datasheets/`.
+ones in `build/datasheets/`, so a run to be judged by it must leave `doc/datasheets/` alone:
+`make datasheets DATASHEET_DOC=` writes the pages without copying them.
 
 Each SWALE cell is set beside the kit's cell of the same function (`sg13g2_inv_1`,
 `sg13g2_a21oi_1`, `sg13g2_fill_1`), for area alone, since the kit's cells use its thin-oxide
