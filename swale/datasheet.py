@@ -53,8 +53,8 @@ COMPARE_HEAD = ("corner\tflop\tarrangement\tdq_min_ps\tsetup_ps\tenergy_cycle_fj
 COMPARE_FLOPS = ("hvdptpl_x1", "hvtgff_x1")
 COMPARE_ARRANGEMENTS = ("block", "balanced")
 COMPARE_TITLES = ("corner", "flop", "arrangement", "D-Q min, ps", "setup, ps",
-                  "energy a cycle, fJ", "DB driver, fJ", "CLK pin, fJ", "energy, fJ",
-                  "E x D, fJ ns", "peak IDD, mA", "CLK pin, fF")
+                  "energy a cycle, fJ", "DB driver, fJ", "CLK pin energy, fJ", "energy, fJ",
+                  "E x D, fJ ns", "peak IDD, mA", "CLK capacitance, fF")
 
 
 class DatasheetError(ValueError):
@@ -84,7 +84,6 @@ class Table:
 class Sheet:
     cell: str
     blocks: list
-    sources: list
 
 
 def shown(path):
@@ -208,17 +207,9 @@ def where(group):
     return f"{group.kind} ({args})"
 
 
-def timings(library, pin, related=None, kind=None):
-    found = [t for t in pin.find("timing")
-             if (related is None or t.attributes.get("related_pin") == related)
-             and (kind is None or t.attributes.get("timing_type") == kind)]
-    if not found:
-        raise library.fail(f"{where(pin)} has no timing from {related} of type {kind}")
-    return found
-
-
 def one_timing(library, pin, related, kind):
-    found = timings(library, pin, related, kind)
+    found = [t for t in pin.find("timing") if t.attributes.get("related_pin") == related
+             and t.attributes.get("timing_type") == kind]
     if len(found) != 1:
         raise library.fail(f"{where(pin)}: {len(found)} timing groups {kind} from {related}, "
                            "expected one")
@@ -478,7 +469,8 @@ def thresholds(library):
     delay = library.number(group, "input_threshold_pct_rise")
     low = library.number(group, "slew_lower_threshold_pct_rise")
     high = library.number(group, "slew_upper_threshold_pct_rise")
-    return f"Delays are taken at {delay:g}% and transitions from {low:g}% to {high:g}% of the swing."
+    return (f"Delays are taken at {delay:g}% and transitions from {low:g}% to {high:g}% of the "
+            "swing.")
 
 
 def delay_block(cell, libraries):
@@ -660,7 +652,7 @@ class Sources:
     gds_dir: Path
 
 
-def sheet(cell, sources, noise_rows, compare_rows=None):
+def sheet(cell, sources, noise_rows):
     libraries = sources.libraries
     corners = [library.corner for library in libraries]
     layout = Path(sources.gds_dir) / f"{cell}.gds"
@@ -682,15 +674,14 @@ def sheet(cell, sources, noise_rows, compare_rows=None):
     if KIT_CELLS.get(cell, (None,))[0]:
         used.append((shown(sources.kit_lef), "the kit's cell size"))
     if clocked:
-        if compare_rows is None:
-            compare_rows = read_compare(sources.compare, corners)
+        compare_rows = read_compare(sources.compare, corners)
         blocks += [Heading("Clocking")]
         blocks += clocking_block(cell, libraries, noise_rows, sources.noise, corners)
         blocks += [Heading("Against hvtgff_x1")] + compare_block(compare_rows, sources.compare)
         used.append((shown(sources.compare), "comparison with hvtgff_x1"))
     used.append((shown(layout), "layout picture of the PDF"))
     blocks += [Heading("Sources"), Table(["file", "read for"], [list(item) for item in used])]
-    return Sheet(cell, blocks, used)
+    return Sheet(cell, blocks)
 
 
 # Markdown

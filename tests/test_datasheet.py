@@ -118,6 +118,10 @@ def check_pins(page, cell, libraries):
             close(row[f"capacitance {corner}, fF"], float(pin.attributes["capacitance"]), 1e3, 3)
 
 
+COLUMNS = (("rise delay, ps", "cell_rise"), ("rise transition, ps", "rise_transition"),
+           ("fall delay, ps", "cell_fall"), ("fall transition, ps", "fall_transition"))
+
+
 def check_delays(page, cell, libraries):
     rows = sections(page)["Delay and transition"][0]
     assert rows
@@ -125,8 +129,7 @@ def check_delays(page, cell, libraries):
         top = libraries[row["corner"]]
         output = row["arc"].split(" -> ")[1].split(",")[0]
         timing = arc_timing(cell_group(top, cell).one("pin", output), row["arc"])
-        for column, name in (("rise delay, ps", "cell_rise"), ("rise transition, ps", "rise_transition"),
-                             ("fall delay, ps", "cell_fall"), ("fall transition, ps", "fall_transition")):
+        for column, name in COLUMNS:
             close(row[column], at(timing.one(name), 0.16, 0.025), 1e3, 1)
 
 
@@ -533,8 +536,7 @@ def test_pdf_is_one_page(tmp_path):
     gds = write_gds(tmp_path, "hvinv_x1")
     page = datasheet.Sheet("hvinv_x1", [datasheet.Heading("Function"),
                                         datasheet.Text("Function: `Y = !A`."),
-                                        datasheet.Table(["pin", "direction"], [["A", "input"]])],
-                           [])
+                                        datasheet.Table(["pin", "direction"], [["A", "input"]])])
     path = tmp_path / "hvinv_x1.pdf"
     datasheet.pdf(page, gds, KIT_LAYERS, path)
     data = path.read_bytes()
