@@ -24,11 +24,11 @@ def committed(corner):
     return ROOT / "lib" / f"swale_hv_{corner}.lib"
 
 
-def write_gds(folder, cell, box=(0, 0, 1440, 3780)):
+def write_gds(folder, cell):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    top.shapes(layout.layer(*layers.METAL1)).insert(kdb.Box(*box))
+    top.shapes(layout.layer(*layers.METAL1)).insert(kdb.Box(0, 0, 1440, 3780))
     top.shapes(layout.layer(*layers.ACTIV)).insert(kdb.Box(200, 600, 1200, 1200))
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.gds"
@@ -78,8 +78,8 @@ def sections(text):
 
 # independent reading of the Liberty
 
-def library(corner, path=None):
-    return liberty.parse(Path(path or committed(corner)).read_text())
+def library(corner):
+    return liberty.parse(committed(corner).read_text())
 
 
 def cell_group(top, name):
@@ -95,10 +95,10 @@ def at(group, first, second=None):
     return rows[index_1.index(first)][index_2.index(second)]
 
 
-def arc_timing(pin, label):
+def arc_group(pin, label, kind="timing"):
     related = label.split(" -> ")[0]
     when = label.split(", when ")[1] if ", when " in label else None
-    found = [t for t in pin.find("timing") if t.attributes.get("related_pin") == related
+    found = [t for t in pin.find(kind) if t.attributes.get("related_pin") == related
              and t.attributes.get("when") == when]
     assert len(found) == 1
     return found[0]
@@ -128,7 +128,7 @@ def check_delays(page, cell, libraries):
     for row in rows:
         top = libraries[row["corner"]]
         output = row["arc"].split(" -> ")[1].split(",")[0]
-        timing = arc_timing(cell_group(top, cell).one("pin", output), row["arc"])
+        timing = arc_group(cell_group(top, cell).one("pin", output), row["arc"])
         for column, name in COLUMNS:
             close(row[column], at(timing.one(name), 0.16, 0.025), 1e3, 1)
 
@@ -142,12 +142,7 @@ def check_energy(page, cell, libraries):
             point = (0.16,)
         else:
             output = row["arc"].split(" -> ")[1].split(",")[0]
-            label = row["arc"]
-            related = label.split(" -> ")[0]
-            when = label.split(", when ")[1] if ", when " in label else None
-            power = [p for p in group.one("pin", output).find("internal_power")
-                     if p.attributes.get("related_pin") == related
-                     and p.attributes.get("when") == when][0]
+            power = arc_group(group.one("pin", output), row["arc"], "internal_power")
             point = (0.16, 0.025)
         close(row["rise, fJ"], at(power.one("rise_power"), *point), 1e3, 2)
         close(row["fall, fJ"], at(power.one("fall_power"), *point), 1e3, 2)
@@ -155,6 +150,11 @@ def check_energy(page, cell, libraries):
         group = cell_group(libraries[row["corner"]], cell)
         value = float(group.attributes["cell_leakage_power"])
         assert float(row["cell_leakage_power, pW"]) == pytest.approx(value, rel=5e-4)
+        states = {state.attributes["when"]: float(state.attributes["value"])
+                  for state in group.find("leakage_power")}
+        if states:
+            assert states[row["greatest state"]] == max(states.values())
+            assert float(row["its leakage, pW"]) == pytest.approx(max(states.values()), rel=5e-4)
 
 
 def noise_rows(cell):
