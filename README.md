@@ -39,8 +39,8 @@ The rule values come from the PDKMaster technology of `c4m-pdk-ihpsg13g2`. Layou
 with the `klayout` Python module, because the layout that c4m-flexcell gives on this row fails
 the kit's DRC deck (`make flexcell-trial` repeats that run). The packages are pinned in
 `pyproject.toml`, and every package the plan names is served by PyPI. matplotlib composes the
-PDF pages of the datasheets. numpy is pinned at the version that PDKMaster's requirements resolve to,
-since the latch bench's figures (`swale.dptpl`) import it.
+PDF pages of the datasheets. numpy is pinned at the version that PDKMaster's requirements
+resolve to, since the latch bench's figures (`swale.dptpl`) import it.
 
 ## Cells
 
