@@ -212,16 +212,19 @@ different points of the edge. Data 100 ps after the edge is captured at these CL
 | extracted | typical | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
 | extracted | slow | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
 
-The extracted netlist sets the limit. `make lib` bisects it between the grid points in the same
-arrangement and finds 605.5 ps at typical and 857.0 ps at slow (`make lib` of 2026-12-23), so
-CLK's `max_transition` is 605.5 ps in the Liberty of both corners.
+The extracted netlist sets the limit. For the starting sizing `make lib` bisected it between the
+grid points in the same arrangement and found 605.5 ps at typical and 857.0 ps at slow (`make lib`
+of 2026-12-23), so CLK's `max_transition` was 605.5 ps at both corners. The chosen sizing of the
+re-design captures past the last slew of its tables, and its Liberty gives 640 ps at both corners
+(see Re-design).
 
 ## Liberty
 
 `make lib` characterises the latch on the extracted netlist with D and DB as complementary
 ramps that cross together. Setup and hold are where CLK->Q has grown by 10% over its settled
 value, and the Liberty setup adds that 10% back. The figures below are from `make lib` of
-2026-12-23 at 0.2 ns CLK transition, 0.16 ns data transition and 25 fF, in ps.
+2026-12-23 at 0.2 ns CLK transition, 0.16 ns data transition and 25 fF, in ps, for the starting
+sizing; the committed Liberty holds the chosen sizing's, which its datasheet gives.
 
 | figure | typical | slow |
 |---|---|---|

@@ -37,9 +37,8 @@ miss, and when any run cannot finish. `make test` runs it in its characterisatio
 
 ## Results
 
-Run: `make noise` on the extracted netlists of the latch's re-design (commit cbe441f), with
-`swale/noise.py` as it was added after it, on 2026-12-24; 74 s of wall time on 8 cores with
-another build running beside it. Each corner is 7 ngspice runs: one for `hvinv_x1`, five for
+Run: `make noise` on commit 483fa45, 2026-12-24, 74 s of wall time on 8 cores with another
+build running beside it. Each corner is 7 ngspice runs: one for `hvinv_x1`, five for
 `hvaoi21_x1` and one for the latch.
 
 Typical, `typ_3p30V_25C`, against the budget (margin: the lesser share left of either budget).
@@ -51,7 +50,7 @@ Typical, `typ_3p30V_25C`, against the budget (margin: the lesser share left of e
 | hvaoi21_x1 | A1 rise, Y fall | A2=1 B1=0 | 0.0091 | 0.34 | 0.887 | 97.8% |
 | hvaoi21_x1 | A1 fall, Y rise | A2=1 B1=0 | 0.1152 | 96.42 | 1.877 | 94.2% |
 | hvaoi21_x1 | A2 rise, Y fall | A1=1 B1=0 | 0.0092 | 0.37 | 1.001 | 97.5% |
-| hvaoi21_x1 | A2 fall, Y rise | A1=1 B1=0 | 0.1140 | 93.92 | 1.815 | 94.3% |
+| hvaoi21_x1 | A2 fall, Y rise | A1=1 B1=0 | 0.1140 | 93.92 | 1.813 | 94.3% |
 | hvaoi21_x1 | B1 rise, Y fall | A1=0 A2=0 | 0.0038 | -0.84 | 0.449 | 98.9% |
 | hvaoi21_x1 | B1 fall, Y rise | A1=0 A2=0 | 0.1345 | 90.81 | 2.181 | 93.3% |
 | hvaoi21_x1 | B1 rise, Y fall | A1=0 A2=1 | 0.0037 | -0.68 | 0.376 | 99.1% |
@@ -62,7 +61,7 @@ Typical, `typ_3p30V_25C`, against the budget (margin: the lesser share left of e
 | hvdptpl_x1 | CLK rise, capture D fall | | 0.6607 | 205.53 | 3.848 | 67.0% |
 | hvdptpl_x1 | CLK rise, quiet, Q=1 | | 0.4380 | 93.39 | 3.117 | 78.1% |
 | hvdptpl_x1 | CLK rise, quiet, Q=0 | | 0.4298 | 91.17 | 3.102 | 78.5% |
-| hvdptpl_x1 | CLK fall (each of the five) | | 0.1858 to 0.1859 | 46.71 to 46.90 | 0.661 to 0.662 | 90.7% |
+| hvdptpl_x1 | CLK fall (each of the five) | | 0.1858 to 0.1859 | 46.74 to 46.78 | 0.661 to 0.662 | 90.7% |
 | hvtap, hvfill | no input edge: no logic, nothing switches, not simulated | | | | | |
 
 Slow, `slow_3p00V_125C`, no budget.
@@ -72,9 +71,9 @@ Slow, `slow_3p00V_125C`, no budget.
 | hvinv_x1 | A rise, Y fall | | 0.0053 | -0.97 | 5.283 (c) |
 | hvinv_x1 | A fall, Y rise | | 0.1126 | 81.91 | 1.467 |
 | hvaoi21_x1 | A1 rise, Y fall | A2=1 B1=0 | 0.0071 | 0.59 | 7.071 (c) |
-| hvaoi21_x1 | A1 fall, Y rise | A2=1 B1=0 | 0.0636 | 87.15 | 0.808 |
+| hvaoi21_x1 | A1 fall, Y rise | A2=1 B1=0 | 0.0636 | 87.15 | 0.809 |
 | hvaoi21_x1 | A2 rise, Y fall | A1=1 B1=0 | 0.0070 | 0.61 | 6.967 (c) |
-| hvaoi21_x1 | A2 fall, Y rise | A1=1 B1=0 | 0.0629 | 85.02 | 0.796 |
+| hvaoi21_x1 | A2 fall, Y rise | A1=1 B1=0 | 0.0629 | 85.02 | 0.797 |
 | hvaoi21_x1 | B1 rise, Y fall | A1=0 A2=0 | 0.0028 | -0.61 | 2.541 (c) |
 | hvaoi21_x1 | B1 fall, Y rise | A1=0 A2=0 | 0.0766 | 82.46 | 0.891 |
 | hvaoi21_x1 | B1 rise, Y fall | A1=0 A2=1 | 0.0028 | -0.48 | 2.713 (c) |
@@ -85,7 +84,7 @@ Slow, `slow_3p00V_125C`, no budget.
 | hvdptpl_x1 | CLK rise, capture D fall | | 0.3796 | 183.93 | 1.468 |
 | hvdptpl_x1 | CLK rise, quiet, Q=1 | | 0.2511 | 81.85 | 1.164 |
 | hvdptpl_x1 | CLK rise, quiet, Q=0 | | 0.2468 | 80.03 | 1.159 |
-| hvdptpl_x1 | CLK fall (each of the five) | | 0.1084 | 41.27 to 41.39 | 0.299 |
+| hvdptpl_x1 | CLK fall (each of the five) | | 0.1084 | 41.27 to 41.31 | 0.299 |
 
 No cell is over a budget, so `signoff/pending` holds no `swale-noise` row. The loudest edge is
 the latch's capturing edge of rising data: 0.68 mA, a third of the 2.0 mA budget, and 4.1 mA/ns,
