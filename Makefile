@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial block block-sta blocks noise
+	flexcell-trial block block-sta blocks noise compare
 
 all: views
 
@@ -110,6 +110,15 @@ block-sta: venv
 
 signoff: lib verilog
 	signoff run $(SIGNOFF_CONFIG)
+
+# the comparison flop: not a release cell, so signoff/compare.toml judges it alone
+COMPARE_CONFIG := signoff/compare.toml
+
+compare: venv
+	$(PY) -m swale.template template/swale_hv.toml --schematic cells/hvtgff_x1.cdl
+	$(PY) -m swale.build build/gds hvtgff_x1
+	signoff extract $(COMPARE_CONFIG) hvtgff_x1
+	signoff run $(COMPARE_CONFIG)
 
 pending:
 	@echo "signoff/pending:"
