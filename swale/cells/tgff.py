@@ -252,7 +252,8 @@ def layout(template, table=None):
     check(table)
     matrix = FlopMatrix(template)
     row = Row(columns(table), dict(LEVELS))
-    start = template.edge_clearance + matrix.end()
+    # the clkp line's end at the first column keeps Metal2 clear of a neighbour's rail via
+    start = template.edge_clearance + matrix.end() + template.rules.grid
     matrix.place(row, start)
     right = row.xs[-1] + matrix.end() + template.edge_clearance
     sites = math.ceil(right / template.site_width - 1e-6)
