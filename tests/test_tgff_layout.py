@@ -11,7 +11,7 @@ from swale.cells.matrix import Gate, MatrixError
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = tpl.load(ROOT / "template/swale_hv.toml")
 SCHEMATIC = ROOT / "cells/hvtgff_x1.cdl"
-SITES = 41
+SITES = 38
 
 
 def bands():
@@ -83,13 +83,31 @@ def test_every_group_has_its_fingers_and_size():
             assert getattr(column, band) == (size.width, size.length), group
 
 
-def test_no_column_carries_two_clocks():
+def test_each_band_of_a_column_carries_its_own_group_clock():
     _, row, _ = tgff.layout(TEMPLATE)
     for column in row.columns:
-        if isinstance(column, Gate) and tgff.canonical(column.net) in ("clkb", "clkp"):
-            groups = column.group.split(", ")
-            nets = {tgff.PLAN[group][1] for group in groups}
-            assert nets == {tgff.canonical(column.net)}
+        if not isinstance(column, Gate):
+            continue
+        nets = {tgff.PLAN[group][0]: tgff.PLAN[group][1] for group in column.group.split(", ")}
+        assert nets.get("n", nets.get("p")) == tgff.canonical(column.net)
+        if column.net in tgff.SPLIT:
+            assert nets["p"] == tgff.canonical(tgff.SPLIT[column.net])
+
+
+def test_a_split_column_has_no_poly_between_the_bands():
+    _, row, _ = tgff.layout(TEMPLATE)
+    canvas = tgff.hvtgff_x1(TEMPLATE)
+    dbu = canvas.layout.dbu
+    poly = region(canvas, layers.GATPOLY)
+    t = TEMPLATE
+    splits = [x for column, x in zip(row.columns, row.xs)
+              if isinstance(column, Gate) and column.net in tgff.SPLIT]
+    assert splits
+    for x in splits:
+        middle = (t.nmos_band.top + t.pmos_band.bottom) / 2
+        probe = kdb.Region(kdb.Box(round((x - 0.01) / dbu), round((middle - 0.2) / dbu),
+                                   round((x + 0.01) / dbu), round((middle + 0.2) / dbu)))
+        assert (poly & probe).is_empty(), x
 
 
 # size

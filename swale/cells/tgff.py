@@ -124,9 +124,7 @@ def columns(table):
         supply, full("D", "MN2", "MP2"), Contact("db", "db"),
         Gate("clkb@MN3", "MN3", n=s["MN3"]), Contact("m1", "db"),
         Gate("clkp@MP3", "MP3", p=s["MP3"]), Contact("m1", "m1"),
-        Gate("clkp@MN5", "MN5", n=s["MN5"]), Gate("m2", "MN6", n=s["MN6"]),
-        Contact("VSS", "m1"),
-        Gate("clkb@MP5", "MP5", p=s["MP5"]), Gate("m2", "MP6", p=s["MP6"]),
+        Gate("clkp@MN5", "MN5, MP5", n=s["MN5"], p=s["MP5"]), full("m2", "MN6", "MP6"),
 
         # master output inverter
         supply, full("m1", "MN4", "MP4"), Contact("m2", "m2"),
@@ -153,13 +151,18 @@ def columns(table):
 LEVELS = {
     "clkp": Level(LOW), "clkb": Level(HIGH),
     "clkb@MN3": Level(HIGH), "clkp@MP3": Level(HIGH),
-    "clkp@MN5": Level(BELOW), "clkb@MP5": Level(ABOVE),
+    "clkp@MN5": Level(BELOW),
     "clkp@MN7": Level(LOW), "clkb@MP7": Level(HIGH),
     "clkb@MN9": Level(HIGH), "clkp@MP9": Level(ABOVE),
     "CLK": Level(MID), "D": Level(MID),
     "db": Level(MID), "m1": Level(LOW), "m2": Level(MID),
     "s1": Level(LOW), "s2": Level(MID),
 }
+
+
+# a split column cuts its poly between the bands: the first net is the nMOS half's, whose level
+# the row holds, the second the pMOS half's, whose contact is drawn above the pMOS finger
+SPLIT = {"clkp@MN5": "clkb@MP5"}
 
 
 def canonical(net):
@@ -177,7 +180,32 @@ class FlopMatrix(Matrix):
         self.clock_points = {net: [] for net in self.clocks}
 
     def box(self, spec, net, x1, y1, x2, y2, upper):
+        if spec == layers.GATPOLY and net in SPLIT:
+            t, r = self.t, self.r
+            low_edge = t.nmos_band.top + r.poly_activ_space
+            high_edge = t.pmos_band.bottom - r.poly_activ_space
+            if abs(y1 - low_edge) < 1e-6 and abs(y2 - high_edge) < 1e-6:
+                # the cut: each half keeps its endcap past its band
+                n, p = self.split_sizes[(net, round((x1 + x2) / 2, 6))]
+                x = (x1 + x2) / 2
+                super().box(spec, canonical(net), x - n[1] / 2, low_edge, x + n[1] / 2,
+                            t.nmos_band.top + r.poly_endcap, upper)
+                return super().box(spec, canonical(SPLIT[net]), x - p[1] / 2,
+                                   t.pmos_band.bottom - r.poly_endcap, x + p[1] / 2, high_edge,
+                                   upper)
+            if y1 >= high_edge - 1e-6:
+                net = SPLIT[net]
         return super().box(spec, canonical(net), x1, y1, x2, y2, upper)
+
+    def draw(self, row, upper):
+        self.split_sizes = {(column.net, round(x, 6)): (column.n, column.p)
+                            for column, x in zip(row.columns, row.xs)
+                            if isinstance(column, Gate) and column.net in SPLIT}
+        super().draw(row, upper)
+        for (net, x) in self.split_sizes:
+            other = SPLIT[net]
+            self.poly_contact(other, x, ABOVE, upper)
+            self.clock_via(canonical(other), x, ABOVE, "gate", upper)
 
     def poly_contact(self, net, x, y, upper):
         super().poly_contact(canonical(net), x, y, upper)
