@@ -134,16 +134,16 @@ def columns(table):
         Contact("m2", None),
         Gate("clkp@MN7", "MN7", n=s["MN7"]), Contact("s1", "m2"),
         Gate("clkb@MP7", "MP7", p=s["MP7"]), Contact("s1", "s1"),
-        Gate("clkb@MN9", "MN9", n=s["MN9"]), Gate("s2", "MN10", n=s["MN10"]),
+        Gate("clkb@MN9", "MN9", n=s["MN9"]), Gate("s2", "MN10", n=s["MN10"], pad=False),
         Contact("VSS", "s1"),
-        Gate("clkp@MP9", "MP9", p=s["MP9"]), Gate("s2", "MP10", p=s["MP10"], pad=False),
+        Gate("clkp@MP9", "MP9", p=s["MP9"]), Gate("s2", "MP10", p=s["MP10"]),
 
-        # slave inverter, then Q and QB
-        supply, full("s1", "MN8", "MP8"), Contact("s2", "s2"),
-        supply, full("s2", "MN12", "MP12"), Contact("Q", "Q"),
-        full("s2", "MN12", "MP12", pad=False), supply,
-        full("s1", "MN11", "MP11"), Contact("QB", "QB"),
-        full("s1", "MN11", "MP11", pad=False), supply,
+        # QB, Q, then the slave inverter
+        supply, full("s1", "MN11", "MP11"), Contact("QB", "QB"),
+        full("s1", "MN11", "MP11"), supply,
+        full("s2", "MN12", "MP12"), Contact("Q", "Q"),
+        full("s2", "MN12", "MP12"), supply,
+        full("s1", "MN8", "MP8"), Contact("s2", "s2"),
     ]
     return row
 
