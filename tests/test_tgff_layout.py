@@ -11,7 +11,7 @@ from swale.cells.matrix import Gate, MatrixError
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = tpl.load(ROOT / "template/swale_hv.toml")
 SCHEMATIC = ROOT / "cells/hvtgff_x1.cdl"
-SITES = 37
+SITES = 36
 
 
 def bands():

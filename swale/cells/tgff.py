@@ -18,7 +18,7 @@ from pathlib import Path
 
 from swale import cdl, layers
 from swale.canvas import Canvas
-from swale.cells.matrix import (METAL2_HALF, VIA_HALF, Contact, Gate, Level, Matrix,
+from swale.cells.matrix import (LINE_HALF, METAL2_HALF, PAD_METAL, VIA_HALF, Contact, Gate, Level, Matrix,
                                 MatrixError, Row)
 
 CELL = "hvtgff_x1"
@@ -29,6 +29,10 @@ MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 LOW, MID, HIGH = 1.42, 1.80, 2.20
 # keeper clock contacts beside the narrow fingers, on the clock's Metal2 line
 BELOW, ABOVE = 0.545, 3.10
+# via of the clkp inverter's pMOS drain, low enough for the clkb line and moved right over the
+# break in the pMOS strip, clear of the clkb contact beside it
+PMOS_DRAIN = 2.64
+JOG = {"clkp@MP1": 0.46}
 CLOCK_LINE = {"clkp": BELOW, "clkb": ABOVE}
 
 # pin crossings: over the nMOS band and in the gap
@@ -116,19 +120,20 @@ def columns(table):
 
     supply = Contact("VSS", "VDD")
     row = [
-        # clock inverters
-        Contact("clkp", "clkp"), full("clkb", "MN1", "MP1"), supply,
-        full("CLK", "MN0", "MP0"), Contact("clkb", "clkb"),
+        # clkb inverter and data inverter
+        Contact("clkb", "clkb"), full("CLK", "MN0", "MP0"), supply,
+        full("D", "MN2", "MP2"), Contact("db", "db"),
 
-        # data inverter and master
-        supply, full("D", "MN2", "MP2"), Contact("db", "db"),
+        # master
         Gate("clkb@MN3", "MN3", n=s["MN3"]), Contact("m1", "db"),
         Gate("clkp@MP3", "MP3", p=s["MP3"]), Contact("m1", "m1"),
         Gate("clkp@MN5", "MN5, MP5", n=s["MN5"], p=s["MP5"]), full("m2", "MN6", "MP6"),
 
-        # master output inverter
+        # master output inverter, then the clkp inverter, whose drains reach the clkp line
+        # apart so that m2 passes between them
         supply, full("m1", "MN4", "MP4"), Contact("m2", "m2"),
         full("m1", "MN4", "MP4", pad=False), supply,
+        full("clkb", "MN1", "MP1"), Contact("clkp", "clkp@MP1"),
 
         # slave
         Contact("m2", None),
@@ -149,11 +154,12 @@ def columns(table):
 
 
 LEVELS = {
-    "clkp": Level(LOW), "clkb": Level(HIGH),
+    "clkp": Level(BELOW), "clkb": Level(HIGH),
     "clkb@MN3": Level(HIGH), "clkp@MP3": Level(HIGH),
     "clkp@MN5": Level(BELOW),
-    "clkp@MN7": Level(LOW), "clkb@MP7": Level(HIGH),
+    "clkp@MN7": Level(HIGH), "clkb@MP7": Level(HIGH),
     "clkb@MN9": Level(HIGH), "clkp@MP9": Level(ABOVE),
+    "clkp@MP1": Level(PMOS_DRAIN),
     "CLK": Level(MID), "D": Level(MID),
     "db": Level(MID), "m1": Level(LOW), "m2": Level(MID),
     "s1": Level(LOW), "s2": Level(MID),
@@ -201,11 +207,16 @@ class FlopMatrix(Matrix):
         self.split_sizes = {(column.net, round(x, 6)): (column.n, column.p)
                             for column, x in zip(row.columns, row.xs)
                             if isinstance(column, Gate) and column.net in SPLIT}
+        self.deferred = []
         super().draw(row, upper)
         for (net, x) in self.split_sizes:
             other = SPLIT[net]
             self.poly_contact(other, x, ABOVE, upper)
-            self.clock_via(canonical(other), x, ABOVE, "gate", upper)
+            self.deferred.append((canonical(other), x, ABOVE, "gate", upper))
+
+        # clock vias last, those on contacts first, so each gate's landing sees its neighbours
+        for net, x, y, kind, upper in sorted(self.deferred, key=lambda via: via[3] == "gate"):
+            self.clock_via(net, x, y, kind, upper)
 
     def poly_contact(self, net, x, y, upper):
         super().poly_contact(canonical(net), x, y, upper)
@@ -219,8 +230,12 @@ class FlopMatrix(Matrix):
             super().wire(net, y, line, verticals, polys, level, upper)
             return
         for x, kind in line:
-            self.clock_via(name, x, y, kind, upper)
             self.reached.add((x, y))
+            shift = JOG.get(net, 0.0)
+            if shift:
+                self.box(layers.METAL1, name, x - LINE_HALF, y - VIA_HALF - 0.05, x + shift,
+                         y + VIA_HALF + 0.05, upper)
+            self.deferred.append((name, round(x + shift, 6), y, kind, upper))
 
     def clock_via(self, net, x, y, kind, upper):
         """Via1 on a clock point and Metal2 from it to the clock's line. A gate's landing is
@@ -234,6 +249,10 @@ class FlopMatrix(Matrix):
         else:
             landing = (x - VIA_HALF - 0.01, y - VIA_HALF - 0.05, x + VIA_HALF + 0.01,
                        y + VIA_HALF + 0.05)
+            # a via under the nMOS band reaches up over its contact's foot, as wide as the foot
+            if y < self.t.nmos_band.bottom:
+                landing = (x - PAD_METAL[0], landing[1], x + PAD_METAL[0],
+                           self.t.nmos_band.bottom + 0.34)
         self.box(layers.METAL1, net, *landing, upper)
         line = CLOCK_LINE[net]
         end = VIA_HALF + 0.05
@@ -311,10 +330,10 @@ def hvtgff_x1(template, table=None):
     matrix.clock_lines(upper=False)
 
     # pins
-    for net in ("CLK", "D"):
+    for net, level, tracks in (("CLK", MID, GAP_TRACKS), ("D", MID, GAP_TRACKS)):
         x = next(x for x, column in zip(row.xs, row.columns)
                  if isinstance(column, Gate) and column.net == net)
-        matrix.pin(net, GAP_TRACKS, anchor=(x, MID - 0.08, MID + 0.08, False))
+        matrix.pin(net, tracks, anchor=(x, level - 0.08, level + 0.08, False))
     for net in ("Q", "QB"):
         matrix.pin(net, BAND_TRACKS)
     matrix.check()
