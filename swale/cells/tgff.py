@@ -2,13 +2,16 @@
 template as one gate-matrix row.
 
 A transmission gate has clkb on one device and clkp on the other, and its keeper the reverse, so
-no column can carry the same clock on both bands. Each clock gate is therefore drawn alone in its
-band, in a column of its own where the other band breaks its strip.
+none of their columns carries one clock on both bands. Each transmission-gate device and each clock gate of
+the slave keeper stands alone in its band, in a column where the other band breaks its strip.
+The master keeper's two clock gates share one column whose poly is cut between the bands.
 
-clkb and clkp run on Metal2, clkp along the nMOS band and clkb along the pMOS band, each joined
-to its gates by a Via1 and a short vertical Metal2 stub. The gap between the bands then carries
-only the local nets. The keeper clock gates, whose fingers are narrow, take their contact outside
-the gap, right under their Metal2 line.
+clkp runs on Metal2 between the VSS rail and the nMOS band, clkb between the pMOS band and the VDD
+rail, each joined to its gates by Via1 and a vertical Metal2 stub, so the gap between the bands
+carries only the local nets. The master keeper's narrow fingers leave room for each half's
+contact right on its clock's line. The slave keeper has clkb on its nMOS and clkp on its pMOS
+finger, the reverse of the lines' sides, so its halves cannot share a column: one stub would
+cross the other clock's line.
 """
 
 import math
@@ -18,8 +21,8 @@ from pathlib import Path
 
 from swale import cdl, layers
 from swale.canvas import Canvas
-from swale.cells.matrix import (LINE_HALF, METAL2_HALF, PAD_METAL, VIA_HALF, Contact, Gate, Level, Matrix,
-                                MatrixError, Row)
+from swale.cells.matrix import (LINE_HALF, METAL2_HALF, PAD_METAL, VIA_HALF, Contact, Gate,
+                                Level, Matrix, MatrixError, Row)
 
 CELL = "hvtgff_x1"
 SCHEMATIC = Path(__file__).resolve().parents[2] / "cells" / f"{CELL}.cdl"
@@ -70,7 +73,7 @@ def read_schematic(path=SCHEMATIC):
     found = {}
     text = Path(path).read_text()
     for line in cdl.logical_lines(text):
-        if not line[:1].upper() == "M":
+        if line[:1].upper() != "M":
             continue
         device = cdl.transistor(line)
         group = device.name.split("_")[0].upper()
@@ -112,7 +115,7 @@ def _size(size):
 
 def columns(table):
     """The row from left to right; a clock gate alone in its band names its own net, such as
-    clkb@MP5, which is drawn as clkb."""
+    clkb@MP7, which is drawn as clkb."""
     s = {group: _size(size) for group, size in table.items()}
 
     def full(net, n, p, **extra):
@@ -269,7 +272,8 @@ class FlopMatrix(Matrix):
         bottom = t.rail_width / 2 + r.metal1_space
         top = t.height - bottom
         middle = (t.nmos_band.top + t.pmos_band.bottom) / 2
-        for wide, near in ((VIA_HALF + 0.05, VIA_HALF + 0.01), (VIA_HALF + 0.01, VIA_HALF + 0.05)):
+        endcaps = ((VIA_HALF + 0.05, VIA_HALF + 0.01), (VIA_HALF + 0.01, VIA_HALF + 0.05))
+        for wide, near in endcaps:
             tall = math.ceil(r.metal1_area / (2 * wide) / grid - 1e-6) * grid
             down = (max(y + near - tall, bottom), y + near)
             up = (y - near, min(y - near + tall, top))

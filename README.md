@@ -85,6 +85,9 @@ the arrangement of the paper, whose figures are reported and not judged.
 `make crosscheck` runs the study's cases on the schematic and on the extracted netlists
 (`tests/crosscheck/test_dptpl_bench.py`) and writes their figures into `build/study/dptpl/`.
 `cells/hvtgff_x1.cdl`, a master-slave D flop for the comparison, is run by the same bench.
+It is no release cell. `make compare` draws its layout (`swale/cells/tgff.py`), extracts it and
+judges it alone with `signoff/compare.toml`, an analog configuration with DRC, LVS, extraction,
+a capture row and the comparison figures as stretch rows.
 
 ## Characterisation
 

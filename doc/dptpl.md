@@ -416,6 +416,53 @@ so a swapped edge is caught at both corners.
 and DB driven as the latch's (`test_comparison_flop`, `make crosscheck` of 2026-12-23, schematic
 with the wiring estimate).
 
+### Layout of hvtgff_x1
+
+The flop is drawn by `swale/cells/tgff.py` as one gate-matrix row on the single-height template,
+36 sites, 17.28 x 3.78 um (65.3184 um2). It is no release cell, so `make compare` draws and
+extracts it and judges it alone with `signoff/compare.toml`.
+
+From the left, the row holds the clkb and data inverters about one supply contact, the master's
+transmission gate and keeper, the master's output inverter and the clkp inverter. After the row's
+one break in the diffusion come the slave's transmission gate and keeper and the QB, Q and slave
+inverters. A transmission gate has clkb on one device and clkp on the other, and its keeper the
+reverse, so no column can carry one clock on both bands. Each transmission-gate device and each
+clock gate of the slave keeper stands alone in its band, in a column of its own. The master
+keeper's two clock gates share one column whose poly is cut between the bands.
+
+clkp runs on Metal2 at 0.545 um, between the VSS rail and the nMOS band, and clkb at 3.10 um,
+between the pMOS band and the VDD rail. Each reaches its gates through Via1 and a vertical Metal2
+stub, and the master keeper's narrow fingers leave room for their contacts right on the lines.
+The gap between the bands then carries m1 and s1 at 1.42 um and db, m2, s2, CLK and D at
+1.80 um, and s1 and s2 hop on Metal2 over the Q and QB straps. The slave keeper has clkb on its
+nMOS and clkp on its pMOS finger, the reverse of the lines' sides, so its two gates cannot share
+a cut column without one stub crossing the other's line.
+
+| arrangement | height | sites | area |
+|---|---|---|---|
+| every clock gate in a column of its own, both clock inverters at the left | single | 41 | 74.3904 um2 |
+| master keeper's clock gates in one cut column | single | 38 | 68.9472 um2 |
+| slave inverter moved to the row's end | single | 37 | 67.1328 um2 |
+| clkp inverter after the master (the drawn cell) | single | 36 | 65.3184 um2 |
+| the drawn row split before the slave | double | 20 | 72.576 um2 |
+
+Each single-height arrangement was drawn and found clean by `signoff run signoff/compare.toml
+--only drc,lvs` (2026-12-24). The double-height one was placed with the generator's columns and
+not drawn.
+Its two rows carry the same columns, each with its own edge clearance, so no split can come under
+18 double-height sites, which is the area of the single row.
+
+`make compare` (`signoff run signoff/compare.toml`, 2026-12-24, 11 s) signs the drawn cell off.
+The kit's DRC deck finds no violation, LVS matches 32 devices and 6 ports with VDD and VSS taken
+as joined, and the extraction holds 15.06 fF of wiring. The capture row holds at the three
+corners, and the planted fault that leaves a clock gate open fails LVS. The corners are the
+release's two and a fast one (ff, 3.6 V, -40 C), which only this configuration uses, because the
+analog kind wants two process extremes. signoff's area figure for an analog block (92.04 um2) is
+the extent of every layer, NWell and ThickGateOx included, not the cell outline. The
+configuration's bench (`benches/tgff.sp`) drives CLK and D from ideal sources, unlike the bench
+of the table below, so its CLK-to-Q, energy and peak current are recorded as stretch rows and are
+not compared here.
+
 | corner | flop | dq_min | setup | energy_cycle | E x D | peak_idd |
 |---|---|---|---|---|---|---|
 | typical | hvdptpl_x1 | 326.8 ps | -108.8 ps | 571.2 fJ | 186.6 fJ ns | 0.698 mA |
