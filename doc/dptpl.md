@@ -452,7 +452,7 @@ not drawn.
 Its two rows carry the same columns, each with its own edge clearance, so no split can come under
 18 double-height sites, which is the area of the single row.
 
-`make compare` (`signoff run signoff/compare.toml`, 2026-12-24, 11 s) signs the drawn cell off.
+`make compare` (`signoff run signoff/compare.toml`, 2026-12-24, 13 s) signs the drawn cell off.
 The kit's DRC deck finds no violation, LVS matches 32 devices and 6 ports with VDD and VSS taken
 as joined, and the extraction holds 15.06 fF of wiring. The capture row holds at the three
 corners, and the planted fault that leaves a clock gate open fails LVS. The corners are the
