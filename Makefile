@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/swale.toml
 STAGE := $(PY) -m swale.stages --log build/stages.tsv
 
 .PHONY: all venv gds lef extract lib verilog views test unit crosscheck signoff pending clean \
-	flexcell-trial block block-sta blocks noise datasheets
+	flexcell-trial block block-sta blocks noise datasheets compare compare-extract comparison
 
 all: views
 
@@ -82,7 +82,7 @@ noise: $(if $(SKIP_BUILD),venv,extract)
 # check is to judge must set DATASHEET_DOC empty, or it compares the pages with their own copies.
 DATASHEET_DOC ?= doc/datasheets
 
-datasheets: $(if $(SKIP_BUILD),venv,noise)
+datasheets: $(if $(SKIP_BUILD),venv,noise comparison)
 	$(PY) -m swale.datasheet $(CORNERS:%=--corner %) --liberty 'lib/swale_hv_{corner}.lib' \
 		--lef-dir lef --gds-dir build/gds --noise build/noise/noise.tsv \
 		--compare build/compare/compare.tsv --out build/datasheets $(DRAWN)
@@ -123,6 +123,23 @@ block-sta: venv
 signoff: lib verilog
 	signoff run $(SIGNOFF_CONFIG)
 
+# the comparison flop: not a release cell, so signoff/compare.toml judges it alone
+COMPARE_CONFIG := signoff/compare.toml
+
+compare-extract: venv
+	$(PY) -m swale.template template/swale_hv.toml --schematic cells/hvtgff_x1.cdl
+	$(PY) -m swale.build build/gds hvtgff_x1
+	signoff extract $(COMPARE_CONFIG) hvtgff_x1
+
+compare: compare-extract
+	signoff run $(COMPARE_CONFIG)
+
+# the latch against hvtgff_x1 on the latch bench, both on their extracted netlists; reported,
+# never judged
+comparison: $(if $(SKIP_BUILD),venv,extract compare-extract)
+	$(PY) -m swale.dptpl.compare $(CORNERS:%=--corner %) --netlists build/extracted \
+		--work build/compare --table build/compare/compare.tsv --report build/compare/report.txt
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -141,10 +158,12 @@ blocks: $(if $(SKIP_BUILD),venv,gds)
 test: venv
 	@rm -f build/stages.tsv
 	@$(STAGE) run unit $(MAKE) --no-print-directory unit
-	@$(STAGE) run build $(MAKE) --no-print-directory lef extract
-	@$(STAGE) run lib $(MAKE) --no-print-directory verilog noise crosscheck SKIP_BUILD=1
+	@$(STAGE) run build $(MAKE) --no-print-directory lef extract compare-extract
+	@$(STAGE) run lib $(MAKE) --no-print-directory verilog noise comparison datasheets crosscheck \
+		SKIP_BUILD=1 DATASHEET_DOC=
 	@$(STAGE) run block $(MAKE) --no-print-directory blocks SKIP_BUILD=1
-	@$(STAGE) run signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	@$(STAGE) run signoff sh -c 'signoff run $(SIGNOFF_CONFIG); main=$$?; \
+		signoff run $(COMPARE_CONFIG) || exit 1; exit $$main'; status=$$?; \
 		$(MAKE) --no-print-directory pending; \
 		$(STAGE) report || status=1; exit $$status
 
