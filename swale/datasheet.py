@@ -15,6 +15,7 @@ from pathlib import Path
 
 from swale import functions, noise, pinaccess
 from swale.char import liberty
+from swale.dptpl import compare
 from swale.char.liberty import LibertyError
 from swale.pinaccess import PinAccessError
 
@@ -48,10 +49,9 @@ KIT_CELLS = {
                    "it is a level-sensitive latch with Q alone."),
 }
 
-COMPARE_HEAD = ("corner\tflop\tarrangement\tdq_min_ps\tsetup_ps\tenergy_cycle_fj\tdb_driver_fj\t"
-                "clock_pin_fj\tenergy_fj\texd_fj_ns\tpeak_idd_ma\tclk_cap_ff")
-COMPARE_FLOPS = ("hvdptpl_x1", "hvtgff_x1")
-COMPARE_ARRANGEMENTS = ("block", "balanced")
+COMPARE_HEAD = compare.HEAD
+COMPARE_FLOPS = compare.FLOPS
+COMPARE_ARRANGEMENTS = compare.ARRANGEMENTS
 COMPARE_TITLES = ("corner", "flop", "arrangement", "D-Q min, ps", "setup, ps",
                   "energy a cycle, fJ", "DB driver, fJ", "CLK pin energy, fJ", "energy, fJ",
                   "E x D, fJ ns", "peak IDD, mA", "CLK capacitance, fF")
@@ -319,7 +319,7 @@ def read_compare(path, corners):
     rows = []
     for corner in corners:
         for flop in COMPARE_FLOPS:
-            for arrangement in COMPARE_ARRANGEMENTS:
+            for arrangement in COMPARE_ARRANGEMENTS[flop]:
                 key = (corner, flop, arrangement)
                 if key not in found:
                     raise DatasheetError(f"{path}: no row of {' '.join(key)}")
@@ -636,7 +636,9 @@ def compare_block(rows, path):
     return [Text(f"The latch beside the master-slave flop hvtgff_x1 on the same bench, from "
                  f"{shown(path)}. In the block arrangement D comes from an hvinv_x1 and DB from D "
                  "through a second one; in the balanced arrangement each pin has its own hvinv_x1 "
-                 "with complementary sources that cross together."),
+                 "with complementary sources that cross together. The flop has no DB pin, so it "
+                 "runs in the block arrangement alone. The energy adds the DB driver (the latch "
+                 "only) and the clock pin's charge times VDD to the cell's own."),
             Table(list(COMPARE_TITLES), [list(row) for row in rows])]
 
 

@@ -361,11 +361,11 @@ def test_missing_comparison(tmp_path, capsys):
 def test_comparison_without_a_row(tmp_path, capsys):
     path = tmp_path / "compare.tsv"
     path.write_text("\n".join(line for line in COMPARE.read_text().splitlines()
-                              if not line.startswith("slow_3p00V_125C\thvtgff_x1\tbalanced"))
+                              if not line.startswith("slow_3p00V_125C\thvtgff_x1\tblock"))
                     + "\n")
     assert run(tmp_path, ["hvdptpl_x1"], compare=path)[0] == 1
     error = capsys.readouterr().err
-    assert str(path) in error and "slow_3p00V_125C hvtgff_x1 balanced" in error
+    assert str(path) in error and "slow_3p00V_125C hvtgff_x1 block" in error
 
 
 def test_cell_without_layout(tmp_path, capsys):

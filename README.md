@@ -9,7 +9,8 @@ library's flop is a differential pass-transistor pulsed latch.
 
 ```
 make        # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog views
-make test   # unit tests, a rebuild of every drawn cell, the noise report, the routed blocks, and signoff run
+make test   # unit tests, a rebuild of every drawn cell, the noise report, the comparison flop and the
+            # datasheets, the routed blocks, and signoff run of both configurations
 ```
 
 `make` creates the Python environment in `.venv` on first use. `make test` prints the open
@@ -87,7 +88,10 @@ the arrangement of the paper, whose figures are reported and not judged.
 `cells/hvtgff_x1.cdl`, a master-slave D flop for the comparison, is run by the same bench.
 It is no release cell. `make compare` draws its layout (`swale/cells/tgff.py`), extracts it and
 judges it alone with `signoff/compare.toml`, an analog configuration with DRC, LVS, extraction,
-a capture row and the comparison figures as stretch rows.
+a capture row and the comparison figures as stretch rows. `make comparison` runs both flops on their
+extracted netlists through the latch bench at both corners and writes `build/compare/report.txt`
+and `build/compare/compare.tsv`, which the latch's datasheet reads; `doc/dptpl.md` gives the
+table. `make test` runs `signoff run` on both configurations and fails if either fails.
 
 ## Characterisation
 

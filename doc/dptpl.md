@@ -415,9 +415,9 @@ so a swapped edge is caught at both corners.
 ## Comparison with hvtgff_x1
 
 `cells/hvtgff_x1.cdl` is an hv transmission-gate master-slave D flop from the same template
-(16 nMOS and 16 pMOS fingers, output inverters as the latch's), run by the same bench with its D
-and DB driven as the latch's (`test_comparison_flop`, `make crosscheck` of 2026-12-23, schematic
-with the wiring estimate).
+(16 nMOS and 16 pMOS fingers, output inverters as the latch's). It exists only to set the latch
+beside a conventional flop on E x D and on peak supply current, and the comparison is reported,
+never judged.
 
 ### Layout of hvtgff_x1
 
@@ -466,20 +466,45 @@ configuration's bench (`benches/tgff.sp`) drives CLK and D from ideal sources, u
 of the table below, so its CLK-to-Q, energy and peak current are recorded as stretch rows and are
 not compared here.
 
-| corner | flop | dq_min | setup | energy_cycle | E x D | peak_idd |
-|---|---|---|---|---|---|---|
-| typical | hvdptpl_x1 | 326.8 ps | -108.8 ps | 571.2 fJ | 186.6 fJ ns | 0.698 mA |
-| typical | hvtgff_x1 | 679.1 ps | 180.9 ps | 283.7 fJ | 192.7 fJ ns | 0.488 mA |
-| slow | hvdptpl_x1 | 518.2 ps | -150.8 ps | 459.3 fJ | 238.0 fJ ns | 0.402 mA |
-| slow | hvtgff_x1 | 1058 ps | 291.9 ps | 229.5 fJ | 242.8 fJ ns | 0.280 mA |
+### On the latch bench
 
-The latch draws about twice the energy of the flop, mostly in its pulse generator, which switches
-every cycle, and reaches Q in about half the time, so its E x D is only 2 to 3% lower. Its peak
-VDD current is 43% higher. Neither energy counts the drive of the CLK pin. By hand, the latch's
-CLK gates (8.6 fF) take 94 fJ a cycle at typical and the flop's (2.8 fF) about 31 fJ, which puts
-the latch's E x D 2% above the flop's (217 against 214 fJ ns). The DB-first bench had given the latch an E x D 43% lower. The
-bench's hold figure is not a hold time for the master-slave flop, which captures no data that
+`make comparison` (`python -m swale.dptpl.compare`) runs both flops on their extracted netlists
+through the latch bench at both corners, 101 offsets in 10 ps steps and the activity run of 20
+cycles at 20% data activity. Each is driven as a block drives it. The flop's D comes from an
+hvinv_x1. The latch's D comes from an hvinv_x1 and DB from D through a second one, which the
+block needs only for the latch, so that driver is moved to a supply of its own and its energy
+counts to the latch. Its delay counts already, because the latch is timed from the earlier twin.
+The clock pin's energy counts to both: the charge that the clock source puts into CLK over a
+quarter period either side of the rising edge, times VDD, which a driver would draw from its
+supply. The flop has no DB pin, so it has no balanced run, which would time it from the DB twin.
+The bench's hold is not a hold time for the master-slave flop, which captures no data that
 arrives after the edge, so it is not compared.
+
+Run: `make comparison` after `make compare-extract` on commit a6fa794,
+2026-12-24, 90 s on 8 cores (`build/compare/report.txt`).
+
+| corner | flop | arrangement | D-Q min, ps | setup, ps | own, fJ | DB driver, fJ | CLK pin, fJ | energy, fJ | E x D, fJ ns | peak IDD, mA | CLK, fF |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | hvdptpl_x1 | block | 298.9 | -102.3 | 535.07 | 10.09 | 85.40 | 630.55 | 188.50 | 0.6870 | 8.004 |
+| typical | hvdptpl_x1 | balanced | 225.4 | -172.7 | 534.64 | 10.17 | 85.40 | 630.21 | 142.08 | 0.7032 | 8.004 |
+| typical | hvtgff_x1 | block | 633.6 | 134.4 | 290.60 | 0 | 33.24 | 323.84 | 205.19 | 0.4744 | 2.677 |
+| slow | hvdptpl_x1 | block | 497.5 | -142.2 | 431.48 | 8.02 | 68.92 | 508.43 | 252.94 | 0.3888 | 7.500 |
+| slow | hvdptpl_x1 | balanced | 378.1 | -245.4 | 431.27 | 7.99 | 68.92 | 508.18 | 192.16 | 0.4001 | 7.500 |
+| slow | hvtgff_x1 | block | 992.3 | 225.6 | 236.36 | 0 | 26.31 | 262.67 | 260.65 | 0.2704 | 2.520 |
+
+The CLK capacitance is the charge within the 100 ps clock ramp over VDD. In the block's
+arrangement the latch draws 1.9 times the flop's energy, mostly in its pulse generator, which
+switches every cycle, and its CLK pin takes 2.6 times the flop's energy. It reaches Q in 47% to
+50% of the flop's time, so its E x D is 0.92 times the flop's at typical and 0.97 times at slow.
+Its peak VDD current is 1.45 times the flop's at typical and 1.44 times at slow.
+
+`tests/crosscheck/test_compare.py` holds E x D at typical to the product of the reported energy
+and D-Q, and the clock pin energy of each flop within 20% of C V^2: with the reported CLK
+capacitance, with the typical Liberty's CLK rise capacitance for the latch (8.63 fF, 93.9 fJ
+against 85.40 fJ), and with the oxide capacitance of the flop's two CLK gates from the kit's
+model cards for the flop. On the schematic with the wiring estimate (`test_comparison_flop`,
+`make crosscheck` of 2026-12-23) the flop read 679.1 ps and 283.7 fJ at typical, before the
+clock pin's and the DB driver's energy were counted.
 
 ## Re-design
 
