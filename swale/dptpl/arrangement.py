@@ -54,16 +54,23 @@ def _capacitance(pin, edge):
         raise ArrangementError(f"pin {pin.args[0]}: {name} is {pin.attributes[name]!r}") from None
 
 
-def read_figures(path):
-    """The bench's window figures from its stdout, in ps."""
+def name_values(path, error=None):
+    """Every 'name = value' line of the bench's stdout, as text; any other line raises error."""
+    error = error or ArrangementError
     values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
             continue
         name, equals, value = (part.strip() for part in line.partition("="))
         if not equals or not name or len(name.split()) != 1 or name in values:
-            raise ArrangementError(f"{path}:{number}: not one 'name = value' line: {line!r}")
+            raise error(f"{path}:{number}: not one 'name = value' line: {line!r}")
         values[name] = value
+    return values
+
+
+def read_figures(path):
+    """The bench's window figures from its stdout, in ps."""
+    values = name_values(path)
     figures = {}
     for name in FIGURES:
         if name not in values:

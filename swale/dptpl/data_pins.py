@@ -13,6 +13,7 @@ from pathlib import Path
 
 from swale.char import liberty
 from swale.char.liberty import LibertyError
+from swale.dptpl import arrangement
 
 LATCH = "hvdptpl_x1"
 PINS = ("D", "DB")
@@ -67,14 +68,7 @@ def from_liberty(library, corner):
 
 def from_figures(path):
     """fF of each data pin and edge, from the bench's figures."""
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or not name or len(name.split()) != 1 or name in values:
-            raise DataPinError(f"{path}:{number}: not one 'name = value' line: {line!r}")
-        values[name] = value
+    values = arrangement.name_values(path, DataPinError)
     found = {}
     for pin in PINS:
         for edge in EDGES:
