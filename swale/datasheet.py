@@ -15,8 +15,8 @@ from pathlib import Path
 
 from swale import functions, noise, pinaccess
 from swale.char import liberty
-from swale.dptpl import compare
 from swale.char.liberty import LibertyError
+from swale.dptpl import compare
 from swale.pinaccess import PinAccessError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,6 +31,11 @@ POINT_TRANSITION_NS = 0.16
 POINT_LOAD_PF = 0.025
 CONSTRAINT_CLOCK_NS = 0.2
 CONSTRAINT_DATA_NS = 0.16
+
+# the variables each kind of table must index, in order
+TRANSITION = ("input_net_transition", "input_transition_time")
+LOAD = ("total_output_net_capacitance",)
+CONSTRAINT = (("related_pin_transition",), ("constrained_pin_transition",))
 
 # the units the readings below assume; a Liberty in any other is refused
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW",
@@ -177,8 +182,24 @@ class Library:
             raise self.fail(f"{where(group)}: a value is not finite")
         return rows
 
-    def entry(self, group, first, second=None):
-        """The table's value at an entry of each of its own indices, never between entries."""
+    def variables(self, group):
+        """The variables of the table's template, in index order."""
+        if not group.args:
+            raise self.fail(f"{where(group)} names no template")
+        kind = "power_lut_template" if group.kind in ("rise_power", "fall_power") else \
+            "lu_table_template"
+        template = self.one(self.group, kind, group.args[0])
+        return tuple(template.attributes[name] for name in ("variable_1", "variable_2")
+                     if name in template.attributes)
+
+    def entry(self, group, first, second=None, kinds=None):
+        """The table's value at an entry of each of its own indices, never between entries.
+        kinds, when given, holds the accepted variables of each index, in order."""
+        if kinds is not None:
+            found = self.variables(group)
+            if len(found) != len(kinds) or any(v not in k for v, k in zip(found, kinds)):
+                raise self.fail(f"{where(group)}: its template's variables are "
+                                f"{', '.join(found) or 'none'}, not the ones read here")
         rows = self.rows(group)
         i, count = self._position(group, "index_1", first)
         if second is None:
@@ -489,7 +510,7 @@ def delay_block(cell, libraries):
                                        "datasheet does not read")
                 conditional = conditional or "when" in timing.attributes
                 values = [library.entry(library.one(timing, name), POINT_TRANSITION_NS,
-                                        POINT_LOAD_PF)
+                                        POINT_LOAD_PF, kinds=(TRANSITION, LOAD))
                           for name in ("cell_rise", "rise_transition", "cell_fall",
                                        "fall_transition")]
                 rows.append([arc_name(timing, output), library.corner] + [ps(v) for v in values])
@@ -527,11 +548,14 @@ def power_block(cell, libraries):
                 if pin.attributes.get("direction") == "output":
                     name = arc_name(power, pin.args[0])
                     point = (POINT_TRANSITION_NS, POINT_LOAD_PF)
+                    kinds = (TRANSITION, LOAD)
                 else:
                     name = f"{pin.args[0]}, pin"
                     point = (POINT_TRANSITION_NS,)
+                    kinds = (TRANSITION,)
                 energy.append([name, library.corner,
-                               fj(library.entry(rise, *point)), fj(library.entry(fall, *point))])
+                               fj(library.entry(rise, *point, kinds=kinds)),
+                               fj(library.entry(fall, *point, kinds=kinds))])
     blocks = [Table(["corner", "cell_leakage_power, pW", "greatest state", "its leakage, pW"],
                     leakage)]
     if energy:
@@ -594,7 +618,8 @@ def clocking_block(cell, libraries, rows, path, corners):
                     pin = library.one(library.cell(cell), "pin", pin_name)
                     group = library.one(one_timing(library, pin, clock, kind), table_name)
                     value, first, second = library.greatest(group)
-                    row += [ps(library.entry(group, CONSTRAINT_CLOCK_NS, CONSTRAINT_DATA_NS)),
+                    row += [ps(library.entry(group, CONSTRAINT_CLOCK_NS, CONSTRAINT_DATA_NS,
+                                             kinds=CONSTRAINT)),
                             f"{ps(value)} at {first:g}, {second:g}"]
                 constraints.append(row)
     header = ["constraint"]

@@ -548,3 +548,17 @@ def test_picture_of_a_layout_without_the_cell(tmp_path):
     gds = write_gds(tmp_path, "other")
     with pytest.raises(datasheet.DatasheetError, match="holds no cell hvinv_x1"):
         datasheet.layout_picture(gds, "hvinv_x1", KIT_LAYERS)
+
+
+@pytest.mark.parametrize("cell,old,new", [
+    ("hvdptpl_x1", "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+     "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;"),
+    ("hvinv_x1", "  lu_table_template (delay_7x7) {\n    variable_1 : input_net_transition;\n"
+     "    variable_2 : total_output_net_capacitance;",
+     "  lu_table_template (delay_7x7) {\n    variable_1 : total_output_net_capacitance;\n"
+     "    variable_2 : input_net_transition;")], ids=["constraint", "delay"])
+def test_template_with_swapped_indices_fails(tmp_path, capsys, cell, old, new):
+    pattern, path = edited(tmp_path, "typ_3p30V_25C", old, new)
+    assert run(tmp_path, [cell], liberty_pattern=pattern)[0] == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and "template's variables" in error
