@@ -72,3 +72,15 @@ def test_flop_clock_energy_against_its_gates():
 def test_the_flop_is_compared_in_the_block_arrangement_only(rows):
     assert (checks.CORNER, "hvtgff_x1", "balanced") not in rows
     assert (checks.CORNER, "hvdptpl_x1", "balanced") in rows
+
+
+def test_db_driver_energy_by_hand(rows):
+    # the activity run's data rises twice in its 20 cycles, so DB rises twice; each rise draws
+    # C V^2 from the driver's supply for the DB pin and the bench's 1.5 fF of wire, and the
+    # driver's own drain and crowbar charge are left out
+    pin = checks.liberty_cell(cell="hvdptpl_x1").one("pin", "DB")
+    capacitance = float(pin.attributes["capacitance"]) * 1e3 + 1.5
+    hand = 2 / 20 * capacitance * checks.VDD ** 2
+    row = typical(rows, "hvdptpl_x1")
+    assert float(row["db_driver_fj"]) == pytest.approx(hand, rel=TOLERANCE)
+    assert float(typical(rows, "hvtgff_x1")["db_driver_fj"]) == 0

@@ -502,7 +502,10 @@ Its peak VDD current is 1.45 times the flop's at typical and 1.44 times at slow.
 and D-Q, and the clock pin energy of each flop within 20% of C V^2: with the reported CLK
 capacitance, with the typical Liberty's CLK rise capacitance for the latch (8.63 fF, 93.9 fJ
 against 85.40 fJ), and with the oxide capacitance of the flop's two CLK gates from the kit's
-model cards for the flop. On the schematic with the wiring estimate (`test_comparison_flop`,
+model cards for the flop. It also holds the DB driver's energy within 20% of two DB rises in
+20 cycles, each taking C V^2 of the Liberty's DB capacitance and the bench's 1.5 fF of wire
+(8.59 fJ against 10.09 fJ, which also holds the driver's own drain and crowbar charge). On the
+schematic with the wiring estimate (`test_comparison_flop`,
 `make crosscheck` of 2026-12-23) the flop read 679.1 ps and 283.7 fJ at typical, before the
 clock pin's and the DB driver's energy were counted.
 
