@@ -4,6 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import layoutcheck
+from layoutcheck import region
 from swale import layers, template as tpl
 from swale.canvas import Canvas
 from swale.cells import dptpl
@@ -41,23 +43,8 @@ def bands():
     }
 
 
-def region(canvas, spec):
-    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).merged()
-
-
 def drawn_gates(canvas):
-    """Each transistor as GatPoly over Activ: band, then (width, length) in um."""
-    dbu = canvas.layout.dbu
-    found = Counter()
-    for polygon in (region(canvas, layers.GATPOLY) & region(canvas, layers.ACTIV)).each():
-        box = polygon.bbox()
-        assert polygon.is_box(), f"gate at {box} is not a rectangle"
-        y1, y2 = box.bottom * dbu, box.top * dbu
-        home = [key for key, (low, high) in bands().items()
-                if low - 1e-6 <= y1 and y2 <= high + 1e-6]
-        assert home, f"gate at {box} lies in no diffusion band"
-        found[(*home[0], round(box.height() * dbu, 3), round(box.width() * dbu, 3))] += 1
-    return found
+    return layoutcheck.drawn_gates(canvas, bands())
 
 
 def table_gates(sizing):

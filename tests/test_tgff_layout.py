@@ -4,6 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import layoutcheck
+from layoutcheck import region
 from swale import layers, template as tpl
 from swale.cells import DRAWN, tgff
 from swale.cells.matrix import Gate, MatrixError
@@ -16,26 +18,12 @@ SITES = 36
 
 def bands():
     t = TEMPLATE
-    return {"n": (t.nmos_band.bottom, t.nmos_band.top), "p": (t.pmos_band.bottom, t.pmos_band.top)}
-
-
-def region(canvas, spec):
-    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(spec))).merged()
+    return {("n",): (t.nmos_band.bottom, t.nmos_band.top),
+            ("p",): (t.pmos_band.bottom, t.pmos_band.top)}
 
 
 def drawn_gates(canvas):
-    """Each transistor as GatPoly over Activ: band, width and length in um."""
-    dbu = canvas.layout.dbu
-    found = Counter()
-    for polygon in (region(canvas, layers.GATPOLY) & region(canvas, layers.ACTIV)).each():
-        box = polygon.bbox()
-        assert polygon.is_box(), f"gate at {box} is not a rectangle"
-        y1, y2 = box.bottom * dbu, box.top * dbu
-        home = [band for band, (low, high) in bands().items()
-                if low - 1e-6 <= y1 and y2 <= high + 1e-6]
-        assert home, f"gate at {box} lies in no diffusion band"
-        found[(home[0], round(box.height() * dbu, 3), round(box.width() * dbu, 3))] += 1
-    return found
+    return layoutcheck.drawn_gates(canvas, bands())
 
 
 def schematic_gates(table):
