@@ -122,24 +122,37 @@ def report(rows, problems):
     titles = ("corner", "D", "t_inv", "setup_D", "setup_DB+t_inv", "setup", "bench", "margin",
               "hold_D", "hold_DB-t_inv", "hold", "bench", "margin")
     table = [titles] + [row[:2] + tuple(f"{value:.2f}" for value in row[2:]) for row in rows]
-    widths = [max(len(line[k]) for line in table) for k in range(len(titles))]
-    lines = ["Per-pin checks of hvdptpl_x1 with DB from D through hvinv_x1, ps", ""]
+    return verdict(["Per-pin checks of hvdptpl_x1 with DB from D through hvinv_x1, ps", ""],
+                   table, problems)
+
+
+def verdict(head, table, problems):
+    """The head lines, the table in right-aligned columns, then PASS or each problem."""
+    widths = [max(len(line[k]) for line in table) for k in range(len(table[0]))]
+    lines = list(head)
     lines += ["  ".join(cell.rjust(width) for cell, width in zip(line, widths)).rstrip()
               for line in table]
     lines += [""] + ([f"FAIL {problem}" for problem in problems] or ["PASS"])
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swale.dptpl.arrangement")
+def corner_arguments(prog, argv, report_required=False):
+    """The Liberty and bench figures of each corner, as both of the latch's per-corner checks
+    take them."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--liberty", required=True, help="path, {corner} stands for the corner")
     parser.add_argument("--figures", required=True, help="path, {corner} stands for the corner")
     parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--report", type=Path)
+    parser.add_argument("--report", required=report_required, type=Path)
     args = parser.parse_args(argv)
     if len(set(args.corner)) > 1 and not all("{corner}" in path
                                              for path in (args.liberty, args.figures)):
         parser.error("with several corners, --liberty and --figures need {corner}")
+    return args
+
+
+def main(argv=None):
+    args = corner_arguments("python -m swale.dptpl.arrangement", argv)
 
     rows, problems = [], []
     for corner in args.corner:

@@ -5,7 +5,6 @@ OpenSTA loads the driver with. The bench's twins carry the charge that one data 
 a whole period in the block's arrangement, the write of node A or B included.
 """
 
-import argparse
 import math
 import sys
 from collections import namedtuple
@@ -89,27 +88,16 @@ def report(found, problems):
     table = [titles] + [(row.corner, row.pin, row.edge, f"{row.liberty:.3f}",
                          f"{row.bench:.3f}", f"{row.bench - row.liberty:+.3f}",
                          f"{row.bench / row.liberty:.3f}") for row in found]
-    widths = [max(len(line[k]) for line in table) for k in range(len(titles))]
-    lines = [f"{LATCH} data pin capacitance, fF",
-             "Liberty: charge over the pin's own edge with the pass device held on",
-             "bench: charge over one period in the block's arrangement, the pass device opening",
-             ""]
-    lines += ["  ".join(cell.rjust(width) for cell, width in zip(line, widths)).rstrip()
-              for line in table]
-    lines += [""] + ([f"FAIL {problem}" for problem in problems] or ["PASS"])
-    return "\n".join(lines) + "\n"
+    return arrangement.verdict([f"{LATCH} data pin capacitance, fF",
+                                "Liberty: charge over the pin's own edge with the pass device "
+                                "held on",
+                                "bench: charge over one period in the block's arrangement, the "
+                                "pass device opening", ""], table, problems)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swale.dptpl.data_pins")
-    parser.add_argument("--liberty", required=True, help="path, {corner} stands for the corner")
-    parser.add_argument("--figures", required=True, help="path, {corner} stands for the corner")
-    parser.add_argument("--corner", action="append", required=True)
-    parser.add_argument("--report", required=True, type=Path)
-    args = parser.parse_args(argv)
-    if len(set(args.corner)) > 1 and not all("{corner}" in path
-                                             for path in (args.liberty, args.figures)):
-        parser.error("with several corners, --liberty and --figures need {corner}")
+    args = arrangement.corner_arguments("python -m swale.dptpl.data_pins", argv,
+                                        report_required=True)
 
     args.report.unlink(missing_ok=True)
     found, problems = [], []
