@@ -16,7 +16,8 @@ The data source changes in the gap between two windows, DATA_LEAD_S before the r
 
 import argparse
 import sys
-from dataclasses import dataclass, replace
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -421,7 +422,6 @@ def read_run(run, folder, vdd, drive):
 
 def simulate(all_runs, folder, vdd, drive, count=None):
     """Run every deck and read its rows; the first failure is raised."""
-    from concurrent.futures import ThreadPoolExecutor
     folder = Path(folder)
     ngspice = spice.find_ngspice()
     root = spice.kit_root()

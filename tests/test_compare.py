@@ -47,7 +47,7 @@ def test_too_short_a_run_fails():
     wave = activity()
     keep = wave.time < 4e-9
     short = waves.Waves(wave.time[keep], {k: v[keep] for k, v in wave.columns.items()})
-    with pytest.raises(compare.CompareError, match="fewer than three"):
+    with pytest.raises(figures.FigureError, match="fewer than three"):
         compare.clock_and_driver(short, VDD, 100e-12)
 
 

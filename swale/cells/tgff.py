@@ -244,7 +244,6 @@ class FlopMatrix(Matrix):
         """Via1 on a clock point and Metal2 from it to the clock's line. A gate's landing is
         its only Metal1, so it is drawn tall enough for the Metal1 area rule, away from the
         middle of the gap."""
-        r = self.r
         self.box(layers.VIA1, None, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF,
                  upper)
         if kind == "gate":

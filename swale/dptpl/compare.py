@@ -77,33 +77,18 @@ class Result:
         return self.energy * self.dq_min
 
 
-def _integral(time, values, start, stop):
-    keep = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[keep], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, values), grid))
-
-
 def clock_and_driver(wave, vdd, ramp):
     """Per cycle, over the cycles that the bench's energy figure takes: the DB driver's energy,
     the clock pin's energy over the rising edge's window, and the charge within the clock ramp
     over VDD."""
-    half = 0.5 * vdd
-    edges = figures.crossings(wave.time, wave["clk"], half, "rise")
-    if len(edges) < 3:
-        raise CompareError("the activity run has fewer than three clock edges")
-    period = float(np.median(np.diff(edges)))
+    edges, windows = figures.cycles(wave, vdd)
     driver, pin, ramp_charge = [], [], []
-    for k in range(1, len(edges) - 1):
-        start, stop = edges[k] - 0.25 * period, edges[k + 1] - 0.25 * period
-        if stop > wave.time[-1]:
-            break
+    for k, start, middle, stop in windows:
         # currents into the sources' positive nodes; what they deliver is the negative
-        driver.append(vdd * _integral(wave.time, -wave["idb"], start, stop))
-        pin.append(vdd * _integral(wave.time, -wave["iclk"], start, edges[k] + 0.25 * period))
-        ramp_charge.append(_integral(wave.time, -wave["iclk"], edges[k] - ramp / 2,
-                                     edges[k] + ramp / 2))
-    if not pin:
-        raise CompareError("the activity run holds no whole cycle")
+        driver.append(vdd * figures.integral(wave.time, -wave["idb"], start, stop))
+        pin.append(vdd * figures.integral(wave.time, -wave["iclk"], start, middle))
+        ramp_charge.append(figures.integral(wave.time, -wave["iclk"], edges[k] - ramp / 2,
+                                            edges[k] + ramp / 2))
     return float(np.mean(driver)), float(np.mean(pin)), float(np.mean(ramp_charge)) / vdd
 
 

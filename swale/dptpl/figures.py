@@ -355,29 +355,40 @@ class Activity:
     changes: int
 
 
-def activity(waves, vdd):
-    """Energy and charge per cycle from VDD, over every whole cycle after the first edge.
+def cycles(waves, vdd):
+    """The rising clock edges of an activity run, and (edge index, start, middle, stop) of every
+    whole cycle after the first edge.
 
     A cycle runs from a quarter period before one rising clock edge to a quarter period before
-    the next. Its first half is the rising edge's window, its second the falling edge's. The
-    latch must hold at each edge the data it saw at the edge before.
+    the next. Its first half is the rising edge's window, its second the falling edge's.
     """
-    half = 0.5 * vdd
-    edges = crossings(waves.time, waves["clk"], half, "rise")
+    edges = crossings(waves.time, waves["clk"], 0.5 * vdd, "rise")
     if len(edges) < 3:
         raise FigureError("the activity run has fewer than three clock edges")
     period = float(np.median(np.diff(edges)))
-    supply = -waves["idd"]
-    cycles = []
-    changes = 0
+    found = []
     for k in range(1, len(edges) - 1):
         start = edges[k] - 0.25 * period
-        middle = edges[k] + 0.25 * period
         stop = edges[k + 1] - 0.25 * period
         if stop > waves.time[-1]:
             break
-        rise_charge = _integral(waves.time, supply, start, middle)
-        fall_charge = _integral(waves.time, supply, middle, stop)
+        found.append((k, start, edges[k] + 0.25 * period, stop))
+    if not found:
+        raise FigureError("the activity run holds no whole cycle")
+    return edges, found
+
+
+def activity(waves, vdd):
+    """Energy and charge per cycle from VDD, over every whole cycle of cycles(). The latch must
+    hold at each edge the data it saw at the edge before."""
+    half = 0.5 * vdd
+    edges, windows = cycles(waves, vdd)
+    supply = -waves["idd"]
+    cycles_found = []
+    changes = 0
+    for k, start, middle, stop in windows:
+        rise_charge = integral(waves.time, supply, start, middle)
+        fall_charge = integral(waves.time, supply, middle, stop)
         data = waves.at("data", edges[k]) > half
         before = waves.at("data", edges[k - 1]) > half
         changes += data != before
@@ -387,17 +398,16 @@ def activity(waves, vdd):
         if q_high != data or qb_high == data:
             raise FigureError(f"the latch did not take the data of the edge at "
                               f"{edges[k] * 1e9:.3f} ns")
-        cycles.append((start, stop, rise_charge, fall_charge))
-    if not cycles:
-        raise FigureError("the activity run holds no whole cycle")
-    first, last = cycles[0][0], cycles[-1][1]
+        cycles_found.append((start, stop, rise_charge, fall_charge))
+    first, last = cycles_found[0][0], cycles_found[-1][1]
     inside = (waves.time >= first) & (waves.time <= last)
-    rise = float(np.mean([c[2] for c in cycles]))
-    fall = float(np.mean([c[3] for c in cycles]))
+    rise = float(np.mean([c[2] for c in cycles_found]))
+    fall = float(np.mean([c[3] for c in cycles_found]))
     return Activity(vdd * (rise + fall), float(np.max(supply[inside])), rise, fall,
-                    len(cycles), int(changes))
+                    len(cycles_found), int(changes))
 
 
-def _integral(time, values, start, stop):
+def integral(time, values, start, stop):
+    """The trapezoid integral of a sampled waveform from start to stop, its ends interpolated."""
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     return float(np.trapezoid(np.interp(grid, time, values), grid))

@@ -53,7 +53,7 @@ def both():
     data = wave.at("data", edges[k]) > half
     before = wave.at("data", edges[k - 1]) > half
     assert data != before, "the bench's peak is not on a capturing edge"
-    charge = figures._integral(wave.time, supply, edges[k] - PERIOD / 4, edges[k] + PERIOD / 4)
+    charge = figures.integral(wave.time, supply, edges[k] - PERIOD / 4, edges[k] + PERIOD / 4)
     drive = noise.Drive(100e-12, 26.5e-15, wire=1.5e-15, clock="ramp", spacing=PERIOD / 2,
                         before=PERIOD / 4, after=PERIOD / 4, data_lead=PERIOD / 2, settled=1.0)
     run = noise.latch_run(corner, [latch, driver], drive)
