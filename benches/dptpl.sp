@@ -3,14 +3,15 @@
 * With balanced=1 each pin has its own hvinv_x1, fed from complementary sources that cross
 * together. Rising data is set up for the CLK edge at 1.5 periods, falling data for the edge at
 * 2.5. Each sense is timed at the earlier of two twins, copies of the D and DB drivers that carry
-* that pin's capacitance for the sense's own edge and no latch. offset = t(earlier twin at 50%)
-* - t(CLK at 50%). The activity run assumes the 2 ns period.
+* that pin's capacitance for the sense's own edge, as the pin carries it before the clock edge,
+* and no latch. offset = t(earlier twin at 50%) - t(CLK at 50%). The activity run assumes the
+* 2 ns period.
 
 .param period=2n tclk=100p tin=100p cwire=1.5f cload=25f
 .param offmin=-300p offmax=700p step=10p
 .param tdr={1.5*period - 250p} tdf={2.5*period - 250p} activity=0 energy=1
 .param cpin_d_rise=5f cpin_d_fall=9f cpin_db_rise=5f cpin_db_fall=9f
-.param measure_pin=1 balanced=0
+.param measure_pin=1 balanced=0 clocked=1
 .csparam offmin={offmin}
 .csparam offmax={offmax}
 .csparam step={step}
@@ -23,8 +24,8 @@
 vdut vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock, rising at 50% half a period after each period starts
-vclk clk 0 pulse(0 {vdd} {period/2 - tclk/2} {tclk} {tclk} {period/2 - tclk} {period})
+* clock, rising at 50% half a period after each period starts; held low with clocked=0
+vclk clk 0 pulse(0 {clocked*vdd} {period/2 - tclk/2} {tclk} {tclk} {period/2 - tclk} {period})
 
 * not-D source: D rises at tdr and falls at tdf in the sweep, or 20 cycles at 20% activity
 vsweep nsweep 0 pwl(0 {vdd} {tdr - tin/2} {vdd} {tdr + tin/2} 0 {tdf - tin/2} 0 {tdf + tin/2} {vdd})
@@ -83,9 +84,12 @@ let sweep_stop = 3.5 * const.period
 set sweep_stop = "$&sweep_stop"
 set start = "$&const.period"
 
-* pin capacitance with the pass device on, as charge over swing, each pin and sense apart
-* (a run that gives the four values itself sets measure_pin=0)
+* pin capacitance as charge over swing, each pin and sense apart, with the clock held low: what
+* the pin carries before a clock edge, the pass device off (a run that gives the four values
+* itself sets measure_pin=0)
 if const.measure_pin > 0.5
+  alterparam clocked = 0
+  reset
   tran 2p $stop 0 10p
   meas tran qd_rise integ i(vsensed) from=$cut to=$middle
   meas tran qdb_fall integ i(vsensedb) from=$cut to=$middle
@@ -104,6 +108,7 @@ if const.measure_pin > 0.5
   alterparam cpin_d_fall = $&cpin_d_fall_farad
   alterparam cpin_db_rise = $&cpin_db_rise_farad
   alterparam cpin_db_fall = $&cpin_db_fall_farad
+  alterparam clocked = 1
   reset
 end
 

@@ -9,7 +9,7 @@ Findings B1 to B5 come from the budgets review of the plan (*Design review of th
 "Budgets"), held after the first cells had landed; its slow-corner latch figures are estimates.
 Findings B6 to B9 come from the review of the latch's data reference (*Design review of the plan*,
 section "Data reference of the latch"), which ran the bench on the extracted netlists in three
-driver arrangements and checked one figure with a second measurement.
+driver arrangements and checked one figure with a second measurement. B10 came from timing that bench from the D pin.
 Findings D1 to D9 come from the review of the latch's first layout, which carried dck and dclkb
 between its rows on Metal2 over the VDD rail; that reviewer had no part in the layout, ran
 signoff's drawn checks, the latch bench on the extracted netlist and an OpenROAD probe of twelve
@@ -404,6 +404,12 @@ Data reference of the latch
        the factor and the one OpenSTA reports back into ``build/block/spi_regs/sta.txt`` and fails
        when they differ. ``tests/test_block_timing.py`` checks the typical factor against a hand
        calculation (63.9 ps over 229.7 ps) and the picking in both orders.
+   * - B10. Twins carried the pass device's charge
+     - high
+     - Crossed 42 to 68 ps after the D pin.
+     - Charge taken with CLK low. Arrangement check adds STA's later D to hold.
+     - ``test_reference_against_the_d_pin_*``, ``tests/test_arrangement.py``. hvtgff_x1 at slow
+       lags 6.4 ps, a listed miss.
 
 Block flow
 ----------

@@ -41,7 +41,8 @@ def library(timings=None, capacitance=None, axis=AXIS, corner=TYP):
                                   "DB": {"rise": 0.01, "fall": 0.005}}
     lines = ["library (test) {", 'time_unit : "1ns";', "capacitive_load_unit (1,pf);",
              f"default_operating_conditions : {corner};",
-             'cell (hvinv_x1) { pin (Y) { timing () { related_pin : "A";',
+             "cell (hvinv_x1) { pin (A) { capacitance : 0.003; }",
+             'pin (Y) { timing () { related_pin : "A";',
              table("cell_rise", [[0.03 + 2 * load for load in LOADS]] * 7, SLEWS, LOADS),
              table("cell_fall", [[0.02 + 2 * load for load in LOADS]] * 7, SLEWS, LOADS),
              "} } }", "cell (hvdptpl_x1) {"]
@@ -76,7 +77,8 @@ def run(tmp_path, text, figure_text):
 
 
 def rows(text):
-    found, failures = arrangement.check(liberty.parse(text), TIES, TYP)
+    found, failures = arrangement.check(liberty.parse(text),
+                                        dict(TIES, cpin_d_rise_ff=4.0, cpin_d_fall_ff=4.0), TYP)
     return {row.sense: row for row in found}, failures
 
 
@@ -147,8 +149,47 @@ def without(key, edge=None):
     (library(), figures().replace("hold_d_fall_ps = 50.00\n", ""), "no hold_d_fall_ps"),
     (library(), figures().replace("setup_d_rise_ps = ", "setup_d_rise_ps "), "name = value"),
     (library(), figures(setup_d_fall_ps="fast"), "setup_d_fall_ps = 'fast' is not a number"),
-    (library(), figures(hold_d_rise_ps="nan"), "is not a number")])
+    (library(), figures(hold_d_rise_ps="nan"), "is not a number"),
+    (library(), figures().replace("cpin_d_fall_ff = 4.0000\n", ""), "no cpin_d_fall_ff"),
+    (library(), figures(cpin_d_rise_ff="0"), "not a positive capacitance"),
+    (library().replace("capacitance : 0.003;", ""), figures(), "A: no capacitance")])
 def test_unusable_input_fails(tmp_path, capsys, text, figure_text, message):
     assert run(tmp_path, text, figure_text) == 1
     printed = capsys.readouterr().out
     assert f"FAIL {TYP}: " in printed and message in printed and "PASS" not in printed
+
+
+# STA's D arrives later than the bench's reference by hvinv_x1's delay at the Liberty's D
+# capacitance less its delay at the bench's; the tables' slope is 2 ps a fF
+
+def shifted(**pins):
+    values = dict(TIES, cpin_d_rise_ff=4.0, cpin_d_fall_ff=4.0)
+    values.update(pins)
+    return values
+
+
+@pytest.mark.parametrize("sense, other", [("rise", "fall"), ("fall", "rise")])
+def test_hold_moves_by_the_lighter_bench_pin(sense, other):
+    found, failures = arrangement.check(liberty.parse(library()),
+                                        shifted(**{f"cpin_d_{sense}_ff": 2.0}), TYP)
+    assert found[0 if sense == "rise" else 1].pin_shift == pytest.approx(4.0)
+    assert found[1 if sense == "rise" else 0].pin_shift == pytest.approx(0.0)
+    row = {r.sense: r for r in found}[sense]
+    assert row.bench_hold == pytest.approx(TIES[f"hold_d_{sense}_ps"] + 4.0)
+    assert row.bench_setup == pytest.approx(TIES[f"setup_d_{sense}_ps"])
+    assert failures == [f"{TYP} D {sense}: enforced hold 60.00 ps is less than the bench's "
+                        "64.00 ps"]
+
+
+def test_hold_just_inside_the_shift_passes():
+    values = shifted(cpin_d_rise_ff=2.0, hold_d_rise_ps=56.0)
+    assert arrangement.check(liberty.parse(library()), values, TYP)[1] == []
+    values["hold_d_rise_ps"] = 56.01
+    assert len(arrangement.check(liberty.parse(library()), values, TYP)[1]) == 1
+
+
+def test_a_heavier_bench_pin_moves_nothing():
+    found, failures = arrangement.check(liberty.parse(library()),
+                                        shifted(cpin_d_rise_ff=9.0, cpin_d_fall_ff=9.0), TYP)
+    assert [row.pin_shift for row in found] == [0.0, 0.0]
+    assert failures == []

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -102,6 +104,13 @@ def test_report_ratio_in_both_orders():
     assert f"{ratio:.2f} times the flop's" in text
     swapped = compare.report([slow, fast])
     assert f"{ratio:.2f} times the flop's" in swapped
+
+
+def test_report_gives_each_runs_reference_lag():
+    text = compare.report([replace(result(), reference_lag=-0.23e-12),
+                           replace(result(flop="hvtgff_x1"), reference_lag=4.1e-12)])
+    assert "hvdptpl_x1 block: the data reference crosses -0.23 ps after its own pin where" in text
+    assert "hvtgff_x1 block: the data reference crosses +4.10 ps after its own pin where" in text
 
 
 def test_main_fails_without_a_netlist(tmp_path, capsys):

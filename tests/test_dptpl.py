@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -236,7 +237,100 @@ def test_offset_and_delay_come_from_the_twin_not_the_stalled_pin():
     assert found.rise.q_delay == approx(300 * PS)
     assert pin - twin > 70 * PS
     assert q - pin < found.rise.q_delay - 70 * PS
-    assert found == clean
+    assert found.rise.pin == approx(pin - 3 * NS)
+    assert replace(found.rise, pin=clean.rise.pin) == clean.rise
+    assert found.fall == clean.fall
+
+
+# the D pin's own crossing, beside the reference
+
+def test_pin_is_the_d_pins_own_crossing():
+    offset = -150 * PS
+    run = sweep_run(offset)
+    late = [(3 * NS + offset + 40 * PS, VDD), (5 * NS + offset + 25 * PS, 0.0)]
+    run.columns["d"] = wave(run.time, 0.0, late)
+    found = figures.sweep_point(run, VDD)
+    assert found.rise.offset == approx(offset)
+    assert found.rise.pin == approx(offset + 40 * PS)
+    assert found.fall.pin == approx(offset + 25 * PS)
+
+
+def test_pin_is_dbs_own_crossing_where_dbs_twin_is_the_reference():
+    offset = -150 * PS
+    run = sweep_run(offset + 100 * PS, db_after=-100 * PS)
+    complement = [(3 * NS + offset + 30 * PS, 0.0), (5 * NS + offset + 20 * PS, VDD)]
+    run.columns["db"] = wave(run.time, VDD, complement)
+    found = figures.sweep_point(run, VDD)
+    assert found.rise.reference == "DB" and found.fall.reference == "DB"
+    assert found.rise.offset == approx(offset)
+    assert found.rise.pin == approx(offset + 30 * PS)
+    assert found.fall.pin == approx(offset + 20 * PS)
+
+
+def test_pin_that_never_crosses_is_none():
+    run = sweep_run(-150 * PS)
+    run.columns["d"] = np.zeros_like(run.time)
+    found = figures.sweep_point(run, VDD)
+    assert found.rise.pin is None and found.fall.pin is None
+
+
+def pinned(offset, pins, delays=(200, 180, 190, 170)):
+    """A captured sweep point in ps whose D pin crosses at pins (rise, fall)."""
+    found = point(offset, delays)
+    found.rise.pin, found.fall.pin = pins[0] * PS, pins[1] * PS
+    return found
+
+
+def test_pin_delay_adds_the_reference_after_the_pin():
+    found = pinned(-150, (-190, -160))
+    # worst of Q and QB (200, 190) plus how far the reference crossed after the pin
+    assert figures.pin_delay(found.rise) == approx(240 * PS)
+    assert figures.pin_delay(found.fall) == approx(200 * PS)
+
+
+def test_pin_delay_of_a_missed_edge_or_a_pin_that_never_crossed_fails():
+    with pytest.raises(FigureError, match="not captured"):
+        figures.pin_delay(point(-150, None).rise)
+    with pytest.raises(FigureError, match="does not cross"):
+        figures.pin_delay(point(-150).rise)
+
+
+@pytest.mark.parametrize("first, second, greatest", [((-3, 7), (-8, 2), -8), ((-8, 2), (-3, 7), -8),
+                                                     ((3, -7), (8, -2), 8), ((8, -2), (3, -7), 8)])
+def test_pin_check_gives_the_greatest_lag_in_size_either_order(first, second, greatest):
+    # lags are offset less pin: the reference at -200 ps, the pins moved by the given amounts
+    points = [point(-300, None), pinned(-200, (-200 - first[0], -200 - first[1])),
+              pinned(-190, (-190 - second[0], -190 - second[1]))]
+    found = figures.pin_check(points)
+    assert found.greatest_lag() == approx(greatest * PS)
+    assert len(found.lags) == 4
+
+
+def test_pin_check_takes_pins_from_the_undisturbed_limit_on():
+    at_limit = pinned(-103, (-100, -100))
+    past = pinned(-102, (-99, -98))
+    found = figures.pin_check([at_limit, past])
+    assert found.lags == [approx(-3 * PS), approx(-3 * PS)]
+    with pytest.raises(FigureError, match="its pin cross 100 ps or more before"):
+        figures.pin_check([past])
+
+
+def test_pin_check_times_the_references_least_point_from_the_pin():
+    # the reference's least D-Q is at -150 ps (200 ps); from the pin that point reads 220 ps, and
+    # the pin's own least (205 ps at -140 ps) is not the figure
+    points = [pinned(-150, (-170, -160), (200, 180, 190, 170)),
+              pinned(-140, (-140, -140), (205, 180, 190, 170))]
+    for order in (points, points[::-1]):
+        found = figures.pin_check(order)
+        assert found.least == approx(200 * PS)
+        assert found.least_offset == approx(-150 * PS)
+        assert found.pin_at_least == approx(220 * PS)
+
+
+def test_pin_check_of_a_run_with_a_pin_that_never_crossed_at_the_least_point_fails():
+    points = [pinned(-200, (-200, -200), (210, 180, 190, 170)), point(-150)]
+    with pytest.raises(FigureError, match="does not cross"):
+        figures.pin_check(points)
 
 
 # the data edge is the earlier twin of each sense

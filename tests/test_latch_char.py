@@ -439,7 +439,8 @@ def _inverter_cell():
         row = ", ".join(f"{base + 2 * load:g}" for load in grid.LOADS_PF)
         rows = ", ".join([f'"{row}"'] * len(grid.SLEWS_NS))
         return f'{name} (t) {{ index_1 ("{slews}"); index_2 ("{loads}"); values ({rows}); }}'
-    return ('  cell (hvinv_x1) { pin (Y) { timing () { related_pin : "A"; '
+    return ('  cell (hvinv_x1) { pin (A) { capacitance : 0.003; } '
+            'pin (Y) { timing () { related_pin : "A"; '
             + table("cell_rise", 0.03) + " " + table("cell_fall", 0.02) + " } } }\n")
 
 
@@ -450,17 +451,21 @@ def _texts(model):
     return {TYP.name: text[:at] + _inverter_cell() + text[at:]}
 
 
+# a bench pin heavier than the Liberty's moves no hold
+BENCH_PINS = "cpin_d_rise_ff = 50\ncpin_d_fall_ff = 50\n"
+
+
 def _window(tmp_path, hold_fall):
     path = tmp_path / f"{TYP.name}.txt"
     path.write_text(f"setup_d_rise_ps = -200\nhold_d_rise_ps = 100\nsetup_d_fall_ps = -200\n"
-                    f"hold_d_fall_ps = {hold_fall}\n")
+                    f"hold_d_fall_ps = {hold_fall}\n{BENCH_PINS}")
     return str(tmp_path / "{corner}.txt")
 
 
 def _enforced(texts):
     rows, _ = arrangement.check(liberty.parse(texts[TYP.name]), {
         "setup_d_rise_ps": -200, "hold_d_rise_ps": 100, "setup_d_fall_ps": -200,
-        "hold_d_fall_ps": 0}, TYP.name)
+        "hold_d_fall_ps": 0, "cpin_d_rise_ff": 50.0, "cpin_d_fall_ff": 50.0}, TYP.name)
     return {row.sense: row for row in rows}
 
 

@@ -54,15 +54,18 @@ def pin_lines(pins):
 
 
 def point_table(points):
-    """One line a sweep point: offset, then per data edge reached, captured and delays, ps."""
+    """One line a sweep point: offset, then per data edge the reference, the D pin's crossing
+    after the clock edge, reached, captured and delays, ps."""
     def delay(value):
         return "-" if value is None else f"{value * 1e12:.2f}"
-    lines = ["offset_ps\trise_reference\trise_reached\trise_captured\tq_rise_ps\tqb_fall_ps"
-             "\tfall_reference\tfall_reached\tfall_captured\tq_fall_ps\tqb_rise_ps"]
+    lines = ["offset_ps\trise_reference\trise_pin_ps\trise_reached\trise_captured\tq_rise_ps"
+             "\tqb_fall_ps\tfall_reference\tfall_pin_ps\tfall_reached\tfall_captured\tq_fall_ps"
+             "\tqb_rise_ps"]
     for point in sorted(points, key=lambda point: point.offset):
         cells = [f"{point.offset * 1e12:.2f}"]
         for edge in (point.rise, point.fall):
-            cells += [edge.reference, str(int(edge.reached)), str(int(edge.captured)),
+            cells += [edge.reference, delay(edge.pin), str(int(edge.reached)),
+                      str(int(edge.captured)),
                       delay(edge.q_delay), delay(edge.qb_delay)]
         lines.append("\t".join(cells))
     return "\n".join(lines) + "\n"

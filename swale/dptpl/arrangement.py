@@ -22,6 +22,10 @@ T_DATA = 0.06
 DB_EDGE = {"rise": "fall", "fall": "rise"}
 
 FIGURES = [f"{kind}_d_{sense}_ps" for sense in ("rise", "fall") for kind in ("setup", "hold")]
+PIN_FIGURES = [f"cpin_d_{sense}_ff" for sense in ("rise", "fall")]
+
+# the bench's wire on D, pF
+WIRE_PF = 0.0015
 
 # an exact tie passes, whatever the rounding of ns to ps
 SLACK_PS = 1e-6
@@ -31,7 +35,8 @@ class ArrangementError(ValueError):
     pass
 
 
-Row = namedtuple("Row", "corner sense inverter setup_d setup_db setup bench_setup setup_margin "
+Row = namedtuple("Row", "corner sense inverter pin_shift setup_d setup_db setup bench_setup "
+                       "setup_margin "
                        "hold_d hold_db hold bench_hold hold_margin")
 
 
@@ -45,7 +50,7 @@ def _arc(pin, related, kind=None):
 
 
 def _capacitance(pin, edge):
-    name = f"{edge}_capacitance"
+    name = f"{edge}_capacitance" if edge else "capacitance"
     if name not in pin.attributes:
         raise ArrangementError(f"pin {pin.args[0]}: no {name}")
     try:
@@ -69,10 +74,11 @@ def name_values(path, error=None):
 
 
 def read_figures(path):
-    """The bench's window figures from its stdout, in ps."""
+    """The bench's window figures from its stdout, in ps, and the D capacitance that its
+    reference twin carried, in fF."""
     values = name_values(path)
     figures = {}
-    for name in FIGURES:
+    for name in FIGURES + PIN_FIGURES:
         if name not in values:
             raise ArrangementError(f"{path}: no {name}")
         try:
@@ -81,6 +87,9 @@ def read_figures(path):
             figures[name] = math.nan
         if not math.isfinite(figures[name]):
             raise ArrangementError(f"{path}: {name} = {values[name]!r} is not a number")
+        if name in PIN_FIGURES and not figures[name] > 0:
+            raise ArrangementError(f"{path}: {name} = {values[name]!r} is not a positive "
+                                   "capacitance")
     return figures
 
 
@@ -102,14 +111,26 @@ def check(library, figures, corner):
         return 1e3 * lookup(arcs[(pin, kind)].one(name), T_CLOCK, T_DATA,
                             f"{LATCH} {pin} {kind} {name}")
 
+    # STA times D with the Liberty's D capacitance on its driver, the bench's reference with the
+    # lighter pin it carries before the pass device opens, so STA's D arrives later by the
+    # difference. The bench's hold is moved by it; its setup is left, which errs the safe way.
+    common = WIRE_PF + _capacitance(library.one("cell", INVERTER).one("pin", "A"), None)
+
+    def driver(sense, load):
+        return 1e3 * lookup(output.one(f"cell_{sense}"), T_DATA, common + load,
+                            f"{INVERTER} cell_{sense}")
+
     rows, failures = [], []
     for sense, edge in DB_EDGE.items():
         load = _capacitance(latch.one("pin", "DB"), edge)
         delay = 1e3 * lookup(output.one(f"cell_{edge}"), T_DATA, load, f"{INVERTER} cell_{edge}")
-        values = [corner, sense, delay]
+        pin_shift = max(0.0, driver(sense, _capacitance(latch.one("pin", "D"), sense))
+                        - driver(sense, figures[f"cpin_d_{sense}_ff"] * 1e-3))
+        values = [corner, sense, delay, pin_shift]
         for kind, shift in (("setup", delay), ("hold", -delay)):
             own, other = constraint("D", kind, sense), constraint("DB", kind, edge) + shift
-            enforced, bench = max(own, other), figures[f"{kind}_d_{sense}_ps"]
+            enforced = max(own, other)
+            bench = figures[f"{kind}_d_{sense}_ps"] + (pin_shift if kind == "hold" else 0.0)
             values += [own, other, enforced, bench, enforced - bench]
             if enforced < bench - SLACK_PS:
                 failures.append(f"{corner} D {sense}: enforced {kind} {enforced:.2f} ps is less "
@@ -119,10 +140,12 @@ def check(library, figures, corner):
 
 
 def report(rows, problems):
-    titles = ("corner", "D", "t_inv", "setup_D", "setup_DB+t_inv", "setup", "bench", "margin",
-              "hold_D", "hold_DB-t_inv", "hold", "bench", "margin")
+    titles = ("corner", "D", "t_inv", "t_pin", "setup_D", "setup_DB+t_inv", "setup", "bench",
+              "margin", "hold_D", "hold_DB-t_inv", "hold", "bench+t_pin", "margin")
     table = [titles] + [row[:2] + tuple(f"{value:.2f}" for value in row[2:]) for row in rows]
-    return verdict(["Per-pin checks of hvdptpl_x1 with DB from D through hvinv_x1, ps", ""],
+    return verdict(["Per-pin checks of hvdptpl_x1 with DB from D through hvinv_x1, ps",
+                    "t_pin: how much later STA's D arrives than the bench's reference, from "
+                    "hvinv_x1 at the Liberty's D capacitance against the bench's", ""],
                    table, problems)
 
 

@@ -191,7 +191,7 @@ def offsets(start_ps, stop_ps, step_ps):
     return [start_ps + k * step_ps for k in range(count + 1)]
 
 
-# pin capacitance with the pass device on, each pin and sense apart, as the deck prints it
+# pin capacitance with the clock held low, each pin and sense apart, as the deck prints it
 PINS = ("cpin_d_rise", "cpin_d_fall", "cpin_db_rise", "cpin_db_fall")
 
 

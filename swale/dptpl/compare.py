@@ -67,6 +67,7 @@ class Result:
     clock_pin: float        # J
     peak_idd: float         # A
     clk_cap: float          # F, charge within the clock ramp over VDD
+    reference_lag: float = None     # s, the reference after the D pin, greatest in size
 
     @property
     def energy(self):
@@ -107,7 +108,7 @@ def run(corner, flop, arrangement, netlists, folder, sweep=SWEEP_PS, ramp=100e-1
     driver, pin, cap = clock_and_driver(result.activity, corner.vdd, ramp)
     return Result(corner.name, flop, arrangement, setup.least, setup.setup,
                   activity.energy_cycle, driver if flop == LATCH else 0.0, pin,
-                  activity.peak_idd, cap)
+                  activity.peak_idd, cap, figures.pin_check(result.points).greatest_lag())
 
 
 def tsv_line(result):
@@ -134,6 +135,13 @@ def report(results):
                      f"{r.db_driver * 1e15:>9.2f} {r.clock_pin * 1e15:>8.2f} "
                      f"{r.energy * 1e15:>9.2f} {r.exd * 1e24:>10.2f} {r.peak_idd * 1e3:>8.4f} "
                      f"{r.clk_cap * 1e15:>7.3f}")
+    lines.append("")
+    for r in results:
+        if r.reference_lag is not None:
+            lines.append(f"{r.corner} {r.flop} {r.arrangement}: the data reference crosses "
+                         f"{r.reference_lag * 1e12:+.2f} ps after its own pin where the two differ "
+                         "most, of the edges whose pin crosses 100 ps or more before the clock "
+                         "edge")
     lines.append("")
     by = {(r.corner, r.flop, r.arrangement): r for r in results}
     for corner in dict.fromkeys(r.corner for r in results):

@@ -1,8 +1,8 @@
 """The latch's D and DB capacitance by the Liberty's definition and by the bench's, side by side.
 
 The Liberty takes the charge over the pin's own edge with the pass device held on, which is what
-OpenSTA loads the driver with. The bench's twins carry the charge that one data change draws over
-a whole period in the block's arrangement, the write of node A or B included.
+OpenSTA loads the driver with. The bench's twins carry the charge that one data change draws with
+the clock held low, the pass device off: what the pin carries before a clock edge opens it.
 """
 
 import math
@@ -91,8 +91,9 @@ def report(found, problems):
     return arrangement.verdict([f"{LATCH} data pin capacitance, fF",
                                 "Liberty: charge over the pin's own edge with the pass device "
                                 "held on",
-                                "bench: charge over one period in the block's arrangement, the "
-                                "pass device opening", ""], table, problems)
+                                "bench: charge over the pin's own edge with the clock held low, "
+                                "the pass device off, as the bench's twins carry it", ""],
+                               table, problems)
 
 
 def main(argv=None):

@@ -34,7 +34,9 @@ class FigureError(ValueError):
 
 @dataclass
 class Edge:
-    """One data edge of one sweep point, timed from the earlier of its two twins."""
+    """One data edge of one sweep point, timed from the earlier of its two twins. pin is the 50%
+    crossing of the pin that the reference twin stands for (D or DB) less the clock edge, None
+    where that pin does not cross in the run."""
 
     sense: str
     offset: float
@@ -45,6 +47,7 @@ class Edge:
     reference: str = "D"
     q_clock: float = None
     qb_clock: float = None
+    pin: float = None
 
     def worst(self):
         return max(self.q_delay, self.qb_delay)
@@ -112,7 +115,10 @@ def _edge(waves, sense, clock, period, vdd):
         else:
             settled = q_end <= low and qb_end >= high
         captured = back_q is None and back_qb is None and settled
-    edge = Edge(sense, start - clock, reached, captured, reference=pin)
+    pin_edge = next(edge for _, edge, name in TWINS[sense] if name == pin)
+    pin_time = first_crossing(waves, pin.lower(), half, pin_edge, earliest, end)
+    edge = Edge(sense, start - clock, reached, captured, reference=pin,
+                pin=None if pin_time is None else pin_time - clock)
     if captured:
         edge.q_delay, edge.qb_delay = t_q - start, t_qb - start
         edge.q_clock, edge.qb_clock = t_q - clock, t_qb - clock
@@ -208,6 +214,51 @@ def sweep_setup(points):
     result = setup_rule([point.offset for point in run], [value for value, _ in worst])
     result.worst_edge = min(worst)[1]
     return result
+
+
+# a data pin crosses this long or more before the clock edge's 50% point: the pass device, which
+# opens after the pulse generator's delay, has not yet touched it
+UNDISTURBED_S = 100e-12
+
+
+@dataclass
+class PinCheck:
+    least: float
+    pin_at_least: float
+    least_offset: float
+    lags: list
+
+    def greatest_lag(self):
+        """The reference's lag behind its pin that is greatest in size, with its sign."""
+        return max(self.lags, key=abs)
+
+
+def pin_delay(edge):
+    """The worse of Q and QB of a captured edge, timed from the 50% crossing of the pin that its
+    reference stands for."""
+    if not edge.captured:
+        raise FigureError(f"{edge.sense} data at {edge.offset * 1e12:.1f} ps is not captured")
+    if edge.pin is None:
+        raise FigureError(f"the {edge.reference} pin does not cross for {edge.sense} data at "
+                          f"{edge.offset * 1e12:.1f} ps")
+    return edge.worst() + edge.offset - edge.pin
+
+
+def pin_check(points, undisturbed=UNDISTURBED_S):
+    """The least D-Q of the captured run from the reference, the same point's D-Q from the pin
+    that the reference stands for, and how far the reference crosses after that pin (offset less
+    pin time) at every edge whose pin crosses at least undisturbed before the clock edge. Later
+    pins are left out of the lags: there the open pass device may move the pin, which is why the
+    reference is a twin. In the block's arrangement the pin is D."""
+    run = captured_run(points)
+    least = min(run, key=lambda point: point.delay()[0])
+    lags = [edge.offset - edge.pin for point in run for edge in (point.rise, point.fall)
+            if edge.pin is not None and edge.pin <= -undisturbed]
+    if not lags:
+        raise FigureError(f"no captured edge has its pin cross {undisturbed * 1e12:.0f} ps or "
+                          "more before the clock edge")
+    return PinCheck(least.delay()[0], max(pin_delay(least.rise), pin_delay(least.fall)),
+                    least.offset, lags)
 
 
 def sense_run(points, sense):

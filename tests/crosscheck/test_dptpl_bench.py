@@ -97,6 +97,42 @@ def test_block_arrangement_against_balanced_drive(corner):
     assert {point.rise.reference for point in block[0].points} == {"D"}
 
 
+# the data reference against the D pin: the paper times D-Q from the data input, and wherever
+# the pass device has not opened yet the reference must cross where the pin does
+
+# half the sweep's 10 ps step: a reference this close cannot move the least D-Q to another point
+PIN_TOLERANCE_S = 5e-12
+
+TGFF_SLOW_LAG = ("listed miss: at slow on the schematic the twin, a lumped capacitor of the "
+                 "pin's whole charge, crosses 6.4 ps after hvtgff_x1's D pin, whose input "
+                 "inverter draws part of that charge through its gate-drain overlap after the "
+                 "pin's 50% point")
+
+
+def reference_against_pin(name, points):
+    found = figures.pin_check(points)
+    lag = found.greatest_lag()
+    values = dict(dq_min_reference_ps=found.least * 1e12, dq_min_pin_ps=found.pin_at_least * 1e12,
+                  least_offset_ps=found.least_offset * 1e12, greatest_lag_ps=lag * 1e12,
+                  edges=len(found.lags))
+    record(name, **values)
+    print(name, ", ".join(f"{key} {value:.2f}" for key, value in values.items()))
+    assert abs(lag) <= PIN_TOLERANCE_S
+    assert abs(found.pin_at_least - found.least) <= PIN_TOLERANCE_S
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reference_against_the_d_pin_after_extraction(corner):
+    reference_against_pin(f"reference_extracted_{corner}", extracted_run(corner)[0].points)
+
+
+@pytest.mark.parametrize("corner, flop", [
+    (TYPICAL, "hvdptpl_x1"), (SLOW, "hvdptpl_x1"), (TYPICAL, "hvtgff_x1"),
+    pytest.param(SLOW, "hvtgff_x1", marks=pytest.mark.xfail(strict=True, reason=TGFF_SLOW_LAG))])
+def test_reference_against_the_d_pin_on_the_schematic(corner, flop):
+    reference_against_pin(f"reference_{flop}_{corner}", latch(corner, flop=flop)[0].points)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_setup_steps_after_extraction(corner):
     coarse, fine, coarse_plateau, fine_plateau = study.step_agreement(
@@ -154,9 +190,9 @@ def test_drivers_against_ideal_sources_at_the_slow_corner():
            dq_min_ideal_ps=ideal.dq_min * 1e12, setup_driven_ps=driven.setup * 1e12,
            setup_ideal_ps=ideal.setup * 1e12, hold_driven_ps=driven.hold * 1e12,
            hold_ideal_ps=ideal.hold * 1e12)
-    # the twin reference carries the drivers' delay into the pin capacitance, so D-Q from it
-    # can read shorter with drivers than from an ideal edge; the study states both
+    # with drivers D's slope and DB's inverter come into the D-Q, which an ideal edge leaves out
     assert ideal.capture_late == 1 and driven.capture_late == 1
+    assert driven.dq_min > ideal.dq_min
 
 
 # design review O5: capture of late data against the clock's transition

@@ -76,7 +76,10 @@ the latch's specification rows on the netlist that `signoff extract` writes from
 `benches/dptpl.sp` drives the latch as a block does, D from an hvinv_x1 and DB from D through a
 second hvinv_x1, sweeps the data offset against the clock, and runs 20 cycles at 20% data
 activity. Each data edge is timed at the earlier of two twin drivers that carry the D and DB pin
-capacitance of that edge's sense and no latch. Its post step, `python -m swale.dptpl post`, reads
+capacitance of that edge's sense and no latch. The deck takes that capacitance with the clock held
+low, the pass device off, which is what a pin carries before a clock edge opens it, so the twin
+crosses where the pin does while the latch has not yet touched the pin. `make crosscheck` holds
+the two within 5 ps wherever the pin crosses 100 ps or more before the edge. Its post step, `python -m swale.dptpl post`, reads
 the waveforms and prints the specification's figures, and for each data sense the window from D
 (setup by the 2% rule, last captured offset, hold) and the settled CLK->Q and CLK->QB. `python -m swale.dptpl sweep --corner CORNER --schematic --out
 DIR` runs the same deck outside signoff, split over `SWALE_JOBS` ngspice processes, with a wiring
@@ -147,7 +150,10 @@ A block makes DB from D through one hvinv_x1, and OpenSTA checks each pin on its
 first runs the latch bench in that arrangement at both corners
 (`build/dptpl/<corner>/figures.txt`). Where the per-pin setup or hold, with hvinv_x1's delay at
 DB's Liberty load, enforces less than the bench's window from D, the characteriser raises that
-table by the shortfall and says so in a comment in the Liberty. `python -m swale.dptpl.arrangement`
+table by the shortfall and says so in a comment in the Liberty. STA's D arrives later than the
+bench's reference, because the Liberty's D capacitance is taken with the pass device on, so the
+bench's hold is moved later by hvinv_x1's delay at that capacitance less its delay at the bench's
+before it is compared. `python -m swale.dptpl.arrangement`
 then checks the written Liberty for each corner and data sense, writes
 `build/lib/arrangement.txt`, and stops `make lib` when any sense falls short.
 

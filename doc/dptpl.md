@@ -33,8 +33,8 @@ m_passb_drv_cross of the re-design.
 
 The cell has 19 nMOS and 16 pMOS fingers (35 devices). The sizing the re-design started from
 (`devices.START`) had one finger on MN8, two on MP6 and 0.40 um cross-coupled pMOS, 18 and 15
-fingers. Sections that were written before the re-design (Results on the schematic to Comparison
-with hvtgff_x1) describe that starting sizing, and say so.
+fingers. The figures are of the chosen sizing, from `make crosscheck` and `make lib` of
+2026-12-24, wherever a section does not name the starting sizing.
 
 ## Bench
 
@@ -46,16 +46,19 @@ falling data for the next, and the offset is swept from -300 to +700 ps in 10 ps
 
 The data edge is timed at twins of the D and DB drivers, which drive the pin capacitance with no
 latch attached (*Design review of the plan*, B3 and B6). There is one pair of twins for each data
-sense. Each twin carries the capacitance of its pin for that pin's own edge, because a rising D
-draws far less charge than a falling one. The capacitance is taken first in the same deck, as
-the charge into each pin over one period with the pass device opening, divided by the swing:
+sense. Each twin carries the capacitance of its pin for that pin's own edge. The capacitance is
+taken first in the same deck, as the charge into each pin over its edge with the clock held low,
+divided by the swing. The pass device is then off, as it is before any clock edge, so the twin
+crosses where the pin does until the pulse opens. Where the pin crosses 100 ps or more before the
+clock edge, the twin and the pin agree within 0.4 ps at both corners after extraction
+(`test_reference_against_the_d_pin_after_extraction`, `make crosscheck` of 2026-12-24).
 
 | pin and edge | typical, extracted | slow, extracted |
 |---|---|---|
-| D rising | 5.52 fF | 5.19 fF |
-| D falling | 9.93 fF | 9.61 fF |
-| DB rising | 5.46 fF | 5.14 fF |
-| DB falling | 9.64 fF | 9.23 fF |
+| D rising | 0.473 fF | 0.492 fF |
+| D falling | 0.471 fF | 0.492 fF |
+| DB rising | 0.543 fF | 0.560 fF |
+| DB falling | 0.541 fF | 0.557 fF |
 
 The latch starts to move on whichever input arrives first, so the data edge of a sense is the
 earlier of its two twins, and each sense is placed against its clock edge by its own reference.
@@ -95,27 +98,25 @@ are named as such.
 ## Results on the schematic
 
 The study's figures are from `make crosscheck` (`tests/crosscheck/test_dptpl_bench.py`) of
-2026-12-23, with the wiring estimate. The signoff columns are from `signoff sim
+2026-12-24, with the wiring estimate. The signoff columns are from `signoff sim
 signoff/swale.toml dptpl --schematic` of the same day, with no wiring inside the cell.
 
 | row | bound | typical, study | slow, study | typical, signoff | slow, signoff |
 |---|---|---|---|---|---|
-| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 326.8 | 518.2 | 313.4 | 497.6 |
-| setup (ps) | <= -100 | -108.8 | -150.8 | -76.3 | -100.3 |
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 365.6 | 592.1 | 335.5 | 547.3 |
+| setup (ps) | <= -100 | -50.4 | -80.6 | -45.0 | -56.6 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 370 | 540 | 310 | 440 |
-| energy_cycle (fJ) | printed | 571.2 | 459.3 | 457.2 | 366.5 |
-| peak_idd (mA) | printed | 0.698 | 0.402 | 0.682 | 0.387 |
-| charge_rise (fC) | printed | 111.5 | 76.0 | 90.0 | 69.1 |
-| charge_fall (fC) | printed | 61.6 | 77.1 | 48.5 | 53.1 |
+| hold (ps) | <= 600 | 320 | 470 | 260 | 380 |
+| energy_cycle (fJ) | printed | 604.1 | 485.3 | 489.0 | 391.6 |
+| peak_idd (mA) | printed | 0.705 | 0.402 | 0.677 | 0.390 |
+| charge_rise (fC) | printed | 122.2 | 82.3 | 100.3 | 76.7 |
+| charge_fall (fC) | printed | 60.8 | 79.5 | 47.9 | 53.8 |
 
-The schematic misses `dq_min_typ` and `dq_min` by 48 to 77 ps in either column, and setup at
-typical with no wiring inside the cell. The plateau within 2% of the least D-Q is 37 ps wide at
-typical and 58 ps at slow. The least D-Q lies near the end of the pulse (+100 ps at typical in
-signoff's run), where data passes straight through the open pass device. For earlier data the
-output waits for the pulse, so D-Q falls one for one with the offset. With the DB-first bench
-the same sizing had read 192.5 ps at typical and 310.8 ps at slow with the wiring estimate, and
-met every row.
+The schematic misses `dq_min_typ` and `dq_min` by 85 to 142 ps in either column, and setup at
+both corners. The plateau within 2% of the least D-Q is 55 ps wide at typical and 94 ps at slow.
+The least D-Q lies where the pulse has just opened (+70 ps at typical and +130 ps at slow in the
+study's run), where data passes straight through the open pass device. For earlier data the
+output waits for the pulse, so D-Q falls one for one with the offset.
 
 ### Wiring estimate
 
@@ -124,13 +125,13 @@ moves the pulse end and with it setup and hold. The D-Q delay moves less.
 
 | wiring inside the cell | dq_min typical | dq_min slow | setup typical | setup slow | hold typical | hold slow |
 |---|---|---|---|---|---|---|
-| none | 313.4 ps | 497.6 ps | -76.3 ps | -100.3 ps | 310 ps | 440 ps |
-| 1.0 fF a net | 321.1 ps | 509.9 ps | -98.9 ps | -134.8 ps | 350 ps | 510 ps |
-| 1.5 fF a net | 326.8 ps | 518.2 ps | -108.8 ps | -150.8 ps | 370 ps | 540 ps |
+| none | 335.4 ps | 547.3 ps | -45.0 ps | -56.6 ps | 260 ps | 380 ps |
+| 1.0 fF a net | 354.9 ps | 576.1 ps | -49.2 ps | -75.0 ps | 300 ps | 440 ps |
+| 1.5 fF a net | 365.6 ps | 592.1 ps | -50.4 ps | -80.6 ps | 320 ps | 470 ps |
 
-Hold at slow grows by 100 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
-4.1 fF on the pulse nets but almost none on the stack nodes, has its setup and hold between the
-first two rows and its D-Q just above the last (Results after extraction).
+Hold at slow grows by 90 ps from no wiring to 1.5 fF a net. The extracted netlist, with 1.2 to
+4.1 fF on the pulse nets but almost none on the stack nodes, has its D-Q and hold between the
+first two rows, and a setup at typical earlier than any row (Results after extraction).
 
 ## Writability and pulse width
 
@@ -171,74 +172,70 @@ figures cannot be compared with the present bench's:
 
 With the drivers and twins replaced by ideal inverters (no delay, no output resistance), at the
 slow corner (`test_drivers_against_ideal_sources_at_the_slow_corner`, `make crosscheck` of
-2026-12-23, schematic with the wiring estimate):
+2026-12-24, schematic with the wiring estimate):
 
 | | hvinv_x1 drivers | ideal sources |
 |---|---|---|
-| dq_min | 518.2 ps | 408.3 ps |
-| setup | -150.8 ps | -209.6 ps |
-| hold | 540 ps | 460 ps |
+| dq_min | 592.1 ps | 402.2 ps |
+| setup | -80.6 ps | -208.0 ps |
+| hold | 470 ps | 500 ps |
 
-The drivers add 110 ps of D-Q, move the setup 59 ps later and hold a late falling D 80 ps
-longer. Part of the D-Q is the pass
-device pulling on a driven D net when the pulse opens (*Design review of the plan*, O4), and part
-is DB, which follows D one inverter later. With the DB-first bench the drivers had read 100 ps shorter than ideal
-sources, since the reference lagged the pin that moved first.
+The drivers add 190 ps of D-Q, move the setup 127 ps later and shorten the hold by 30 ps. Part
+of the D-Q is the pass device pulling on a driven D net when the pulse opens (*Design review of
+the plan*, O4), and part is DB, which follows D one inverter later.
 
 ## Setup and the sweep step
 
 A second sweep in 5 ps steps covers only the plateau, from 20 ps before the 10 ps setup crossing
 to the last captured offset (`test_setup_agrees_at_10_and_5_ps_steps` and
-`test_setup_steps_after_extraction`, `make crosscheck` of 2026-12-23):
+`test_setup_steps_after_extraction`, `make crosscheck` of 2026-12-24):
 
 | netlist | corner | setup, 10 ps | setup, 5 ps | plateau, 10 ps | plateau, 5 ps |
 |---|---|---|---|---|---|
-| schematic, 1.5 fF a net | typical | -108.8 ps | -108.7 ps | 37.2 ps | 37.8 ps |
-| schematic, 1.5 fF a net | slow | -150.8 ps | -150.8 ps | 57.6 ps | 57.9 ps |
-| extracted | typical | -91.7 ps | -91.6 ps | 31.6 ps | 33.0 ps |
-| extracted | slow | -120.6 ps | -120.5 ps | 51.4 ps | 51.8 ps |
+| schematic, 1.5 fF a net | typical | -50.4 ps | -50.7 ps | 54.7 ps | 54.3 ps |
+| schematic, 1.5 fF a net | slow | -80.6 ps | -80.6 ps | 93.5 ps | 94.0 ps |
+| extracted | typical | -57.2 ps | -57.3 ps | 42.5 ps | 42.2 ps |
+| extracted | slow | -75.6 ps | -75.4 ps | 67.0 ps | 67.5 ps |
 
 ## Clock transition
 
 A slow CLK edge shortens the pulse, because the NAND and the first delay inverter switch at
 different points of the edge. Data 100 ps after the edge is captured at these CLK transitions
 (20% to 80%, the Liberty's slew indices, `test_capture_against_clock_slew` and
-`test_capture_against_clock_slew_after_extraction`, `make crosscheck` of 2026-12-23):
+`test_capture_against_clock_slew_after_extraction`, `make crosscheck` of 2026-12-24):
 
 | netlist | corner | 0.03 | 0.08 | 0.16 | 0.32 | 0.64 | 1.28 | 2.56 ns |
 |---|---|---|---|---|---|---|---|---|
 | schematic, 1.5 fF a net | typical | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
 | schematic, 1.5 fF a net | slow | 1 | 1 | 1 | 1 | 1 | 1 | 0 |
-| extracted | typical | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| extracted | typical | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
 | extracted | slow | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
 
-The extracted netlist sets the limit. For the starting sizing `make lib` bisected it between the
-grid points in the same arrangement and found 605.5 ps at typical and 857.0 ps at slow (`make lib`
-of 2026-12-23), so CLK's `max_transition` was 605.5 ps at both corners. The chosen sizing of the
-re-design captures past the last slew of its tables, and its Liberty gives 640 ps at both corners
-(see Re-design).
+The extracted netlist sets the limit. `make lib` bisects it between the grid points in the same
+arrangement and finds 772.2 ps at typical and 1171.6 ps at slow (`make lib` of 2026-12-24). Both
+lie past 0.64 ns, the last clock slew of the latch's own tables, so the Liberty gives CLK a
+`max_transition` of 640 ps at both corners.
 
 ## Liberty
 
 `make lib` characterises the latch on the extracted netlist with D and DB as complementary
 ramps that cross together. Setup and hold are where CLK->Q has grown by 10% over its settled
 value, and the Liberty setup adds that 10% back. The figures below are from `make lib` of
-2026-12-23 at 0.2 ns CLK transition, 0.16 ns data transition and 25 fF, in ps, for the starting
-sizing; the committed Liberty holds the chosen sizing's, which its datasheet gives.
+2026-12-24 at 0.2 ns CLK transition, 0.16 ns data transition and 25 fF, in ps.
 
 | figure | typical | slow |
 |---|---|---|
-| setup, rising D / falling D | -86.6 / -87.3 | -161.3 / -161.5 |
-| hold, rising D / falling D | 365.7 / 400.3 | 506.2 / 556.1 |
-| hold of falling D before the block's correction | 366.1 | 507.1 |
-| CLK->Q rise / fall at 0.1 ns CLK | 354.9 / 372.1 | 530.4 / 573.6 |
-| CLK->QB rise / fall at 0.1 ns CLK | 355.1 / 373.0 | 530.6 / 575.1 |
-| CLK max_transition (least of both corners written) | 605.5 | 857.0 |
-| `min_pulse_width_high` / `_low` | 124.4 / 198.2 | 188.3 / 309.4 |
-| D capacitance rise / fall, pass device on (fF) | 4.56 / 3.78 | 3.68 / 2.66 |
-| CLK capacitance rise / fall (fF) | 8.64 / 6.95 | 7.91 / 6.68 |
+| setup, rising D / falling D | -80.1 / -93.5 | -137.8 / -166.3 |
+| hold, rising D / falling D | 373.1 / 373.7 | 517.2 / 518.1 |
+| setup of rising D before the block's correction | -80.1 | -148.6 |
+| CLK->Q rise / fall at 0.1 ns CLK | 315.0 / 346.1 | 473.7 / 544.4 |
+| CLK->QB rise / fall at 0.1 ns CLK | 349.0 / 364.4 | 521.7 / 565.8 |
+| CLK max_transition found (640 written at both corners) | 772.2 | 1171.6 |
+| `min_pulse_width_high` / `_low` | 111.1 / 198.9 | 168.8 / 312.6 |
+| D capacitance rise / fall, pass device on (fF) | 4.41 / 3.63 | 3.63 / 2.93 |
+| CLK capacitance rise / fall (fF) | 8.63 / 7.08 | 7.96 / 6.82 |
 
-With a hold near 366 ps against a CLK->Q near 355 ps at typical, a latch that drives another
+With a hold near 373 ps against a CLK->Q of 315 to 364 ps at typical, a latch that drives another
 latch directly fails hold in STA, as L1 of the design review expects, and the block pads such
 paths. `tests/crosscheck/test_latch_constraints.py` compares the typical setup and hold with the
 bench's own sweep on ideal complementary drivers, and `tests/crosscheck/test_latch_pulse_width.py`
@@ -251,13 +248,13 @@ B9). At the bench's 0.06 ns CLK transition and 26.5 fF, with the bench's settled
 
 | output | typical, Liberty | typical, block | slow, Liberty | slow, block |
 |---|---|---|---|---|
-| Q rise | 352.3 | 416.2 | 530.4 | 642.6 |
-| QB fall | 368.0 | 401.3 | 571.6 | 636.8 |
-| Q fall | 367.2 | 394.1 | 570.1 | 619.8 |
-| QB rise | 352.5 | 401.1 | 530.7 | 612.4 |
+| Q rise | 311.9 | 389.3 | 473.3 | 594.2 |
+| QB fall | 359.7 | 395.9 | 562.8 | 630.7 |
+| Q fall | 341.7 | 364.2 | 541.7 | 583.5 |
+| QB rise | 346.1 | 389.0 | 521.5 | 591.8 |
 
-The excess, up to 63.9 ps at typical and 112.2 ps at slow, is the late derate that the block's
-STA must apply to the latch's CLK->Q arcs.
+The excess, up to 77.4 ps at typical and 120.9 ps at slow, is the late derate that the block's
+STA must apply to the latch's CLK->Q arcs (`make block-sta` of 2026-12-24, `build/block/spi_regs/sta.txt`).
 
 ### The block's arrangement
 
@@ -266,51 +263,57 @@ In the block DB comes from D through an hvinv_x1, and OpenSTA checks D and DB on
 checks, with hvinv_x1's delay at DB's Liberty load, enforce less than the bench's window from
 D. The raise is the shortfall at the bench's 0.06 ns CLK and data transitions plus 0.1 ps for
 the Liberty's rounding, added to every entry of the table, and the Liberty says so in a
-comment. The check then runs again on the written Liberty (`build/lib/arrangement.txt`):
+comment.
 
-| corner | D | hvinv_x1 delay | enforced setup | bench setup | enforced hold | bench hold |
-|---|---|---|---|---|---|---|
-| typical | rise | 47.4 | -58.8 | -91.7 | 295.4 | 160.0 |
-| typical | fall | 79.2 | -27.4 | -116.3 | 330.1 | 330.0 |
-| slow | rise | 55.5 | -115.7 | -120.6 | 440.2 | 220.0 |
-| slow | fall | 100.6 | -70.8 | -158.3 | 490.1 | 490.0 |
+STA times D with the Liberty's D capacitance on its driver, which is taken with the pass device
+on, while the bench's reference carries the pin as it is before the pass device opens. STA's D
+therefore arrives later than the bench's reference, by hvinv_x1's delay at the Liberty's D
+capacitance less its delay at the bench's, each with the 1.5 fF wire and DB's inverter. The check
+adds that difference to the bench's hold, where it counts against the latch. It leaves the
+bench's setup as it is, which errs the safe way. The check then runs again on the written
+Liberty (`build/lib/arrangement.txt`, `make lib` of 2026-12-24):
+
+| corner | D | hvinv_x1 delay | STA's D later by | enforced setup | bench setup | enforced hold | bench hold, moved |
+|---|---|---|---|---|---|---|---|
+| typical | rise | 60.7 | 35.4 | -37.2 | -57.1 | 310.9 | 185.5 |
+| typical | fall | 95.8 | 17.6 | -13.6 | -70.8 | 314.1 | 307.6 |
+| slow | rise | 72.6 | 44.6 | -75.5 | -75.6 | 470.6 | 244.6 |
+| slow | fall | 127.0 | 19.2 | -48.4 | -73.7 | 472.9 | 439.2 |
 
 DB's own setup check, later by the inverter's delay, sets the enforced setup, and D's own hold
-check sets the enforced hold. Falling D needs the raise. When the edge has started to store a 1
-and D falls late, the pass device pulls A back before Q crosses, so the latch keeps the late 0
-although neither output moves. The bench counted that as a change that did not reach the
-latch, until its hold was made to read the value Q is left at as well; since then falling D
-holds 330 ps at typical and 490 ps at slow, against 160 and 220 ps for rising D. signoff's arcs
-check accepts the raised tables at both corners (run of 2026-12-23).
+check sets the enforced hold. Rising D at slow needs the raise: DB's check enforced -86.3 ps
+against the bench's -75.6 ps, so that table is raised by 10.8 ps. Falling D comes closest on hold,
+6.5 ps at typical. When the edge has started to store a 1 and D falls late, the pass device pulls
+A back before Q crosses, so the latch keeps the late 0 although neither output moves. The bench's
+hold reads the value Q is left at as well, so falling D holds 290 ps at typical and 420 ps at
+slow, against 150 and 200 ps for rising D.
 
 ### Data pin capacitance
 
 The Liberty and the bench define the capacitance of D and DB differently, and both definitions
 are kept. The Liberty takes the charge into the pin over its own edge, with complementary ideal
 ramps at 0.06 ns centred in the pulse, so that the pass device is on throughout. That is the load
-which OpenSTA should give the pin's driver while the driver's edge moves. The bench (Bench above)
-takes the charge that one data change draws over a whole period in the block's arrangement. Most
-of the difference flows after the edge has ended, when the pulse opens and the pass device writes
-node A or B from the pin. That charge does not slow the driver's edge, so it does not belong in the
-Liberty, but a twin without it would not carry what the pin draws. A falling D discharges A, which
-holds the output inverter's gate, so the definitions differ most for falling edges.
+which OpenSTA should give the pin's driver, because the negative setup lets a data edge fall
+inside the pulse. The bench (Bench above) takes the charge over the pin's edge with the clock held
+low, so that the pass device is off, which is what the pin carries before a clock edge and what
+its twins carry. The difference is node A or B, which the pin charges through the open pass
+device. signoff's own capacitance check also holds CLK low and reads about the bench's figure
+(the `tool:` rows of `signoff/pending`).
 
 `make lib` sets the two side by side, per pin, edge and corner, in `build/lib/data_pins.txt`
 (`python -m swale.dptpl.data_pins`), and fails when a Liberty entry or a bench figure is missing or
-unreadable. The bench's figure exceeds the Liberty's by (fF):
+unreadable. From the sweep commands of `make lib` and `python -m swale.dptpl.data_pins` of
+2026-12-24, in fF:
 
-| pin and edge | typical | slow |
-|---|---|---|
-| D rising | 0.95 | 1.51 |
-| D falling | 6.15 | 6.96 |
-| DB rising | 0.90 | 1.47 |
-| DB falling | 5.85 | 6.57 |
-
-These are from the sweep commands of `make lib` and `python -m swale.dptpl.data_pins` of 2026-12-23,
-on the extracted netlists and the Liberty of the table above.
+| pin and edge | typical, Liberty | typical, bench | slow, Liberty | slow, bench |
+|---|---|---|---|---|
+| D rising | 4.411 | 0.473 | 3.634 | 0.492 |
+| D falling | 3.632 | 0.471 | 2.927 | 0.492 |
+| DB rising | 6.388 | 0.543 | 5.508 | 0.560 |
+| DB falling | 5.964 | 0.541 | 4.654 | 0.557 |
 
 The Liberty's figure grows with the data transition, because a slower edge lets more of A's charge
-flow within it. At slow, rising D takes 3.68 fF at 0.06 ns, 4.41 fF at 0.10 ns and 4.66 fF at
+flow within it. On the starting sizing at slow, rising D took 3.68 fF at 0.06 ns, 4.41 fF at 0.10 ns and 4.66 fF at
 0.16 ns (exploration run of the characteriser's capacitance measurement at those transitions,
 2026-12-23, script not kept). At 0.2 ns the ramp no longer fits within the 309 ps pulse.
 
@@ -324,10 +327,10 @@ Synthesis.
 
 `python -m swale.block unit --liberty LIBERTY --report FILE` prints the D capacitance of a slow
 Liberty and the result of one latch unit, and exits non-zero when the unit misses its target, so
-that each sizing variant of the latch reports both. For the present Liberty it gives D 3.677 fF
-rising and 2.656 fF falling, and a latch unit of 11.185 fF that takes hvinv_x1 to 255.1 ps against
-240 ps (run of 2026-12-23). The unit must lose 0.849 fF, so the larger edge of D at slow must
-come down to 2.83 fF before the block can be synthesised again.
+that each sizing variant of the latch reports both. For the present Liberty it gives D 3.634 fF
+rising and 2.927 fF falling, and a latch unit of 11.142 fF that takes hvinv_x1 to 254.3 ps against
+240 ps (run of 2026-12-24). The unit must lose 0.805 fF, so the larger edge of D at slow must
+come down to 2.83 fF.
 
 ## Where the time goes
 
@@ -362,30 +365,30 @@ run, at both ends, and the sum of those delays must lie within 10% of the D-Q.
 
 | stage | typical, full run | typical, alone | slow, full run | slow, alone |
 |---|---|---|---|---|
-| D's driver, D's twin to D | -42.4 | -42.5 | -62.8 | -62.8 |
-| DB's inverter, D to DB | 41.9 | 42.0 | 68.8 | 68.7 |
-| pass device against the cross-coupled pMOS, DB to B at 80% | 61.0 | 61.5 | 98.0 | 98.3 |
-| regeneration, B at 80% to B at 50% (typical) or A at 50% (slow) | 63.5 | 63.3 | 105.4 | 105.2 |
-| output inverter into 25 fF, to Q at typical and QB at slow | 174.9 | 174.9 | 288.1 | 288.1 |
-| sum against D-Q | 298.9 | 299.2 (1.001) | 497.5 | 497.6 (1.000) |
+| D's driver, D's twin to D | 1.0 | 1.0 | 1.8 | 1.8 |
+| DB's inverter, D to DB | 42.4 | 42.5 | 68.0 | 68.1 |
+| pass device against the cross-coupled pMOS, DB to B at 80% | 61.5 | 62.0 | 96.5 | 96.8 |
+| regeneration, B at 80% to B at 50% (typical) or A at 50% (slow) | 63.4 | 63.1 | 110.0 | 109.8 |
+| output inverter into 25 fF, to Q at typical and QB at slow | 174.3 | 174.3 | 285.6 | 285.6 |
+| sum against D-Q | 342.5 | 342.9 (1.001) | 561.9 | 562.1 (1.000) |
 
 Delays are in ps, and the ratio of the separate sum to the D-Q is in parentheses. The figures are
 from `python -m swale.dptpl.split --corner CORNER --netlist build/extracted/hvdptpl_x1.spice
---driver build/extracted/hvinv_x1.spice` of 2026-12-23 on the chosen sizing, which took the
-offset from the bench's sweep. Its D-Q equals the bench's `dq_min` of Results after extraction.
-The same command takes a schematic with `--schematic` and `--wiring`. On the starting sizing the
-same split had read 74.7 ps for the pass stage, 67.3 ps for regeneration and 189.2 ps for the
-output inverter at typical (327.4 ps in all), and 527.0 ps at slow, with Q the worse output at
-both corners.
+--driver build/extracted/hvinv_x1.spice` of 2026-12-24 on the chosen sizing, which took the
+offset from the bench's sweep (+80 ps at typical, +110 ps at slow). Its D-Q equals the bench's
+`dq_min` of Results after extraction. The same command takes a schematic with `--schematic` and
+`--wiring`. On the starting sizing the same split had read 74.7 ps for the pass stage, 67.3 ps
+for regeneration and 189.2 ps for the output inverter at typical, with Q the worse output at both
+corners.
 
-The second finger on MN8 takes 14 ps out of the pass stage at typical and 20 ps at slow, and the
-narrower MP7 and MP8 and the earlier pulse of the three-finger driver take the rest. The output
-inverter still takes 58% of the D-Q at both corners. Its two pMOS fingers charge Q's 26.5 fF
-while B is still falling through its lower third, which the pulse leaves at about 0.6 V at
-typical when it closes, so the inverter and B's slow tail together set the largest stage. B's
-fall from DB's crossing to 50% takes 124.5 ps at typical, about half of it regeneration. The driver stage is negative. D reaches 50% before the pulse opens, when the pin
-carries only the pass device's junction, DB's inverter and the wiring, whereas the twin carries
-the pin capacitance taken with the pass device on.
+The second finger on MN8 takes 13 ps out of the pass stage at typical, and the narrower MP7 and
+MP8 and the earlier pulse of the three-finger driver take the rest. The output inverter takes
+51% of the D-Q at both corners. Its two pMOS fingers charge Q's 26.5 fF while B is still falling
+through its lower third, which the pulse leaves at about 0.6 V at typical when it closes, so the
+inverter and B's slow tail together set the largest stage. B's fall from DB's crossing to 50%
+takes 124.9 ps at typical, about half of it regeneration. The driver stage is 1.0 ps at typical
+and 1.8 ps at slow, because at the least-D-Q offset the pulse has begun to open as D crosses and
+slows the pin by that much.
 
 Every neighbouring node is played back, so a stage whose elements and boundaries are complete
 repeats the full run within 0.3 ps. The check fails where a stage leaves out a load or an input or
@@ -394,23 +397,25 @@ twin's own delay, 124 ps at typical and 178 ps at slow on the starting sizing (3
 the D-Q), and
 `tests/crosscheck/test_latch_split.py` asserts that such a split misses. That test runs the split
 at +100 ps at typical, the offset that the capture row requires every variant to capture, in six
-ngspice runs, and read 329.6 ps against 329.9 ps on the starting sizing
-(`pytest tests/crosscheck/test_latch_split.py` of 2026-12-23, before the re-design).
+ngspice runs, and read 348.7 ps against 349.5 ps (`make crosscheck` of 2026-12-24).
 
 ## Cross-checks
 
 | figure | second measurement | typical | slow |
 |---|---|---|---|
-| D-Q at +100 ps, four edges, extracted | ngspice `meas` from the earlier twin on the same run, within 1 ps | 296.9 to 329.6 ps | 513.1 to 551.7 ps |
-| charge_rise, extracted | `meas integ` of the VDD current over the 20 rising-edge windows, within 1% | 99.73 fC against 99.66 | 73.65 against 73.69 |
-| energy_cycle, schematic with 1.5 fF a net | C V^2 of the clock nets each cycle and of A and the output with its load at 20% activity | 571.2 fJ against 373.0 | 459.3 against 300.9 |
+| D-Q at +100 ps, four edges, extracted | ngspice `meas` from the earlier twin on the same run, within 1 ps | 306.6 to 349.5 ps | 499.1 to 563.2 ps |
+| charge_rise, extracted | `meas integ` of the VDD current over the 20 rising-edge windows, within 1% | 111.4 fC against 111.3 | 80.31 against 80.35 |
+| energy_cycle, schematic with 1.5 fF a net | C V^2 of the clock nets each cycle and of A and the output with its load at 20% activity | 604.1 fJ against 403.1 | 485.3 against 324.9 |
+| data reference, extracted, block's arrangement | the D pin's own crossing, where it lies 100 ps or more before the clock edge, within 5 ps | within 0.23 ps | within 0.38 ps |
 
 The hand figure for energy counts gate capacitance (oxide capacitance from the kit's hv model
 cards) and the wiring estimate. It leaves out diffusion capacitance, crowbar current and the part
 of A or B that the pass device charges, so it reads two thirds of the simulated figure. The test
 accepts a ratio of 0.6 to 1.0, which a factor of 2 in either direction leaves. After extraction
-the rising and the falling edge draw 99.7 and 50.7 fC at typical and 73.7 and 59.8 fC at slow,
-so a swapped edge is caught at both corners.
+the rising and the falling edge draw 111.4 and 50.7 fC at typical and 80.3 and 63.5 fC at slow,
+so a swapped edge is caught at both corners. The figures are from `make crosscheck` of
+2026-12-24. On the schematic the same reference check holds the latch within 0.43 ps and
+hvtgff_x1 within 3.8 ps at typical, and hvtgff_x1 at slow, 6.4 ps, is a listed miss.
 
 ## Comparison with hvtgff_x1
 
@@ -480,23 +485,26 @@ supply. The flop has no DB pin, so it has no balanced run, which would time it f
 The bench's hold is not a hold time for the master-slave flop, which captures no data that
 arrives after the edge, so it is not compared.
 
-Run: `make comparison` after `make compare-extract` on commit a6fa794,
-2026-12-24, 90 s on 8 cores (`build/compare/report.txt`).
+Run: `make comparison SKIP_BUILD=1` of 2026-12-24, 119 s on 8 cores (`build/compare/report.txt`).
 
 | corner | flop | arrangement | D-Q min, ps | setup, ps | own, fJ | DB driver, fJ | CLK pin, fJ | energy, fJ | E x D, fJ ns | peak IDD, mA | CLK, fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | hvdptpl_x1 | block | 298.9 | -102.3 | 535.07 | 10.09 | 85.40 | 630.55 | 188.50 | 0.6870 | 8.004 |
-| typical | hvdptpl_x1 | balanced | 225.4 | -172.7 | 534.64 | 10.17 | 85.40 | 630.21 | 142.08 | 0.7032 | 8.004 |
-| typical | hvtgff_x1 | block | 633.6 | 134.4 | 290.60 | 0 | 33.24 | 323.84 | 205.19 | 0.4744 | 2.677 |
-| slow | hvdptpl_x1 | block | 497.5 | -142.2 | 431.48 | 8.02 | 68.92 | 508.43 | 252.94 | 0.3888 | 7.500 |
-| slow | hvdptpl_x1 | balanced | 378.1 | -245.4 | 431.27 | 7.99 | 68.92 | 508.18 | 192.16 | 0.4001 | 7.500 |
-| slow | hvtgff_x1 | block | 992.3 | 225.6 | 236.36 | 0 | 26.31 | 262.67 | 260.65 | 0.2704 | 2.520 |
+| typical | hvdptpl_x1 | block | 342.5 | -57.2 | 535.07 | 10.09 | 85.40 | 630.55 | 215.99 | 0.6870 | 8.004 |
+| typical | hvdptpl_x1 | balanced | 284.7 | -106.9 | 534.64 | 10.17 | 85.40 | 630.21 | 179.43 | 0.7032 | 8.004 |
+| typical | hvtgff_x1 | block | 633.6 | 134.3 | 290.60 | 0 | 33.24 | 323.84 | 205.17 | 0.4744 | 2.677 |
+| slow | hvdptpl_x1 | block | 561.9 | -75.6 | 431.48 | 8.02 | 68.92 | 508.42 | 285.70 | 0.3888 | 7.500 |
+| slow | hvdptpl_x1 | balanced | 457.8 | -162.6 | 431.27 | 7.99 | 68.92 | 508.18 | 232.67 | 0.4001 | 7.500 |
+| slow | hvtgff_x1 | block | 990.9 | 224.1 | 236.36 | 0 | 26.31 | 262.67 | 260.29 | 0.2704 | 2.520 |
 
 The CLK capacitance is the charge within the 100 ps clock ramp over VDD. In the block's
 arrangement the latch draws 1.9 times the flop's energy, mostly in its pulse generator, which
-switches every cycle, and its CLK pin takes 2.6 times the flop's energy. It reaches Q in 47% to
-50% of the flop's time, so its E x D is 0.92 times the flop's at typical and 0.97 times at slow.
-Its peak VDD current is 1.45 times the flop's at typical and 1.44 times at slow.
+switches every cycle, and its CLK pin takes 2.6 times the flop's energy. It reaches Q in 54% of
+the flop's time at typical and 57% at slow, so its E x D is 1.05 times the flop's at typical and
+1.10 times at slow. Its peak VDD current is 1.45 times the flop's at typical and 1.44 times at
+slow. Each flop is timed from the twin of its own D pin. The report gives how far each twin
+crosses after its pin where the pin lies 100 ps or more before the clock edge: within 0.4 ps for
+the latch, and 3.6 ps at typical and 6.1 ps at slow for the flop, whose D-Q therefore reads up to
+0.6% short.
 
 `tests/crosscheck/test_compare.py` holds E x D at typical to the product of the reported energy
 and D-Q, and the clock pin energy of each flop within 20% of C V^2: with the reported CLK
@@ -506,7 +514,7 @@ model cards for the flop. It also holds the DB driver's energy within 20% of two
 20 cycles, each taking C V^2 of the Liberty's DB capacitance and the bench's 1.5 fF of wire
 (8.59 fJ against 10.09 fJ, which also holds the driver's own drain and crowbar charge). On the
 schematic with the wiring estimate (`test_comparison_flop`,
-`make crosscheck` of 2026-12-23) the flop read 679.1 ps and 283.7 fJ at typical, before the
+`make crosscheck` of 2026-12-24) the flop read 679.1 ps and 283.7 fJ at typical, before the
 clock pin's and the DB driver's energy were counted.
 
 ## Re-design
@@ -514,7 +522,11 @@ clock pin's and the DB driver's energy were counted.
 After extraction, in the block's arrangement, the starting sizing missed `dq_min_typ` and `dq_min`
 by about 80 ps and setup at typical by 8 ps (*Design review of the plan*, B6 and E1). The
 re-design kept the paper's structure and one hvinv_x1 making DB, and looked for the time inside
-the latch. The rows came first and the area goal gave way.
+the latch. The rows came first and the area goal gave way. The search and the variants were timed
+from the bench's reference of that time, whose twins carried the pins' charge with the pass
+device opening and crossed 42 to 68 ps after the D pin on the chosen sizing. Their D-Q reads short
+and their setup early by about that much, and they were not run again. The chosen sizing's
+figures on the present reference are under Results after extraction.
 
 ### Search on the schematic
 
@@ -565,8 +577,8 @@ The first row is the hand-drawn layout that the generator replaced (`signoff run
 before the re-design). Every variant captures data 100 ps after the edge at both corners.
 
 m_passb_drv_cross is the chosen sizing. It is the fastest at typical but one (r_qn3, four sites
-wider and 5 ps slower at slow), within 21 ps of the fastest at slow, and it meets setup at both
-corners. A second pass finger on D as well (m_pass_drv_cross) gains 21 ps at slow for two more
+wider and 5 ps slower at slow), within 21 ps of the fastest at slow, and on that reference it
+met setup at both corners. A second pass finger on D as well (m_pass_drv_cross) gains 21 ps at slow for two more
 sites, but it raises D's Liberty capacitance from 3.68 to 5.50 fF at slow (`make lib` of that
 sizing, 2026-12-23). One hvinv_x1 then drives a latch unit, with the 1 fF margin, to 289.0 ps
 against the block's 240 ps fanout target, 49 ps over (`python -m swale.block unit` on that
@@ -576,8 +588,8 @@ No variant meets `dq_min_typ` (250 ps) or `dq_min` at slow (450 ps). The least f
 292.4 and 476.9 ps. Where the time goes shows why. The output inverter charging 25 fF takes more
 than half of the D-Q, and every finger added to it loads B, so its own stage shortens while B's
 fall lengthens. DB's inverter and the pass device against the cross-coupled pMOS take the rest,
-and the block keeps one hvinv_x1 there. With balanced drive the chosen sizing reads 225.4 ps at
-typical, within the bound.
+and the block keeps one hvinv_x1 there. With balanced drive the chosen sizing reads 284.7 ps at
+typical (Results after extraction), also over the bound.
 
 ## Layout
 
@@ -620,67 +632,62 @@ crossings, and CLK, D and DB one each (*Design review findings*, D2 and D3).
 
 signoff runs the bench on the netlists that `signoff extract` writes, the latch's and hvinv_x1's.
 The table is the chosen sizing on its generated layout (`signoff run signoff/swale.toml` of
-2026-12-23 for the block's arrangement, whose rows equal those of `make lib`'s own sweep, and
-`python -m swale.dptpl.variant` of the same day for the balanced columns, which runs no
-activity).
+2026-12-24 for the block's arrangement, whose rows equal those of `make lib`'s own sweep, and
+`make crosscheck` of the same day for the balanced columns).
 
 | row | bound | typical, block | slow, block | typical, balanced | slow, balanced |
 |---|---|---|---|---|---|
-| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 298.9 | 497.5 | 225.4 | 378.1 |
-| setup (ps) | <= -100 | -102.3 | -142.2 | -172.7 | -245.4 |
+| dq_min_typ, dq_min (ps) | <= 250 typical, <= 450 | 342.5 | 561.9 | 284.7 | 457.8 |
+| setup (ps) | <= -100 | -57.2 | -75.6 | -106.9 | -162.6 |
 | capture | >= 1 | 1 | 1 | 1 | 1 |
-| hold (ps) | <= 600 | 340 | 490 | 340 | 500 |
-| energy_cycle (fJ) | printed | 535.1 | 431.5 | not run | not run |
-| peak_idd (mA) | printed | 0.687 | 0.389 | not run | not run |
-| charge_rise (fC) | printed | 111.4 | 80.3 | not run | not run |
-| charge_fall (fC) | printed | 50.7 | 63.5 | not run | not run |
+| hold (ps) | <= 600 | 290 | 420 | 290 | 430 |
+| energy_cycle (fJ) | printed | 535.1 | 431.5 | 534.6 | 431.3 |
+| peak_idd (mA) | printed | 0.687 | 0.389 | 0.703 | 0.400 |
+| charge_rise (fC) | printed | 111.4 | 80.3 | 111.7 | 80.9 |
+| charge_fall (fC) | printed | 50.7 | 63.5 | 50.3 | 62.9 |
 
-The rows are judged in the block's arrangement. There the latch misses `dq_min_typ` by 49 ps and
-`dq_min` at slow by 48 ps, and meets setup, capture and hold at both corners. No bound moved. The
-starting sizing on the hand layout had read 327.4 and 527.0 ps, and missed setup at typical
-(-91.7 ps), so the re-design won 28.5 ps at typical and 29.5 ps at slow. The balanced
-arrangement is 74 ps faster at typical and 119 ps at slow. The re-design costs 38.8 fJ a cycle at
+The rows are judged in the block's arrangement. There the latch misses `dq_min_typ` by 93 ps,
+`dq_min` at slow by 112 ps and setup by 43 ps at typical and 24 ps at slow, and meets capture
+and hold at both corners. No bound moved. The least D-Q lies at +80 ps at typical and +110 ps
+at slow, where the pulse has just opened, and the 2% plateau starts 23 and 34 ps before it. The
+balanced arrangement is 58 ps faster at typical and 104 ps at slow. The re-design costs 38.8 fJ a cycle at
 typical (535.1 against 496.3 fJ) and 11.7 fC on the rising clock edge; the study did not split
 that energy by device.
 
 Window from D and settled CLK->Q of each data sense, in the block's arrangement (`make lib`'s
-sweep of 2026-12-23, `build/dptpl/CORNER/figures.txt`):
+sweep of 2026-12-24, `build/dptpl/CORNER/figures.txt`):
 
 | figure | typical, rising D | typical, falling D | slow, rising D | slow, falling D |
 |---|---|---|---|---|
-| setup by the 2% rule (ps) | -102.3 | -121.7 | -142.3 | -143.5 |
-| last captured offset (ps) | 180 | 180 | 260 | 260 |
-| hold (ps) | 190 | 340 | 270 | 490 |
+| setup by the 2% rule (ps) | -57.1 | -70.8 | -75.6 | -73.7 |
+| last captured offset (ps) | 140 | 140 | 190 | 190 |
+| hold (ps) | 150 | 290 | 200 | 420 |
 | settled CLK->Q (ps) | 389.3 (Q rise) | 364.2 (Q fall) | 594.2 (Q rise) | 583.5 (Q fall) |
 | settled CLK->QB (ps) | 396.0 (QB fall) | 389.0 (QB rise) | 630.7 (QB fall) | 591.8 (QB rise) |
 
-For the chosen sizing `make lib` finds data 100 ps after the edge captured up to a CLK transition
-of 745.9 ps at typical and 1074.2 ps at slow (`make lib` of 2026-12-23). Both lie past 0.64 ns,
-the last clock slew of the latch's own tables, so the Liberty gives CLK a `max_transition` of
-640 ps at both corners rather than a slew its tables do not reach. The starting sizing's limit,
-605.5 ps, lay inside them.
+`make lib` finds data 100 ps after the edge captured up to a CLK transition of 772.2 ps at
+typical and 1171.6 ps at slow (`make lib` of 2026-12-24). Both lie past 0.64 ns, the last clock
+slew of the latch's own tables, so the Liberty gives CLK a `max_transition` of 640 ps at both
+corners rather than a slew its tables do not reach.
 
-The rest of this section describes the starting sizing on the hand layout (`make crosscheck` of
-2026-12-23 before the re-design).
+Rising data sets the setup at typical. With balanced drive Q rises 372.7 ps after CLK at typical
+and 566.4 ps at slow, so the block's arrangement adds 16.6 ps and 27.8 ps to a rising Q (*Design
+review of the plan*, B9). A late rising D stops reaching the latch at +150 ps at typical in the
+block's arrangement and at +230 ps with balanced drive, a late falling D only at +290 ps in
+both, because it can pull back the rise that the edge has started before Q crosses.
 
-Rising data sets the setup. With balanced drive Q rises 401.6 ps after CLK at typical and
-613.6 ps at slow, so the block's arrangement adds 14.6 ps and 29.0 ps to a rising Q (*Design
-review of the plan*, B9). A late rising D stops reaching the latch at +160 ps at typical in the
-block's arrangement and at +240 ps with balanced drive, a late falling D only at +330 and
-+340 ps, because it can pull back the rise that the edge has started before Q crosses.
-
-The figures of the study that are not rows, from `make crosscheck` of 2026-12-23:
+The figures of the study that are not rows, from `make crosscheck` of 2026-12-24:
 
 | figure | typical, schematic | typical, extracted | slow, schematic | slow, extracted |
 |---|---|---|---|---|
-| plateau within 2% (ps) | 37.2 | 31.6 | 57.6 | 51.4 |
-| setup at 5 ps steps (ps) | -108.7 | -91.6 | -150.8 | -120.5 |
-| largest capturing CLK transition (ns) | 1.28 | 0.32 | 1.28 | 0.64 |
+| plateau within 2% (ps) | 54.7 | 42.5 | 93.5 | 67.0 |
+| setup at 5 ps steps (ps) | -50.7 | -57.3 | -80.6 | -75.4 |
+| largest capturing CLK transition (ns) | 1.28 | 0.64 | 1.28 | 0.64 |
 
 The schematic column is the study's run with the wiring estimate of 1.5 fF. After extraction
-the latch captures data 100 ps after the edge up to a CLK transition of 0.32 ns at typical and
-0.64 ns at slow among the Liberty's slew indices, and `make lib`'s bisection places the limits
-at 605.5 and 857.0 ps. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
+the latch captures data 100 ps after the edge up to a CLK transition of 0.64 ns at both corners
+among the Liberty's slew indices, and `make lib`'s bisection places the limits at 772.2 and
+1171.6 ps. A slow CLK edge shortens the pulse, and the extracted pulse nets carry more
 wiring than the estimate (below), so CLK's `max_transition` in the Liberty must come from the
 extracted netlist.
 
@@ -695,9 +702,9 @@ Magic's wiring capacitance on each net inside the cell (`build/study/dptpl/wirin
 
 The pulse nets together carry 10.8 fF against 7.5 fF estimated, dclkb most because it spans both
 rows, and the poly links add to dclkb and dck. The stack nodes carry almost none, against 1.5 fF
-each. D-Q grows by 14 ps at typical and 29 ps at slow over the schematic with no wiring, from the
-wiring on A, B and the outputs. Setup and hold move by 10 to 20 ps, between the study's cases of
-no wiring and 1 fF a net. The extracted netlist runs the kit's models with `pre_layout=0`, which trims the
+each. D-Q grows by 7 ps at typical and 15 ps at slow over the schematic with no wiring, from the
+wiring on A, B and the outputs. Hold moves by 30 to 40 ps, between the study's cases of no wiring
+and 1 fF a net, and setup at typical 12 ps earlier than with no wiring. The extracted netlist runs the kit's models with `pre_layout=0`, which trims the
 modelled gate overlap that the schematic runs keep, so part of the wiring is offset there (the
 README's Characterisation section gives the size of that effect on hvinv_x1).
 

@@ -87,13 +87,13 @@ Setup and hold are read at a CLK transition of 0.2 ns and a data transition of 0
 
 | constraint | typ_3p30V_25C, ps | typ_3p30V_25C, greatest, ps | slow_3p00V_125C, ps | slow_3p00V_125C, greatest, ps |
 |---|---|---|---|---|
-| setup, D rise | -80.1 | 53.7 at 0.03, 0.32 | -148.5 | -10.8 at 0.03, 0.32 |
+| setup, D rise | -80.1 | 53.7 at 0.03, 0.32 | -137.8 | -0.0 at 0.03, 0.32 |
 | setup, D fall | -93.5 | 38.2 at 0.03, 0.32 | -166.3 | -28.6 at 0.03, 0.32 |
 | hold, D rise | 373.1 | 470.0 at 0.6, 0.32 | 517.2 | 631.3 at 0.6, 0.32 |
-| hold, D fall | 399.7 | 496.6 at 0.6, 0.32 | 535.2 | 653.2 at 0.6, 0.32 |
+| hold, D fall | 373.7 | 470.6 at 0.6, 0.32 | 518.1 | 636.0 at 0.6, 0.32 |
 | setup, DB rise | -93.5 | 38.2 at 0.03, 0.32 | -166.3 | -28.6 at 0.03, 0.32 |
-| setup, DB fall | -80.1 | 53.7 at 0.03, 0.32 | -148.5 | -10.8 at 0.03, 0.32 |
-| hold, DB rise | 399.7 | 496.6 at 0.6, 0.32 | 535.2 | 653.2 at 0.6, 0.32 |
+| setup, DB fall | -80.1 | 53.7 at 0.03, 0.32 | -137.8 | -0.0 at 0.03, 0.32 |
+| hold, DB rise | 373.7 | 470.6 at 0.6, 0.32 | 518.1 | 636.0 at 0.6, 0.32 |
 | hold, DB fall | 373.1 | 470.0 at 0.6, 0.32 | 517.2 | 631.3 at 0.6, 0.32 |
 
 The peak current and the charge are the greatest over the noise report's clock edges of each sense, and the edge is named.
@@ -114,12 +114,12 @@ The latch beside the master-slave flop hvtgff_x1 on the same bench, from build/c
 
 | corner | flop | arrangement | D-Q min, ps | setup, ps | energy a cycle, fJ | DB driver, fJ | CLK pin energy, fJ | energy, fJ | E x D, fJ ns | peak IDD, mA | CLK capacitance, fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_3p30V_25C | hvdptpl_x1 | block | 298.9 | -102.3 | 535.07 | 10.09 | 85.40 | 630.55 | 188.50 | 0.6870 | 8.004 |
-| typ_3p30V_25C | hvdptpl_x1 | balanced | 225.4 | -172.7 | 534.64 | 10.17 | 85.40 | 630.21 | 142.08 | 0.7032 | 8.004 |
-| typ_3p30V_25C | hvtgff_x1 | block | 633.6 | 134.4 | 290.60 | 0.00 | 33.24 | 323.84 | 205.19 | 0.4744 | 2.677 |
-| slow_3p00V_125C | hvdptpl_x1 | block | 497.5 | -142.2 | 431.48 | 8.02 | 68.92 | 508.43 | 252.94 | 0.3888 | 7.500 |
-| slow_3p00V_125C | hvdptpl_x1 | balanced | 378.1 | -245.4 | 431.27 | 7.99 | 68.92 | 508.18 | 192.16 | 0.4001 | 7.500 |
-| slow_3p00V_125C | hvtgff_x1 | block | 992.3 | 225.6 | 236.36 | 0.00 | 26.31 | 262.67 | 260.65 | 0.2704 | 2.520 |
+| typ_3p30V_25C | hvdptpl_x1 | block | 342.5 | -57.2 | 535.07 | 10.09 | 85.40 | 630.55 | 215.99 | 0.6870 | 8.004 |
+| typ_3p30V_25C | hvdptpl_x1 | balanced | 284.7 | -106.9 | 534.64 | 10.17 | 85.40 | 630.21 | 179.43 | 0.7032 | 8.004 |
+| typ_3p30V_25C | hvtgff_x1 | block | 633.6 | 134.3 | 290.60 | 0.00 | 33.24 | 323.84 | 205.17 | 0.4744 | 2.677 |
+| slow_3p00V_125C | hvdptpl_x1 | block | 561.9 | -75.6 | 431.48 | 8.02 | 68.92 | 508.42 | 285.70 | 0.3888 | 7.500 |
+| slow_3p00V_125C | hvdptpl_x1 | balanced | 457.8 | -162.6 | 431.27 | 7.99 | 68.92 | 508.18 | 232.67 | 0.4001 | 7.500 |
+| slow_3p00V_125C | hvtgff_x1 | block | 990.9 | 224.1 | 236.36 | 0.00 | 26.31 | 262.67 | 260.29 | 0.2704 | 2.520 |
 
 ## Sources
 
