@@ -496,7 +496,7 @@ def thresholds(library):
 
 def delay_block(cell, libraries):
     rows = []
-    conditional = False
+    conditional = clocked = False
     for library in libraries:
         group = library.cell(cell)
         for pin in group.find("pin"):
@@ -509,6 +509,7 @@ def delay_block(cell, libraries):
                     raise library.fail(f"{cell} pin {output}: timing_type {kind!r}, which the "
                                        "datasheet does not read")
                 conditional = conditional or "when" in timing.attributes
+                clocked = clocked or kind == "rising_edge"
                 values = [library.entry(library.one(timing, name), POINT_TRANSITION_NS,
                                         POINT_LOAD_PF, kinds=(TRANSITION, LOAD))
                           for name in ("cell_rise", "rise_transition", "cell_fall",
@@ -525,6 +526,11 @@ def delay_block(cell, libraries):
             f"{texts.pop()}")
     if conditional:
         text += " An arc without a condition holds the slowest side state at every entry."
+    if clocked:
+        text += (" The clock-to-output figures hold with D and DB from ideal sources, and the "
+                 "latch is slower as a block drives it (D from an hvinv_x1, DB from D through a "
+                 "second one), so a block's STA must derate its cell delays late, as *Block "
+                 "flow*, Timing, gives.")
     return [Table(["arc", "corner", "rise delay, ps", "rise transition, ps", "fall delay, ps",
                    "fall transition, ps"], rows), Text(text)]
 

@@ -211,6 +211,13 @@ def test_generated_line_first(pages):
         assert "python -m swale.datasheet" in page.splitlines()[0]
 
 
+def test_only_the_latch_says_its_clock_to_output_needs_the_block_derate(pages):
+    sentence = "The clock-to-output figures hold with D and DB from ideal sources"
+    for cell, page in pages.items():
+        delays = page.split("## Delay and transition")[-1].split("\n## ")[0]
+        assert (sentence in delays) == (cell == "hvdptpl_x1"), cell
+
+
 def test_inverter_against_its_files(pages, libraries):
     page = pages["hvinv_x1"]
     assert "Function: `Y = !A`" in page

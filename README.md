@@ -135,13 +135,17 @@ the senses exchanged.
 | CLK->Q, CLK->QB | data long settled, 7 CLK transitions (0.03 to 0.64 ns) by the 7 loads |
 | setup, hold | bisection on the data-to-clock offset, 3 x 3 tables of CLK transition (0.03, 0.2, 0.6 ns) by data transition (0.03, 0.16, 0.32 ns) at 25 fF; the first entry of a table searches -1.2 to +1.2 ns (hold -0.6 to +1.2 ns) in 12 steps, every other entry +-100 ps around its neighbour's result in 8 steps, and both ends of every window are run first, so a window with no boundary stops `make lib` |
 | pass | Q and QB reach their new rails within 10% of the swing and stay there until the run ends 2 ns after the edge, and neither CLK->Q nor CLK->QB has grown by more than 10% over its settled value |
-| Liberty setup | minus the last passing offset, plus 10% of the settled CLK->Q (the larger output), so a path timed to zero slack gains no lateness from one latch to the next; the CLK->Q tables keep the settled values |
+| Liberty setup | minus the last passing offset, plus 10% of the settled CLK->Q (the larger output); data placed at that setup is stored, but Q and QB may still be later than the CLK->Q tables, which keep the settled values |
 | Liberty hold | the first passing offset |
 | `min_pulse_width_high`, `_low` | least CLK high or low time (50% to 50%) that still passes, at 0.03 ns CLK transition; where the narrowest pulse the ramps can form passes, that width is written |
 | CLK `max_transition` | largest CLK transition at which data 100 ps after the edge is still captured in the block's arrangement (the latch bench at that one offset, D from an hvinv_x1 and DB from D), by bisection on a log scale over 0.03 to 2.56 ns in 8 steps; the least over the corners goes into every corner's Liberty |
 | D, DB capacitance | charge from the pin's source over its own 0.06 ns ramp, with the ramp centred in the pulse on the internal net dck, so the pass device is on |
 | CLK capacitance, energy | CLK's charge over its ramps; the energy of a clock edge that stores nothing goes to CLK's `internal_power`, and the rest of a storing edge is shared by the Q and QB arcs, less leakage and the charged load's C V^2 |
 | leakage | the mean over CLK, D and the stored value, each from an operating point with every inner node guessed |
+
+The CLK->Q and CLK->QB tables hold with D and DB from ideal sources, and the latch is slower as a
+block drives it (D from an hvinv_x1, DB from D through a second one), so a block's STA must derate
+its cell delays late, as *Block flow*, Timing, gives.
 
 D and DB have a `max_transition` of 0.32 ns, the end of the constraint tables' data index, so
 OpenSTA never extrapolates a constraint along that axis.
@@ -225,4 +229,5 @@ The extracted netlists run the kit's models with `pre_layout=0`, which shortens 
 gate overlap on the understanding that extraction adds it back, but Magic's netlist holds only
 the wiring capacitance. On hvinv_x1 at typical the rising pin capacitance is 2.66 fF, against
 3.41 fF with `pre_layout=1` on the same netlist, so every input capacitance may be up to about
-a fifth low.
+a fifth low. For the same reason the cell delays are optimistic, the latch's the most. No run of
+the project measures that shortfall.

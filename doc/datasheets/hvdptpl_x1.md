@@ -36,7 +36,7 @@ The kit's cell beside it is sg13g2_dfrbp_1. The kit has no pulsed latch and no f
 | CLK -> Q | slow_3p00V_125C | 490.0 | 264.5 | 560.8 | 223.7 |
 | CLK -> QB | slow_3p00V_125C | 537.9 | 267.2 | 582.2 | 212.5 |
 
-Every figure is the table's entry at an input transition of 0.16 ns and a load of 0.025 pF, which are entries of the table's own index_1 and index_2, so no value is interpolated. Delays are taken at 50% and transitions from 20% to 80% of the swing.
+Every figure is the table's entry at an input transition of 0.16 ns and a load of 0.025 pF, which are entries of the table's own index_1 and index_2, so no value is interpolated. Delays are taken at 50% and transitions from 20% to 80% of the swing. The clock-to-output figures hold with D and DB from ideal sources, and the latch is slower as a block drives it (D from an hvinv_x1, DB from D through a second one), so a block's STA must derate its cell delays late, as *Block flow*, Timing, gives.
 
 ## Leakage and energy
 
