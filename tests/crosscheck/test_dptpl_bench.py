@@ -22,14 +22,23 @@ def record(name, **values):
     (STUDY / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
-@lru_cache(maxsize=None)
 def latch(corner, wiring=bench.WIRE_INTERNAL, ideal=False, flop="hvdptpl_x1"):
+    return _latch(corner, wiring, ideal, flop)
+
+
+# every argument positional, so that a call spelt another way finds the same run
+@lru_cache(maxsize=None)
+def _latch(corner, wiring, ideal, flop):
     tag = f"{flop}_{corner}_wire{wiring * 1e15:g}{'_ideal' if ideal else ''}"
     return study.latch(corner, STUDY / tag, wiring=wiring, ideal=ideal, flop=flop, energy=True)
 
 
-@lru_cache(maxsize=None)
 def extracted_run(corner, balanced=False):
+    return _extracted_run(corner, bool(balanced))
+
+
+@lru_cache(maxsize=None)
+def _extracted_run(corner, balanced):
     tag = f"extracted_{corner}{'_balanced' if balanced else ''}"
     return study.latch(corner, STUDY / tag, energy=True, netlists=study.extracted_netlists(),
                        balanced=balanced)
