@@ -494,9 +494,9 @@ def thresholds(library):
             "swing.")
 
 
-def delay_block(cell, libraries):
+def delay_block(cell, libraries, clocked):
     rows = []
-    conditional = clocked = False
+    conditional = False
     for library in libraries:
         group = library.cell(cell)
         for pin in group.find("pin"):
@@ -509,7 +509,6 @@ def delay_block(cell, libraries):
                     raise library.fail(f"{cell} pin {output}: timing_type {kind!r}, which the "
                                        "datasheet does not read")
                 conditional = conditional or "when" in timing.attributes
-                clocked = clocked or kind == "rising_edge"
                 values = [library.entry(library.one(timing, name), POINT_TRANSITION_NS,
                                         POINT_LOAD_PF, kinds=(TRANSITION, LOAD))
                           for name in ("cell_rise", "rise_transition", "cell_fall",
@@ -696,7 +695,7 @@ def sheet(cell, sources, noise_rows):
     blocks = [Heading("Function")] + function_block(cell, libraries)
     blocks += [Heading("Pins")] + pin_block(cell, libraries)
     blocks += [Heading("Size")] + size_block(cell, sources.lef_dir, sources.kit_lef, libraries)
-    delays = delay_block(cell, libraries)
+    delays = delay_block(cell, libraries, clocked)
     if delays:
         blocks += [Heading("Delay and transition")] + delays
     blocks += [Heading("Leakage and energy")] + power_block(cell, libraries)
