@@ -54,7 +54,7 @@ def pin_lines(pins):
 
 
 def point_table(points):
-    """One line a sweep point: offset, then per data edge the reference, the D pin's crossing
+    """One line a sweep point: offset, then per data edge the reference, its own pin's crossing
     after the clock edge, reached, captured and delays, ps."""
     def delay(value):
         return "-" if value is None else f"{value * 1e12:.2f}"

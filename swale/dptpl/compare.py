@@ -67,7 +67,7 @@ class Result:
     clock_pin: float        # J
     peak_idd: float         # A
     clk_cap: float          # F, charge within the clock ramp over VDD
-    reference_lag: float = None     # s, the reference after the D pin, greatest in size
+    reference_lag: float = None     # s, the reference after its own pin, greatest in size
 
     @property
     def energy(self):
